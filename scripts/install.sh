@@ -1,0 +1,25 @@
+#!/usr/bin/env bash
+# Installs what the build and the checks use; quick when all is there.
+set -euo pipefail
+
+missing=()
+for command in make patch git; do
+    command -v "$command" >/dev/null || missing+=("$command")
+done
+if ((${#missing[@]})); then
+    apt-get update
+    DEBIAN_FRONTEND=noninteractive apt-get install -y "${missing[@]}"
+fi
+
+python3 -c 'import pytest, numpy, matplotlib' 2>/dev/null ||
+    python3 -m pip install --quiet --disable-pip-version-check pytest numpy matplotlib
+
+# KIT AND TOOLS
+# These come with the machine image; none of them is served by a package registry here.
+status=0
+for command in ngspice xschem signoff; do
+    command -v "$command" >/dev/null || { echo "install: $command is not on PATH" >&2; status=1; }
+done
+pdk_root=${PDK_ROOT:-/opt/pdk}
+[ -d "$pdk_root/sky130A/libs.tech/combined" ] || { echo "install: no sky130A kit under $pdk_root" >&2; status=1; }
+exit $status

@@ -1,0 +1,24 @@
+* mf_core: two-stage Miller amplifier with its VBP diode
+
+.subckt mf_core VDD VSS INP INN OUT ICORE PD PDB
+
+* VBP DIODE
+* One unit of M5 and M7; ICORE from mf_bias sets every PMOS current source.
+xmd ICORE ICORE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=2 W=5 nf=1
++ ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0
+
+* POWER-DOWN
+xmpu ICORE PDB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=1 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
+
+* STAGES AND COMPENSATION
+x1 VDD VSS ICORE INP INN N1 mf_stage1
+x2 VDD VSS ICORE N1 PD OUT mf_stage2
+x3 N1 OUT VSS mf_comp
+
+* WIRE LOADS
+* N1 is drawn short beside the second stage.
+cw_n1 N1 VSS 20f
+cw_vbp ICORE VSS 30f
+
+.ends mf_core

@@ -1,0 +1,24 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+P 4 5 -80 -10 80 -10 80 80 -80 80 -80 -10 {}
+B 5 97.5 7.5 102.5 12.5 {name=IBIAS dir=inout}
+L 4 80 10 100 10 {}
+T {IBIAS} 75 4 0 1 0.2 0.2 {}
+B 5 -102.5 7.5 -97.5 12.5 {name=PD dir=in}
+L 4 -100 10 -80 10 {}
+T {PD} -75 4 0 0 0.2 0.2 {}
+B 5 97.5 27.5 102.5 32.5 {name=ICORE dir=inout}
+L 4 80 30 100 30 {}
+T {ICORE} 75 24 0 1 0.2 0.2 {}
+B 5 97.5 47.5 102.5 52.5 {name=VSS dir=inout}
+L 4 80 50 100 50 {}
+T {VSS} 75 44 0 1 0.2 0.2 {}
+T {@symname} 0 85 0 0 0.25 0.25 {hcenter=true}
+T {@name} 0 -30 0 0 0.25 0.25 {hcenter=true}
