@@ -1,0 +1,41 @@
+* matin_follower input offset at 0.95 V, mode 00
+
+.include ../spice/matin_follower.spice
+
+* SUPPLIES
+vdd vdd 0 {vdd}
+vbias_supply vbias 0 3.3
+ibias vbias ibias dc 5u
+
+* MODE 00
+rtm1 tm1 0 1k
+rtm0 tm0 0 1k
+
+* REFERENCE
+vsource source 0 0.95
+rsource source vref 1k
+
+* TEST BUS AND LOAD
+vatb atb_level 0 0.95
+ratb atb_level atb 1k
+cload out 0 20p
+
+xdut vdd 0 vref ibias tm1 tm0 out out atb matin_follower
+
+.control
+set num_threads=1
+save v(vref) v(out) v(xdut.xcore.n1) v(xdut.xcore.x1.mir)
+tran 10n 5u
+
+* Mirror and first-stage output levels show the systematic part (M3 against M4 drain voltage).
+meas tran input avg v(vref) from=4u to=5u
+meas tran output avg v(out) from=4u to=5u
+meas tran first_stage avg v(xdut.xcore.n1) from=4u to=5u
+meas tran mirror avg v(xdut.xcore.x1.mir) from=4u to=5u
+let offset_mv = (output-input)*1e3
+echo "offset_mv = $&offset_mv"
+echo "n1_v = $&first_stage"
+echo "mirror_v = $&mirror"
+.endc
+
+.end

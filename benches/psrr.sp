@@ -1,0 +1,36 @@
+* matin_follower supply rejection, mode 00
+
+.include ../spice/matin_follower.spice
+
+* SUPPLIES
+vdd vdd 0 dc {vdd} ac 1
+vbias_supply vbias 0 3.3
+ibias vbias ibias dc 5u
+
+* MODE 00
+rtm1 tm1 0 1k
+rtm0 tm0 0 1k
+
+* REFERENCE
+vsource source 0 0.95
+rsource source vref 1k
+
+* TEST BUS AND LOAD
+vatb atb_level 0 0.95
+ratb atb_level atb 1k
+cload out 0 20p
+
+xdut vdd 0 vref ibias tm1 tm0 out out atb matin_follower
+
+.control
+set num_threads=1
+save v(out) v(vdd)
+ac dec 20 1k 10meg
+
+let rejection = -db(v(out)/v(vdd))
+meas ac psrr_db find rejection at=100k
+meas ac psrr_1k_db find rejection at=1k
+meas ac psrr_1meg_db find rejection at=1meg
+.endc
+
+.end

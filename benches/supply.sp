@@ -1,0 +1,39 @@
+* matin_follower supply current in mode 00 at a DC reference
+
+.include ../spice/matin_follower.spice
+
+.param vbase=0.95
+
+* SUPPLIES
+vdd vdd 0 {vdd}
+vbias_supply vbias 0 3.3
+ibias vbias ibias dc 5u
+
+* MODE 00
+rtm1 tm1 0 1k
+rtm0 tm0 0 1k
+
+* REFERENCE
+vsource source 0 {vbase}
+rsource source vref 1k
+
+* TEST BUS AND LOAD
+vatb atb_level 0 0.95
+ratb atb_level atb 1k
+cload out 0 20p
+
+xdut vdd 0 vref ibias tm1 tm0 out out atb matin_follower
+
+.control
+set num_threads=1
+save i(vdd) v(out)
+tran 10n 15u
+
+meas tran supply avg i(vdd) from=14u to=15u
+meas tran output avg v(out) from=14u to=15u
+let idd_ua = -supply*1e6
+echo "idd_ua = $&idd_ua"
+echo "out_v = $&output"
+.endc
+
+.end
