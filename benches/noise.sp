@@ -1,0 +1,91 @@
+MATIN-FOLLOWER output noise in unity gain into 20 pF, mode 00
+
+.include ../spice/matin_follower.spice
+
+* SUPPLIES AND BIAS
+vdd vdd 0 {vdd}
+vbias_supply vbias 0 3.3
+ibias vbias ibias dc 5u
+
+* MODE 00
+rtm1 tm1 0 1k
+rtm0 tm0 0 1k
+
+* REFERENCE
+* The integrated-noise row runs at mid-range, the density row at each vbase.
+.param vbase=0.95
+vref vref_source 0 dc {vbase} ac 1
+rref vref_source vref 1k
+
+* TEST BUS AND LOAD
+vatb atb_level 0 0.95
+ratb atb_level atb 1k
+cload out 0 20p
+
+xdut vdd 0 vref ibias tm1 tm0 out out atb matin_follower
+
+* SWITCH TRANSFER PROBES
+* S_REF and the decoder NMOS that are on carry no current, and the kit's channel
+* thermal term of such an nfet_g5v0d10v5 is NaN, negative or far too small. A
+* 1 Tohm resistor across each channel makes 4kT/R of noise through the same
+* transfer as the channel. The post script scales it by gds R to 4kT gds at the
+* circuit temperature, uses that in place of the kit's terms, and prints the
+* kit's S_REF figure beside its own (sref_kit_nv, sref_4ktg_nv at 100 kHz).
+.param probe_ohms=1t
+rprobe_sref vref xdut.inp {probe_ohms}
+rprobe_sel2 xdut.xdecoder.sel_s1 0 {probe_ohms}
+rprobe_refb1 xdut.en_ref_b xdut.xdecoder.refb_s1 {probe_ohms}
+rprobe_refb2 xdut.xdecoder.refb_s1 0 {probe_ohms}
+rprobe_refoff xdut.xdecoder.ref_off 0 {probe_ohms}
+rprobe_inb3 xdut.xdecoder.inb_s2 xdut.xdecoder.inb_s1 {probe_ohms}
+rprobe_inb2 xdut.xdecoder.inb_s3 xdut.xdecoder.inb_s2 {probe_ohms}
+rprobe_in xdut.en_in 0 {probe_ohms}
+rprobe_outb3 xdut.xdecoder.outb_s1 0 {probe_ohms}
+rprobe_outb1 xdut.en_out_b xdut.xdecoder.outb_s2 {probe_ohms}
+rprobe_out xdut.en_out 0 {probe_ohms}
+rprobe_pd xdut.pd 0 {probe_ohms}
+
+.control
+set num_threads=1
+set filetype=ascii
+
+* CONDUCTING SWITCHES
+* S_REF (both halves) and every decoder NMOS whose gate is high in mode 00. A
+* device left off this list that gives NaN stops the post script with its name.
+op
+let ohms = @rprobe_sref[resistance]
+echo "probe_ohms $&ohms" > switch_op.txt
+let gds = @m.xdut.xswitch.xmnr.msky130_fd_pr__nfet_g5v0d10v5[gds]
+echo "switch sref m.xdut.xswitch.xmnr.msky130_fd_pr__nfet_g5v0d10v5 $&gds rprobe_sref" >> switch_op.txt
+let gds = @m.xdut.xswitch.xmpr.msky130_fd_pr__pfet_g5v0d10v5[gds]
+echo "switch sref m.xdut.xswitch.xmpr.msky130_fd_pr__pfet_g5v0d10v5 $&gds rprobe_sref" >> switch_op.txt
+let gds = @m.xdut.xdecoder.xmn_sel2.msky130_fd_pr__nfet_g5v0d10v5[gds]
+echo "switch decoder m.xdut.xdecoder.xmn_sel2.msky130_fd_pr__nfet_g5v0d10v5 $&gds rprobe_sel2" >> switch_op.txt
+let gds = @m.xdut.xdecoder.xmn_refb1.msky130_fd_pr__nfet_g5v0d10v5[gds]
+echo "switch decoder m.xdut.xdecoder.xmn_refb1.msky130_fd_pr__nfet_g5v0d10v5 $&gds rprobe_refb1" >> switch_op.txt
+let gds = @m.xdut.xdecoder.xmn_refb2.msky130_fd_pr__nfet_g5v0d10v5[gds]
+echo "switch decoder m.xdut.xdecoder.xmn_refb2.msky130_fd_pr__nfet_g5v0d10v5 $&gds rprobe_refb2" >> switch_op.txt
+let gds = @m.xdut.xdecoder.xmn_refoff.msky130_fd_pr__nfet_g5v0d10v5[gds]
+echo "switch decoder m.xdut.xdecoder.xmn_refoff.msky130_fd_pr__nfet_g5v0d10v5 $&gds rprobe_refoff" >> switch_op.txt
+let gds = @m.xdut.xdecoder.xmn_inb3.msky130_fd_pr__nfet_g5v0d10v5[gds]
+echo "switch decoder m.xdut.xdecoder.xmn_inb3.msky130_fd_pr__nfet_g5v0d10v5 $&gds rprobe_inb3" >> switch_op.txt
+let gds = @m.xdut.xdecoder.xmn_inb2.msky130_fd_pr__nfet_g5v0d10v5[gds]
+echo "switch decoder m.xdut.xdecoder.xmn_inb2.msky130_fd_pr__nfet_g5v0d10v5 $&gds rprobe_inb2" >> switch_op.txt
+let gds = @m.xdut.xdecoder.xmn_in.msky130_fd_pr__nfet_g5v0d10v5[gds]
+echo "switch decoder m.xdut.xdecoder.xmn_in.msky130_fd_pr__nfet_g5v0d10v5 $&gds rprobe_in" >> switch_op.txt
+let gds = @m.xdut.xdecoder.xmn_outb3.msky130_fd_pr__nfet_g5v0d10v5[gds]
+echo "switch decoder m.xdut.xdecoder.xmn_outb3.msky130_fd_pr__nfet_g5v0d10v5 $&gds rprobe_outb3" >> switch_op.txt
+let gds = @m.xdut.xdecoder.xmn_outb1.msky130_fd_pr__nfet_g5v0d10v5[gds]
+echo "switch decoder m.xdut.xdecoder.xmn_outb1.msky130_fd_pr__nfet_g5v0d10v5 $&gds rprobe_outb1" >> switch_op.txt
+let gds = @m.xdut.xdecoder.xmn_out.msky130_fd_pr__nfet_g5v0d10v5[gds]
+echo "switch decoder m.xdut.xdecoder.xmn_out.msky130_fd_pr__nfet_g5v0d10v5 $&gds rprobe_out" >> switch_op.txt
+let gds = @m.xdut.xdecoder.xmn_pd.msky130_fd_pr__nfet_g5v0d10v5[gds]
+echo "switch decoder m.xdut.xdecoder.xmn_pd.msky130_fd_pr__nfet_g5v0d10v5 $&gds rprobe_pd" >> switch_op.txt
+
+* NOISE BY DEVICE
+noise v(out) vref dec 50 10 1meg 1
+setplot noise1
+write noise_density.raw
+.endc
+
+.end

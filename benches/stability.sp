@@ -1,0 +1,65 @@
+MATIN-FOLLOWER stability, Tian probe between OUT and SENSE in mode 00
+
+.include ../spice/matin_follower.spice
+
+.param cload=20p
+
+* SUPPLIES AND BIAS
+vdd vdd 0 {vdd}
+vbias_supply vbias 0 3.3
+ibias vbias ibias dc 5u
+
+* MODE 00
+rtm1 tm1 0 1k
+rtm0 tm0 0 1k
+
+* REFERENCE
+vref vref_source 0 dc 0.95
+rref vref_source vref 1k
+
+* DEVICE UNDER TEST
+xdut vdd 0 vref ibias tm1 tm0 out sense atb matin_follower
+cload out 0 {cload}
+
+* TEST BUS
+vatb atb_level 0 0.95
+ratb atb_level atb 1k
+
+* LOOP BREAK
+* The voltage probe sits between OUT (driving side) and SENSE (a gate), and the
+* current probe injects into OUT. Both are zero at DC, so the loop stays closed.
+vprobe sense out dc 0 ac 1
+iprobe 0 out dc 0 ac 0
+
+.control
+set num_threads=1
+save out sense i(vprobe)
+
+* COMPENSATION ZERO
+* z = 1/(2 pi Cc (Rz - 1/gm6)), with Rz the kit's head and body resistors and
+* Cc the MIM element as the corner sets them, taken at the operating point.
+* The post script divides z by the loop's unity-gain frequency for z_over_gbw.
+op
+let gm6 = @m.xdut.xcore.x2.xm6.msky130_fd_pr__nfet_g5v0d10v5[gm]
+let rz = @r.xdut.xcore.x3.xrz.rhead[resistance] + @r.xdut.xcore.x3.xrz.rbody[resistance]
+let cc = @c.xdut.xcore.x3.xcc.c1[capacitance]
+print gm6 rz cc > tian_op.txt
+
+* VOLTAGE AND CURRENT INJECTION
+ac dec 40 10 1g
+alter @vprobe[acmag] = 0
+alter @iprobe[acmag] = 1
+ac dec 40 10 1g
+
+let vout_re = real(ac1.v(out))
+let vout_im = imag(ac1.v(out))
+let vsense_re = real(ac1.v(sense))
+let vsense_im = imag(ac1.v(sense))
+let iprobe_re = real(ac2.i(vprobe))
+let iprobe_im = imag(ac2.i(vprobe))
+set wr_singlescale
+set wr_vecnames
+wrdata tian.txt vout_re vout_im vsense_re vsense_im iprobe_re iprobe_im
+.endc
+
+.end

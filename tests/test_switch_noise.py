@@ -1,0 +1,227 @@
+import importlib.util
+import math
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+spec = importlib.util.spec_from_file_location("switch_noise", ROOT / "scripts" / "switch_noise.py")
+switch_noise = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(switch_noise)
+
+FOUR_KT = 4 * 1.380649e-23 * 300.15
+PROBE_OHMS = 1e12
+SWITCH_OHMS = 500.0
+POLE = 1e5
+NMOS = "m.xdut.xsw.xmn.msky130_fd_pr__nfet_g5v0d10v5"
+PMOS = "m.xdut.xsw.xmp.msky130_fd_pr__pfet_g5v0d10v5"
+
+
+# SYNTHETIC RUN
+
+def frequencies(per_decade=20):
+    return [10 ** (1 + step / per_decade) for step in range(5 * per_decade + 1)]
+
+
+def transfer_power(frequency):
+    # A current across the switch reaches the output through its own resistance and one pole.
+    return SWITCH_OHMS ** 2 / (1 + (frequency / POLE) ** 2)
+
+
+def write_raw(path, freq, vectors):
+    names = list(vectors)
+    lines = [
+        "Title: bench",
+        "Date: today",
+        "Plotname: Noise Spectral Density Curves",
+        "Flags: real",
+        f"No. Variables: {len(names) + 1}",
+        f"No. Points: {len(freq)}",
+        "Variables:",
+        "\t0\tfrequency\tfrequency grid=3",
+    ]
+    lines += [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(names, start=1)]
+    lines.append("Values:")
+    for point, frequency in enumerate(freq):
+        lines.append(f" {point}\t{frequency:.15e}")
+        lines += [f"\t{vectors[name][point]:.15e}" for name in names]
+        lines.append("")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def bare_switch(folder, switch_kit=1e-10, resistor=4e-9, flicker=0.0, extra=None):
+    """A switch of SWITCH_OHMS (NMOS and PMOS halves) behind a flat resistor noise of
+    resistor V/rtHz, plus flicker V/rtHz at 1 Hz falling as 1/sqrt(f)."""
+    freq = frequencies()
+    probe = [math.sqrt(FOUR_KT / PROBE_OHMS * transfer_power(f)) for f in freq]
+    vectors = {
+        "inoise_spectrum": [1e-9] * len(freq),
+        f"onoise.{NMOS}": [switch_kit] * len(freq),
+        f"onoise.{NMOS}.id": [switch_kit] * len(freq),
+        f"onoise.{NMOS}.1overf": [0.0] * len(freq),
+        f"onoise.{PMOS}": [0.0] * len(freq),
+        f"onoise.{PMOS}.id": [0.0] * len(freq),
+        "onoise.m.xdut.xamp.xm1.msky130_fd_pr__pfet_g5v0d10v5": [flicker / math.sqrt(f) for f in freq],
+        "onoise_rref": [resistor] * len(freq),
+        "onoise_rref_thermal": [resistor] * len(freq),
+        "onoise_rprobe_sw": probe,
+        "onoise_rprobe_sw_thermal": probe,
+    }
+    if extra:
+        vectors.update(extra)
+    devices = ["onoise." + NMOS, "onoise." + PMOS, "onoise.m.xdut.xamp.xm1.msky130_fd_pr__pfet_g5v0d10v5",
+               "onoise_rref", "onoise_rprobe_sw"]
+    vectors["onoise_spectrum"] = [
+        math.sqrt(sum(vectors[name][index] ** 2 for name in devices)) for index in range(len(freq))
+    ]
+    write_raw(folder / "noise_density.raw", freq, vectors)
+    (folder / "switch_op.txt").write_text(
+        f"probe_ohms {PROBE_OHMS:g}\n"
+        f"switch sref {NMOS} {0.75 / SWITCH_OHMS:.6e} rprobe_sw\n"
+        f"switch sref {PMOS} {0.25 / SWITCH_OHMS:.6e} rprobe_sw\n"
+    )
+    return freq
+
+
+def figures(output):
+    values = {}
+    for line in output.splitlines():
+        if " = " in line:
+            name, _, text = line.partition(" = ")
+            values[name] = float(text)
+    return values
+
+
+def run(folder, capsys):
+    code = switch_noise.main(["--dir", str(folder)])
+    return code, capsys.readouterr()
+
+
+# KNOWN ANSWERS
+
+def test_switch_noise_is_4kt_over_r_through_its_transfer(tmp_path, capsys):
+    bare_switch(tmp_path)
+    code, captured = run(tmp_path, capsys)
+    values = figures(captured.out)
+    switch = FOUR_KT / SWITCH_OHMS * transfer_power(1e5)
+    assert code == 0
+    assert values["sref_4ktg_nv"] == pytest.approx(math.sqrt(switch) * 1e9, rel=1e-3)
+    assert values["density_nv"] == pytest.approx(math.sqrt(16e-18 + switch) * 1e9, rel=1e-3)
+    assert values["sref_kit_nv"] == pytest.approx(0.1, rel=1e-3)
+
+
+def test_integrated_noise_of_white_and_flicker(tmp_path, capsys):
+    bare_switch(tmp_path, flicker=1e-6)
+    code, captured = run(tmp_path, capsys)
+    switch = FOUR_KT / SWITCH_OHMS * SWITCH_OHMS ** 2 * POLE * (math.atan(1e6 / POLE) - math.atan(10 / POLE))
+    power = 16e-18 * (1e6 - 10) + 1e-12 * math.log(1e5) + switch
+    assert code == 0
+    assert figures(captured.out)["integrated_uv"] == pytest.approx(math.sqrt(power) * 1e6, rel=5e-3)
+
+
+def test_kit_nan_in_a_switch_is_replaced(tmp_path, capsys):
+    bare_switch(tmp_path, switch_kit=math.nan)
+    code, captured = run(tmp_path, capsys)
+    values = figures(captured.out)
+    assert code == 0
+    assert "sref_kit_nv" not in values and "not a number" in captured.out
+    assert values["density_nv"] == pytest.approx(math.sqrt(16e-18 + FOUR_KT * 250) * 1e9, rel=1e-3)
+
+
+def test_top_level_and_subcircuit_names_split_into_devices():
+    vectors = {
+        "onoise_rref": [1.0], "onoise_rref_thermal": [1.0], "onoise_rref_far": [2.0],
+        "onoise.m.x1.xm1.msky": [3.0], "onoise.m.x1.xm1.msky.id": [3.0], "onoise_spectrum": [1.0],
+    }
+    assert sorted(switch_noise.device_totals(vectors)) == ["m.x1.xm1.msky", "rref", "rref_far"]
+
+
+def test_terms_that_miss_the_total_fail(tmp_path, capsys):
+    freq = bare_switch(tmp_path)
+    raw = tmp_path / "noise_density.raw"
+    _, vectors = switch_noise.read_raw(raw)
+    vectors.pop("frequency")
+    vectors["onoise_rb"] = [2e-9] * len(freq)
+    write_raw(raw, freq, vectors)
+    code, captured = run(tmp_path, capsys)
+    assert code == 1 and "do not add up" in captured.err
+
+
+def test_ranking_order(tmp_path, capsys):
+    for low, high in ((1e-9, 3e-9), (3e-9, 1e-9)):
+        freq = frequencies()
+        folder = tmp_path / f"case_{low:g}"
+        folder.mkdir()
+        bare_switch(folder, resistor=low, extra={"onoise_rb": [high] * len(freq)})
+        raw = folder / "noise_density.raw"
+        _, vectors = switch_noise.read_raw(raw)
+        vectors.pop("frequency")
+        vectors["onoise_spectrum"] = [math.sqrt(value ** 2 + high ** 2) for value in vectors["onoise_spectrum"]]
+        write_raw(raw, freq, vectors)
+        code, captured = run(folder, capsys)
+        notes = [line for line in captured.out.splitlines() if line.startswith("note:") and "gives" in line]
+        assert code == 0
+        assert notes[0].split()[1] == ("rb" if high > low else "rref")
+
+
+# FAILURES
+
+def test_nan_outside_the_switches_fails(tmp_path, capsys):
+    bare_switch(tmp_path, extra={"onoise_rbad": [math.nan] * 101})
+    code, captured = run(tmp_path, capsys)
+    assert code == 1 and captured.out == ""
+    assert "rbad" in captured.err
+
+
+def test_missing_files_fail(tmp_path, capsys):
+    bare_switch(tmp_path)
+    (tmp_path / "switch_op.txt").unlink()
+    assert run(tmp_path, capsys)[0] == 1
+    bare_switch(tmp_path)
+    (tmp_path / "noise_density.raw").unlink()
+    assert run(tmp_path, capsys)[0] == 1
+
+
+def test_truncated_raw_fails(tmp_path, capsys):
+    bare_switch(tmp_path)
+    raw = tmp_path / "noise_density.raw"
+    lines = raw.read_text().splitlines()
+    raw.write_text("\n".join(lines[:-20]) + "\n")
+    code, captured = run(tmp_path, capsys)
+    assert code == 1 and captured.out == ""
+
+
+@pytest.mark.parametrize("old, new", [("e-09", "x-09"), ("No. Points: 101", "No. Points: many")])
+def test_garbled_raw_fails(tmp_path, capsys, old, new):
+    bare_switch(tmp_path)
+    raw = tmp_path / "noise_density.raw"
+    raw.write_text(raw.read_text().replace(old, new, 1))
+    code, captured = run(tmp_path, capsys)
+    assert code == 1 and captured.out == ""
+
+
+def test_probe_without_transfer_fails(tmp_path, capsys):
+    bare_switch(tmp_path, extra={"onoise_rprobe_sw": [0.0] * 101})
+    code, captured = run(tmp_path, capsys)
+    assert code == 1 and "no transfer" in captured.err
+
+
+def test_unknown_switch_device_fails(tmp_path, capsys):
+    bare_switch(tmp_path)
+    op = tmp_path / "switch_op.txt"
+    op.write_text(op.read_text().replace(PMOS, "m.xdut.xsw.xmq.msky130_fd_pr__pfet_g5v0d10v5"))
+    code, captured = run(tmp_path, capsys)
+    assert code == 1 and "xmq" in captured.err
+
+
+@pytest.mark.parametrize("line", ["switch sref only three", "probe_ohms nan", "switch sref dev -1e-3 rprobe_sw"])
+def test_garbled_switch_list_fails(tmp_path, capsys, line):
+    bare_switch(tmp_path)
+    op = tmp_path / "switch_op.txt"
+    op.write_text(op.read_text() + line + "\n")
+    assert run(tmp_path, capsys)[0] == 1
+
+
+def test_case_raw_without_values_fails(capsys):
+    code, captured = run(ROOT / "tests" / "cases" / "noise_no_values", capsys)
+    assert code == 1 and captured.out == ""
