@@ -45,6 +45,14 @@ let rz = @r.xdut.xcore.x3.xrz.rhead[resistance] + @r.xdut.xcore.x3.xrz.rbody[res
 let cc = @c.xdut.xcore.x3.xcc.c1[capacitance]
 print gm6 rz cc > tian_op.txt
 
+* PAIR OPERATING POINT
+let pair_gm = @m.xdut.xcore.x1.xm1.msky130_fd_pr__pfet_g5v0d10v5[gm]
+let pair_id = @m.xdut.xcore.x1.xm1.msky130_fd_pr__pfet_g5v0d10v5[id]
+let pair_gm_id = pair_gm/abs(pair_id)
+let pair_gm_us = pair_gm*1e6
+echo "pair_gm_us = $&pair_gm_us"
+echo "pair_gm_id = $&pair_gm_id"
+
 * VOLTAGE AND CURRENT INJECTION
 ac dec 40 10 1g
 alter @vprobe[acmag] = 0

@@ -6,6 +6,12 @@ out=build/records
 rm -rf "$out"
 mkdir -p "$out"
 
+# SWITCH ON-RESISTANCE
+for corner in tt ss_cold ss_hot ff_hot; do
+    signoff sim --out "$out/switch_ron_$corner" "$config" switch_ron --corner "$corner" \
+        > "$out/switch_ron_$corner.log" 2>&1
+done
+
 # MODE CHANGES WITH PIN SKEW
 for corner in tt ss_cold ff_hot; do
     signoff sim --out "$out/decode_skew_$corner" "$config" decode_skew --corner "$corner" \
