@@ -8,7 +8,7 @@ CELLS := build/netlist/mf_bias.spice build/netlist/mf_core.spice \
 XSCHEM_HOME := $(CURDIR)/build/home
 XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all install netlists schematics characterise records test pytest signoff clean
+.PHONY: all install netlists schematics characterise plots records test pytest signoff clean
 .DELETE_ON_ERROR:
 .SECONDARY: $(NETLISTS)
 
@@ -40,6 +40,10 @@ schematics:
 # CHARACTERISATION AT TT
 characterise: netlists
 	bash scripts/characterise.sh $(CONFIG)
+
+# PLOTS FOR THE README
+plots: characterise
+	$(PYTHON) scripts/plot_curves.py
 
 # DESIGN-REVIEW RECORDS
 # Outside CI; their figures are quoted in the design review.

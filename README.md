@@ -40,6 +40,11 @@ All figures below are from the schematic, at the typical corner (tt, 3.3 V, 27 C
 | Integrated noise, 10 Hz to 1 MHz (stretch, estimate from .noise) | at most 40 uVrms | 17.2 uVrms | 20.0 uVrms (ss_hot) |
 | PSRR at 100 kHz (stretch) | at least 40 dB | 81.8 dB | 71.5 dB (ss_hot) |
 
+![Loop gain at tt](doc/img/loop_gain.png)
+![Settling at tt](doc/img/settle.png)
+
+Both plots are drawn by `make plots` (scripts/plot_curves.py) from the schematic runs at tt that `make` leaves in build/characterise.
+
 The model agreement, logic bench and flow rows are not measured yet. They stand in signoff/pending with the parts that are still to be built (the Verilog-A model, the decoder RTL and its flow, the drawn core with its own analog configuration, and the planted faults).
 
 ## Ports
