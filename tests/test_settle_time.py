@@ -1,18 +1,16 @@
-import importlib.util
 import math
 import pathlib
 import subprocess
 import sys
 
 import pytest
+from support import figures, load_script
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "scripts" / "settle_time.py"
 CASES = ROOT / "tests" / "cases"
 
-specification = importlib.util.spec_from_file_location("settle_time", SCRIPT)
-settle_time = importlib.util.module_from_spec(specification)
-specification.loader.exec_module(settle_time)
+settle_time = load_script("settle_time")
 
 BASE = 0.6
 STEP = 0.1
@@ -74,13 +72,6 @@ def run_script(*arguments, folder=None):
     return subprocess.run([sys.executable, str(SCRIPT), *arguments], capture_output=True,
                           text=True, env=environment)
 
-
-def figures(text):
-    values = {}
-    for line in text.splitlines():
-        name, _, value = line.partition(" = ")
-        values[name] = float(value)
-    return values
 
 
 # KNOWN ANSWERS

@@ -1,13 +1,11 @@
-import importlib.util
 import math
 from pathlib import Path
 
 import pytest
+from support import figures, load_script
 
 ROOT = Path(__file__).resolve().parents[1]
-spec = importlib.util.spec_from_file_location("switch_noise", ROOT / "scripts" / "switch_noise.py")
-switch_noise = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(switch_noise)
+switch_noise = load_script("switch_noise")
 
 FOUR_KT = 4 * 1.380649e-23 * 300.15
 PROBE_OHMS = 1e12
@@ -82,14 +80,6 @@ def bare_switch(folder, switch_kit=1e-10, resistor=4e-9, flicker=0.0, extra=None
     )
     return freq
 
-
-def figures(output):
-    values = {}
-    for line in output.splitlines():
-        if " = " in line:
-            name, _, text = line.partition(" = ")
-            values[name] = float(text)
-    return values
 
 
 def run(folder, capsys):

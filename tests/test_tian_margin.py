@@ -1,14 +1,12 @@
 import cmath
-import importlib.util
 import math
 from pathlib import Path
 
 import pytest
+from support import figures, load_script
 
 ROOT = Path(__file__).resolve().parents[1]
-spec = importlib.util.spec_from_file_location("tian_margin", ROOT / "scripts" / "tian_margin.py")
-tian_margin = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(tian_margin)
+tian_margin = load_script("tian_margin")
 
 F_POLE = 2 * math.pi * 10e6
 
@@ -54,14 +52,6 @@ def three_pole(s):
     dominant = 2 * math.pi * 10
     return (0.5 * F_POLE / dominant) / ((1 + s / dominant) * (1 + s / F_POLE) ** 2)
 
-
-def figures(output):
-    values = {}
-    for line in output.splitlines():
-        if " = " in line:
-            name, _, text = line.partition(" = ")
-            values[name] = float(text)
-    return values
 
 
 def run(folder, *probes, capsys):
