@@ -4,7 +4,7 @@ Design review
 The architecture was reviewed before any design work by readers who had only the specification and the plan. DR1 to DR10 come from the first review and were folded into the plan before the circuit was drawn. DR11 and DR12 come from a second reading of the plan and the specification. Every figure in the status column is from the schematic (no layout is drawn yet) and names the run that produced it:
 
 - ``signoff run signoff/matin_follower.toml``, the CI run, at tt, ss_cold, ss_hot and ff_hot;
-- ``make records`` (``scripts/record_runs.sh``), outside CI, for the mode-change skew runs, settling at ss_hot and the short nulling resistor;
+- ``make records`` (``scripts/record_runs.sh``), outside CI, for the switch on-resistance, the mode-change skew runs, the systematic offset, settling at ss_hot and the short nulling resistor;
 - ``signoff sim signoff/matin_follower.toml BENCH --corner C``, one bench at one corner, where a row is named below.
 
 .. list-table::
@@ -34,7 +34,7 @@ The architecture was reviewed before any design work by readers who had only the
      - With gm6 of 2.5 mS, p2 at 50 pF is 1.2 to 1.8 GBW and the phase margin at ff_hot is 49 deg without the zero.
      - gm6 of 3.2 mS or more, Cc fixed at 8 pF, 55 deg at ff_hot and 50 pF before extraction. The systematic offset from unequal M4 and M6 current density is stated.
      - phase_margin row at ff_hot and 50 pF; records, stability with Rz cut to 1 um; offset bench without mismatch
-     - Met. gm6 is 2.95 mS at tt, short of the 3.2 mS target, but the phase margin is 67.6 deg at ff_hot and 50 pF. With Rz cut to 1 um (zero at 14 GBW) it falls to 62.1 deg there and to 66.5 deg at tt, so the zero carries 5 to 7 deg. The systematic offset is -0.84 mV at tt (``signoff sim ... offset --corner tt --samples 0``).
+     - Met. gm6 is 2.95 mS at tt, short of the 3.2 mS target, but the phase margin is 67.6 deg at ff_hot and 50 pF. With Rz cut to 1 um (zero at 14 GBW) it falls to 62.1 deg there and to 66.5 deg at tt, so the zero carries 5 to 7 deg. The systematic offset is -0.84 mV at tt (records, offset with no mismatch samples).
    * - DR4
      - moderate
      - A 3 mm wide pair for gm/ID of 20 puts about 1 pF on the mirror node and N1 and buys no noise at 100 kHz.

@@ -18,6 +18,10 @@ for corner in tt ss_cold ff_hot; do
         > "$out/decode_skew_$corner.log" 2>&1
 done
 
+# SYSTEMATIC OFFSET
+# The offset row draws mismatch; with no samples the bench gives the systematic part.
+signoff sim --out "$out/offset_tt" "$config" offset --corner tt --samples 0 > "$out/offset_tt.log" 2>&1
+
 # SETTLING AT THE SLOW HOT CORNER
 signoff sim --out "$out/settle_ss_hot" "$config" settle --corner ss_hot > "$out/settle_ss_hot.log" 2>&1
 
@@ -44,5 +48,5 @@ for corner in tt ff_hot; do
 done
 
 for log in "$out"/*.log; do
-    grep -E '^(decode_skew|settle|stability) ' "$log" | sed "s|^|$(basename "$log" .log): |"
+    grep -E '^(decode_skew|settle|stability|switch_ron|offset) ' "$log" | sed "s|^|$(basename "$log" .log): |"
 done

@@ -80,7 +80,7 @@ make          # installs what is missing, netlists the schematics and characteri
 make test     # the whole check: pytest, then signoff run on every configuration in signoff/
 ```
 
-`make records` reruns the design-review records (mode changes with pin skew, settling at ss_hot, and the loop with a short nulling resistor) into build/records. `.ci/run` installs the Python packages it needs (pytest, NumPy, Matplotlib) and runs `make test`. ngspice, xschem and the sky130A kit under PDK_ROOT come with the machine image.
+`make records` reruns the design-review records (switch on-resistance, mode changes with pin skew, the systematic offset, settling at ss_hot, and the loop with a short nulling resistor) into build/records. `.ci/run` installs the Python packages it needs (pytest, NumPy, Matplotlib) and runs `make test`. ngspice, xschem and the sky130A kit under PDK_ROOT come with the machine image.
 
 The project needs `signoff`, the sign-off tool installed on the machine. Only its last line SIGNOFF PASS is a sign-off. Until the model, the logic, the layout and the planted faults exist, the run ends in SIGNOFF OPEN, and CI prints signoff/pending, the one list of what is not met or not built.
 
