@@ -88,7 +88,7 @@ The project needs `signoff`, the sign-off tool installed on the machine. Only it
 
 | Folder | Contents |
 |---|---|
-| xschem/src | The leaf cells as device tables, one file a block, with the reason for each size |
+| xschem/src | The leaf cells as device tables, one file a block, with the reason for each size. The decoder's table is typed out from its gate list by scripts/make_decoder_table.py |
 | xschem | The xschem schematics and symbols, generated from xschem/src by scripts/make_schematics.py |
 | spice | mf_core and the top level, hand-written, with the wire loads between blocks |
 | benches | One ngspice deck a bench |
