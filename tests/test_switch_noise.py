@@ -82,8 +82,8 @@ def bare_switch(folder, switch_kit=1e-10, resistor=4e-9, flicker=0.0, extra=None
 
 
 
-def run(folder, capsys):
-    code = switch_noise.main(["--dir", str(folder)])
+def run(folder, capsys, *options):
+    code = switch_noise.main(["--dir", str(folder), *options])
     return code, capsys.readouterr()
 
 
@@ -213,5 +213,5 @@ def test_garbled_switch_list_fails(tmp_path, capsys, line):
 
 
 def test_case_raw_without_values_fails(capsys):
-    code, captured = run(ROOT / "tests" / "cases" / "noise_no_values", capsys)
+    code, captured = run(ROOT / "tests" / "cases" / "noise_no_values", capsys, "--noise", "truncated_noise.txt")
     assert code == 1 and captured.out == ""
