@@ -35,6 +35,7 @@ build/netlist/%.spice: build/xschem/%.spice
 netlists: $(CELLS)
 
 schematics:
+	$(PYTHON) scripts/make_decoder_table.py
 	$(PYTHON) scripts/make_schematics.py
 
 # CHARACTERISATION AT TT

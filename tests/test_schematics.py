@@ -1,12 +1,10 @@
 import subprocess
 import sys
-from pathlib import Path
 
 import pytest
+from support import ROOT, load_script
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "scripts"))
-import make_schematics  # noqa: E402
+make_schematics = load_script("make_schematics")
 
 
 def test_committed_schematics_match_their_sources():
