@@ -24,14 +24,14 @@ xdut vdd 0 vref ibias tm1 tm0 out out atb matin_follower
 
 .control
 set num_threads=1
-save v(vref) v(out) v(xdut.xcore.n1) v(xdut.xcore.x1.mir)
+save v(vref) v(out) v(xdut.xcore.n1) v(xdut.xcore.mir)
 tran 10n 5u
 
 * Mirror and first-stage output levels show the systematic part (M3 against M4 drain voltage).
 meas tran input avg v(vref) from=4u to=5u
 meas tran output avg v(out) from=4u to=5u
 meas tran first_stage avg v(xdut.xcore.n1) from=4u to=5u
-meas tran mirror avg v(xdut.xcore.x1.mir) from=4u to=5u
+meas tran mirror avg v(xdut.xcore.mir) from=4u to=5u
 let offset_mv = (output-input)*1e3
 echo "offset_mv = $&offset_mv"
 echo "n1_v = $&first_stage"

@@ -41,13 +41,13 @@ save out sense i(vprobe)
 * The post script divides z by the loop's unity-gain frequency for z_over_gbw.
 op
 let gm6 = @m.xdut.xcore.x2.xm6.msky130_fd_pr__nfet_g5v0d10v5[gm]
-let rz = @r.xdut.xcore.x3.xrz.rhead[resistance] + @r.xdut.xcore.x3.xrz.rbody[resistance]
+let rz = @r.xdut.xcore.x3.xrz.x0.rhead[resistance] + @r.xdut.xcore.x3.xrz.x0.rbody[resistance]
 let cc = @c.xdut.xcore.x3.xcc.c1[capacitance]
 print gm6 rz cc > tian_op.txt
 
 * PAIR OPERATING POINT
-let pair_gm = @m.xdut.xcore.x1.xm1.msky130_fd_pr__pfet_g5v0d10v5[gm]
-let pair_id = @m.xdut.xcore.x1.xm1.msky130_fd_pr__pfet_g5v0d10v5[id]
+let pair_gm = @m.xdut.xcore.x1.xm1a.msky130_fd_pr__pfet_g5v0d10v5[gm]
+let pair_id = @m.xdut.xcore.x1.xm1a.msky130_fd_pr__pfet_g5v0d10v5[id]
 let pair_gm_id = pair_gm/abs(pair_id)
 let pair_gm_us = pair_gm*1e6
 echo "pair_gm_us = $&pair_gm_us"

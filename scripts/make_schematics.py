@@ -25,7 +25,7 @@ WIRE_CAP = {"p": (0, -30, "up"), "m": (0, 30, "down")}
 SYMBOLS = {
     "nfet_g5v0d10v5": (f"{KIT}/nfet_g5v0d10v5.sym", MOS_N),
     "pfet_g5v0d10v5": (f"{KIT}/pfet_g5v0d10v5.sym", MOS_P),
-    "res_high_po": (f"{KIT}/res_high_po.sym", RES),
+    "res_high_po_1p41": (f"{KIT}/res_high_po_1p41.sym", RES),
     "cap_mim_m3_1": (f"{KIT}/cap_mim_m3_1.sym", CAP),
     "wire": ("capa.sym", WIRE_CAP),
 }
@@ -62,10 +62,11 @@ def device_attributes(device):
             "nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"\n"
             f"sa=0 sb=0 sd=0\nmodel={kind}\nspiceprefix=X\n"
         )
-    if kind == "res_high_po":
-        return f"name={device['name']}\nW={device['W']}\nL={device['L']}\nmodel=res_high_po\nspiceprefix=X\nmult=1\n"
+    if kind == "res_high_po_1p41":
+        return f"name={device['name']}\nL={device['L']}\nmodel=res_high_po_1p41\nspiceprefix=X\nmult=1\n"
     if kind == "cap_mim_m3_1":
-        return f"name={device['name']} model=cap_mim_m3_1 W={device['W']} L={device['L']} MF=1 spiceprefix=X\n"
+        units = device.get("units", 1)
+        return f"name={device['name']} model=cap_mim_m3_1 W={device['W']} L={device['L']} MF={units} spiceprefix=X\n"
     if kind == "wire":
         return f"name={device['name']}\nm=1\nvalue={device['value']}\nfootprint=1206\ndevice=\"wire load\"\n"
     raise ValueError(f"unknown symbol {kind} for {device['name']}")

@@ -12,7 +12,7 @@ xmpu ICORE PDB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=1 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
 
 * STAGES AND COMPENSATION
-x1 VDD VSS ICORE INP INN N1 mf_stage1
+x1 VDD VSS ICORE INP INN N1 MIR mf_stage1
 x2 VDD VSS ICORE N1 PD OUT mf_stage2
 x3 N1 OUT VSS mf_comp
 

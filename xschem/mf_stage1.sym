@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-P 4 5 -80 -10 80 -10 80 80 -80 80 -80 -10 {}
+P 4 5 -80 -10 80 -10 80 100 -80 100 -80 -10 {}
 B 5 97.5 7.5 102.5 12.5 {name=VDD dir=inout}
 L 4 80 10 100 10 {}
 T {VDD} 75 4 0 1 0.2 0.2 {}
@@ -26,5 +26,8 @@ T {INN} -75 44 0 0 0.2 0.2 {}
 B 5 97.5 47.5 102.5 52.5 {name=N1 dir=out}
 L 4 80 50 100 50 {}
 T {N1} 75 44 0 1 0.2 0.2 {}
-T {@symname} 0 85 0 0 0.25 0.25 {hcenter=true}
+B 5 97.5 67.5 102.5 72.5 {name=MIR dir=out}
+L 4 80 70 100 70 {}
+T {MIR} 75 64 0 1 0.2 0.2 {}
+T {@symname} 0 105 0 0 0.25 0.25 {hcenter=true}
 T {@name} 0 -30 0 0 0.25 0.25 {hcenter=true}
