@@ -16,9 +16,4 @@ x1 VDD VSS ICORE INP INN N1 MIR mf_stage1
 x2 VDD VSS ICORE N1 PD OUT mf_stage2
 x3 N1 OUT VSS mf_comp
 
-* WIRE LOADS
-* N1 is drawn short beside the second stage.
-cw_n1 N1 VSS 20f
-cw_vbp ICORE VSS 30f
-
 .ends mf_core
