@@ -1,14 +1,17 @@
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 export PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/matin_follower.toml
+CONFIGS := signoff/matin_follower.toml signoff/mf_core.toml
 LEAVES := mf_bias mf_stage1 mf_stage2 mf_comp mf_switch mf_decoder
 NETLISTS := $(foreach leaf,$(LEAVES),build/xschem/$(leaf).spice)
 CELLS := build/netlist/mf_bias.spice build/netlist/mf_core.spice \
 	build/netlist/mf_switch.spice build/netlist/mf_decoder.spice
 XSCHEM_HOME := $(CURDIR)/build/home
 XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all install netlists schematics characterise plots records test pytest signoff clean
+.PHONY: all install netlists schematics layout layout-plot characterise plots records test pytest signoff clean
 .DELETE_ON_ERROR:
 .SECONDARY: $(NETLISTS)
 
@@ -38,8 +41,21 @@ schematics:
 	$(PYTHON) scripts/make_decoder_table.py
 	$(PYTHON) scripts/make_schematics.py
 
+# LAYOUT
+# Magic reads the script and quits; a script error leaves no GDS, which fails the rule.
+layout: build/layout/mf_core.gds
+
+build/layout/mf_core.gds: layout/mf_core.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	cd build/layout && $(MAGIC) ../../layout/mf_core.tcl </dev/null >magic.log 2>&1
+	@test -s $@ || { tail -20 build/layout/magic.log; echo "magic wrote no GDS, see build/layout/magic.log"; exit 1; }
+
+layout-plot: build/layout/mf_core.gds
+	$(PYTHON_EXE) scripts/plot_layout.py build/layout/mf_core.gds doc/img/mf_core_layout.png
+
 # CHARACTERISATION AT TT
-characterise: netlists
+characterise: netlists layout
 	bash scripts/characterise.sh $(CONFIG)
 
 # PLOTS FOR THE README
@@ -48,15 +64,15 @@ plots: characterise
 
 # DESIGN-REVIEW RECORDS
 # Outside CI; their figures are quoted in the design review.
-records: netlists
+records: netlists layout
 	bash scripts/record_runs.sh
 
 # CHECKS
 pytest: netlists
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
-	signoff run $(CONFIG)
+signoff: netlists layout
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: install
 	$(MAKE) pytest
