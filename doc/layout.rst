@@ -1,0 +1,103 @@
+Amplifier core layout
+=====================
+
+mf_core is drawn by one Magic Tcl script, layout/mf_core.tcl, which places the PDK's own device generators (``magic::gencell sky130::...``) and draws every wire by coordinates. ``make layout`` runs it in batch and writes build/layout/mf_core.gds. The cell is 170 um by 69 um.
+
+.. image:: img/mf_core_layout.png
+
+The picture is drawn by ``make layout-plot`` (scripts/plot_layout.py, KLayout) from build/layout/mf_core.gds.
+
+Floorplan
+---------
+
+The first stage is on the left, the second stage in the middle and the compensation capacitor on the right.
+
+- The input pair is one row of eight units of 60/1 um (four fingers each) in the order A B B A A B B A, where A is M1 (gate INP) and B is M2 (gate INN). A one-finger dummy sits at each end with its gate, source and drain on TAIL. The row has its own n-well and n-tap ring on TAIL.
+- The mirror is one row below the pair, ten units of 15/3 um in the order dummy M3 M4 M4 M3 M3 M4 M4 M3 dummy. The dummies have gate, source and drain on VSS, so LVS drops them. A p-tap ring on VSS surrounds the row.
+- The tail M5, the VBP diode and the power-down pull-up sit above the pair in a VDD n-well with its own ring. TAIL comes down to the pair on metal3 at the row centre.
+- M6 (twenty fingers of 20/1 um) sits beside the mirror, and Rz and M8 stand in the gap between the first stage and M6, each in its own p-tap ring. M7 is three rows of twelve fingers above M6 in a VDD n-well.
+- Cc is a 3 by 3 array of 21 by 21 um MIM units beside the second stage. One metal3 sheet joins the bottom plates on OUT, and a metal4 bar above the array joins the top plates on NX.
+
+In each row the sources and drains are strapped by metal2 bands that run across every finger, with a via only where the finger belongs to the band's net. The gates of one unit are joined by a metal1 bar over their contacts (top for A, bottom for B), and each bar drops to the INP or INN line.
+
+N1 leaves the pair on its metal2 band, comes down on metal3 at the right end of the rows to the M4 drains, and runs on metal2 to Rz, M8 and the gate bar of M6. The extraction gives N1 about 125 fF of wiring capacitance.
+
+Labels
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Layer
+     - Kind
+   * - VDD
+     - metal1, bias ring
+     - port 1
+   * - VSS
+     - metal1, rail along the bottom
+     - port 2
+   * - INP
+     - metal2, left edge
+     - port 3
+   * - INN
+     - metal2, left edge
+     - port 4
+   * - OUT
+     - metal3, strap beside M7
+     - port 5
+   * - ICORE
+     - metal2, VBP line
+     - port 6
+   * - PD
+     - metal2, bottom edge
+     - port 7
+   * - PDB
+     - metal2, above the bias row
+     - port 8
+   * - N1
+     - metal2, line to M6
+     - net label
+   * - MIR
+     - metal3, between the rows
+     - net label
+
+Benches can probe N1 and MIR on the extraction (``v(xdut.xcore.n1)``, ``v(xdut.xcore.mir)``). Every other inner net is renamed by the extraction.
+
+Results
+-------
+
+Figures are from ``signoff run signoff/mf_core.toml`` on the extracted layout. DRC finds no error in the KLayout deck or in Magic's full rules, and LVS matches 24 devices and 8 ports. The extraction adds 1091 fF of wiring capacitance, of which 375 fF lies between OUT and NX, in parallel with Cc.
+
+Phase margin of the core alone as a follower (core_stability, Tian probe), in degrees:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 5 pF
+     - 20 pF
+     - 50 pF
+   * - tt
+     - 93.1
+     - 86.0
+     - 73.7
+   * - ss_cold
+     - 99.7
+     - 93.6
+     - 82.4
+   * - ss_hot
+     - 94.0
+     - 87.9
+     - 76.9
+   * - ff_hot
+     - 88.2
+     - 80.3
+     - 67.4
+
+The schematic gives 73.3 deg at tt and 50 pF in the whole-buffer stability bench, against 73.7 deg for the extraction.
+
+Planted fault
+-------------
+
+tests/faults/layout_mirror_gate_open.patch leaves out the via1 between the mirror gate bar and the MIR pad. LVS then finds the mirror gates and the M3 drains on a net of their own, apart from the M2 drains.
