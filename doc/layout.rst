@@ -1,7 +1,7 @@
 Amplifier core layout
 =====================
 
-mf_core is drawn by one Magic Tcl script, layout/mf_core.tcl, which places the PDK's own device generators (``magic::gencell sky130::...``) and draws every wire by coordinates. ``make layout`` runs it in batch and writes build/layout/mf_core.gds. The cell is 170 um by 69 um.
+mf_core is drawn by one Magic Tcl script, layout/mf_core.tcl, which places the PDK's own device generators (``magic::gencell sky130::...``) and draws every wire by coordinates. ``make layout`` runs it in batch and writes build/layout/mf_core.gds. The cell is 171 um by 69 um.
 
 .. image:: img/mf_core_layout.png
 
@@ -95,7 +95,7 @@ Phase margin of the core alone as a follower (core_stability, Tian probe), in de
      - 80.3
      - 67.4
 
-The schematic gives 73.3 deg at tt and 50 pF in the whole-buffer stability bench, against 73.7 deg for the extraction.
+The whole-buffer stability bench gives 73.3 deg at tt and 50 pF on the schematic and 73.7 deg with the extracted core.
 
 Planted fault
 -------------

@@ -90,7 +90,7 @@ proc band {layer x1 x2 y height} {
 }
 
 # m1 bar over the gate contacts above (side 1) or below (side -1) the channel.
-proc gate_bar {x y parameters side {x_last ""}} {
+proc gate_bar {x y parameters side} {
     set w [dict get $parameters w]
     set nf [dict get $parameters nf]
     set near [expr {$y + $side * ($w / 2.0 + 0.16)}]

@@ -43,6 +43,7 @@ def main(argv=None):
     view.select_cell(cell.cell_index(), 0)
 
     view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
     view.clear_layers()
     for (number, datatype), name, colour in SHOWN:
         node = lay.LayerPropertiesNode()
