@@ -4,6 +4,7 @@ export PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/matin_follower.toml
 CONFIGS := signoff/matin_follower.toml signoff/mf_core.toml
 LEAVES := mf_bias mf_stage1 mf_stage2 mf_comp mf_switch mf_decoder
+GATES := mf_inv_min mf_inv_drive mf_inv_late mf_nand2 mf_nand3 mf_nand4
 NETLISTS := $(foreach leaf,$(LEAVES),build/xschem/$(leaf).spice)
 CELLS := build/netlist/mf_bias.spice build/netlist/mf_core.spice \
 	build/netlist/mf_switch.spice build/netlist/mf_decoder.spice
@@ -27,6 +28,9 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	$(XSCHEM) -o build/xschem --netlist_filename $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; rm -f $@; exit 1; }
 
+# xschem writes the gate subcircuits into the decoder's own netlist
+build/xschem/mf_decoder.spice: $(foreach gate,$(GATES),xschem/$(gate).sch xschem/$(gate).sym)
+
 build/netlist/mf_core.spice: spice/mf_core.spice build/xschem/mf_stage1.spice build/xschem/mf_stage2.spice build/xschem/mf_comp.spice
 	@mkdir -p build/netlist
 	cat $^ > $@
@@ -38,7 +42,6 @@ build/netlist/%.spice: build/xschem/%.spice
 netlists: $(CELLS)
 
 schematics:
-	$(PYTHON) scripts/make_decoder_table.py
 	$(PYTHON) scripts/make_schematics.py
 
 # LAYOUT

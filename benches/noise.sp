@@ -33,15 +33,15 @@ xdut vdd 0 vref ibias tm1 tm0 out out atb matin_follower
 * kit's S_REF figure beside its own (sref_kit_nv, sref_4ktg_nv at 100 kHz).
 .param probe_ohms=1t
 rprobe_sref vref xdut.inp {probe_ohms}
-rprobe_sel2 xdut.xdecoder.sel_s1 0 {probe_ohms}
-rprobe_refb1 xdut.en_ref_b xdut.xdecoder.refb_s1 {probe_ohms}
-rprobe_refb2 xdut.xdecoder.refb_s1 0 {probe_ohms}
+rprobe_sel2 xdut.xdecoder.xsel.s1 0 {probe_ohms}
+rprobe_refb1 xdut.en_ref_b xdut.xdecoder.xrefb.s1 {probe_ohms}
+rprobe_refb2 xdut.xdecoder.xrefb.s1 0 {probe_ohms}
 rprobe_refoff xdut.xdecoder.ref_off 0 {probe_ohms}
-rprobe_inb3 xdut.xdecoder.inb_s2 xdut.xdecoder.inb_s1 {probe_ohms}
-rprobe_inb2 xdut.xdecoder.inb_s3 xdut.xdecoder.inb_s2 {probe_ohms}
+rprobe_inb3 xdut.xdecoder.xinb.s2 xdut.xdecoder.xinb.s1 {probe_ohms}
+rprobe_inb2 xdut.xdecoder.xinb.s3 xdut.xdecoder.xinb.s2 {probe_ohms}
 rprobe_in xdut.en_in 0 {probe_ohms}
-rprobe_outb3 xdut.xdecoder.outb_s1 0 {probe_ohms}
-rprobe_outb1 xdut.en_out_b xdut.xdecoder.outb_s2 {probe_ohms}
+rprobe_outb3 xdut.xdecoder.xoutb.s1 0 {probe_ohms}
+rprobe_outb1 xdut.en_out_b xdut.xdecoder.xoutb.s2 {probe_ohms}
 rprobe_out xdut.en_out 0 {probe_ohms}
 rprobe_pd xdut.pd 0 {probe_ohms}
 
@@ -59,28 +59,28 @@ let gds = @m.xdut.xswitch.xmnr.msky130_fd_pr__nfet_g5v0d10v5[gds]
 echo "switch sref m.xdut.xswitch.xmnr.msky130_fd_pr__nfet_g5v0d10v5 $&gds rprobe_sref" >> switch_op.txt
 let gds = @m.xdut.xswitch.xmpr.msky130_fd_pr__pfet_g5v0d10v5[gds]
 echo "switch sref m.xdut.xswitch.xmpr.msky130_fd_pr__pfet_g5v0d10v5 $&gds rprobe_sref" >> switch_op.txt
-let gds = @m.xdut.xdecoder.xmn_sel2.msky130_fd_pr__nfet_g5v0d10v5[gds]
-echo "switch decoder m.xdut.xdecoder.xmn_sel2.msky130_fd_pr__nfet_g5v0d10v5 $&gds rprobe_sel2" >> switch_op.txt
-let gds = @m.xdut.xdecoder.xmn_refb1.msky130_fd_pr__nfet_g5v0d10v5[gds]
-echo "switch decoder m.xdut.xdecoder.xmn_refb1.msky130_fd_pr__nfet_g5v0d10v5 $&gds rprobe_refb1" >> switch_op.txt
-let gds = @m.xdut.xdecoder.xmn_refb2.msky130_fd_pr__nfet_g5v0d10v5[gds]
-echo "switch decoder m.xdut.xdecoder.xmn_refb2.msky130_fd_pr__nfet_g5v0d10v5 $&gds rprobe_refb2" >> switch_op.txt
-let gds = @m.xdut.xdecoder.xmn_refoff.msky130_fd_pr__nfet_g5v0d10v5[gds]
-echo "switch decoder m.xdut.xdecoder.xmn_refoff.msky130_fd_pr__nfet_g5v0d10v5 $&gds rprobe_refoff" >> switch_op.txt
-let gds = @m.xdut.xdecoder.xmn_inb3.msky130_fd_pr__nfet_g5v0d10v5[gds]
-echo "switch decoder m.xdut.xdecoder.xmn_inb3.msky130_fd_pr__nfet_g5v0d10v5 $&gds rprobe_inb3" >> switch_op.txt
-let gds = @m.xdut.xdecoder.xmn_inb2.msky130_fd_pr__nfet_g5v0d10v5[gds]
-echo "switch decoder m.xdut.xdecoder.xmn_inb2.msky130_fd_pr__nfet_g5v0d10v5 $&gds rprobe_inb2" >> switch_op.txt
-let gds = @m.xdut.xdecoder.xmn_in.msky130_fd_pr__nfet_g5v0d10v5[gds]
-echo "switch decoder m.xdut.xdecoder.xmn_in.msky130_fd_pr__nfet_g5v0d10v5 $&gds rprobe_in" >> switch_op.txt
-let gds = @m.xdut.xdecoder.xmn_outb3.msky130_fd_pr__nfet_g5v0d10v5[gds]
-echo "switch decoder m.xdut.xdecoder.xmn_outb3.msky130_fd_pr__nfet_g5v0d10v5 $&gds rprobe_outb3" >> switch_op.txt
-let gds = @m.xdut.xdecoder.xmn_outb1.msky130_fd_pr__nfet_g5v0d10v5[gds]
-echo "switch decoder m.xdut.xdecoder.xmn_outb1.msky130_fd_pr__nfet_g5v0d10v5 $&gds rprobe_outb1" >> switch_op.txt
-let gds = @m.xdut.xdecoder.xmn_out.msky130_fd_pr__nfet_g5v0d10v5[gds]
-echo "switch decoder m.xdut.xdecoder.xmn_out.msky130_fd_pr__nfet_g5v0d10v5 $&gds rprobe_out" >> switch_op.txt
-let gds = @m.xdut.xdecoder.xmn_pd.msky130_fd_pr__nfet_g5v0d10v5[gds]
-echo "switch decoder m.xdut.xdecoder.xmn_pd.msky130_fd_pr__nfet_g5v0d10v5 $&gds rprobe_pd" >> switch_op.txt
+let gds = @m.xdut.xdecoder.xsel.xmn2.msky130_fd_pr__nfet_g5v0d10v5[gds]
+echo "switch decoder m.xdut.xdecoder.xsel.xmn2.msky130_fd_pr__nfet_g5v0d10v5 $&gds rprobe_sel2" >> switch_op.txt
+let gds = @m.xdut.xdecoder.xrefb.xmn1.msky130_fd_pr__nfet_g5v0d10v5[gds]
+echo "switch decoder m.xdut.xdecoder.xrefb.xmn1.msky130_fd_pr__nfet_g5v0d10v5 $&gds rprobe_refb1" >> switch_op.txt
+let gds = @m.xdut.xdecoder.xrefb.xmn2.msky130_fd_pr__nfet_g5v0d10v5[gds]
+echo "switch decoder m.xdut.xdecoder.xrefb.xmn2.msky130_fd_pr__nfet_g5v0d10v5 $&gds rprobe_refb2" >> switch_op.txt
+let gds = @m.xdut.xdecoder.xrefoff.xmn.msky130_fd_pr__nfet_g5v0d10v5[gds]
+echo "switch decoder m.xdut.xdecoder.xrefoff.xmn.msky130_fd_pr__nfet_g5v0d10v5 $&gds rprobe_refoff" >> switch_op.txt
+let gds = @m.xdut.xdecoder.xinb.xmn3.msky130_fd_pr__nfet_g5v0d10v5[gds]
+echo "switch decoder m.xdut.xdecoder.xinb.xmn3.msky130_fd_pr__nfet_g5v0d10v5 $&gds rprobe_inb3" >> switch_op.txt
+let gds = @m.xdut.xdecoder.xinb.xmn2.msky130_fd_pr__nfet_g5v0d10v5[gds]
+echo "switch decoder m.xdut.xdecoder.xinb.xmn2.msky130_fd_pr__nfet_g5v0d10v5 $&gds rprobe_inb2" >> switch_op.txt
+let gds = @m.xdut.xdecoder.xin.xmn.msky130_fd_pr__nfet_g5v0d10v5[gds]
+echo "switch decoder m.xdut.xdecoder.xin.xmn.msky130_fd_pr__nfet_g5v0d10v5 $&gds rprobe_in" >> switch_op.txt
+let gds = @m.xdut.xdecoder.xoutb.xmn3.msky130_fd_pr__nfet_g5v0d10v5[gds]
+echo "switch decoder m.xdut.xdecoder.xoutb.xmn3.msky130_fd_pr__nfet_g5v0d10v5 $&gds rprobe_outb3" >> switch_op.txt
+let gds = @m.xdut.xdecoder.xoutb.xmn1.msky130_fd_pr__nfet_g5v0d10v5[gds]
+echo "switch decoder m.xdut.xdecoder.xoutb.xmn1.msky130_fd_pr__nfet_g5v0d10v5 $&gds rprobe_outb1" >> switch_op.txt
+let gds = @m.xdut.xdecoder.xout.xmn.msky130_fd_pr__nfet_g5v0d10v5[gds]
+echo "switch decoder m.xdut.xdecoder.xout.xmn.msky130_fd_pr__nfet_g5v0d10v5 $&gds rprobe_out" >> switch_op.txt
+let gds = @m.xdut.xdecoder.xpd.xmn.msky130_fd_pr__nfet_g5v0d10v5[gds]
+echo "switch decoder m.xdut.xdecoder.xpd.xmn.msky130_fd_pr__nfet_g5v0d10v5 $&gds rprobe_pd" >> switch_op.txt
 
 * NOISE BY DEVICE
 noise v(out) vref dec 50 10 1meg 1

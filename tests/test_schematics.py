@@ -15,14 +15,6 @@ def test_committed_schematics_match_their_sources():
     assert result.returncode == 0, result.stderr
 
 
-def test_committed_decoder_table_matches_its_gate_list():
-    result = subprocess.run(
-        [sys.executable, str(ROOT / "scripts" / "make_decoder_table.py"), "--check"],
-        capture_output=True, text=True,
-    )
-    assert result.returncode == 0, result.stderr
-
-
 def test_every_device_note_reaches_the_schematic():
     for source in sorted((ROOT / "xschem" / "src").glob("*.toml")):
         block = make_schematics.load(source)

@@ -1,0 +1,61 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {mf_inv_late: inverter that falls fast and rises late} -160 -260 0 0 0.4 0.4 {}
+N -160 -160 40 -160 {lab=VDD}
+N -160 160 40 160 {lab=VSS}
+N 20 -110 20 -160 {lab=VDD}
+N 20 -80 40 -80 {lab=VDD}
+N 40 -80 40 -160 {lab=VDD}
+N 20 -50 20 0 {lab=Y}
+N 20 0 20 50 {lab=Y}
+N 20 0 260 0 {lab=Y}
+N 20 110 20 160 {lab=VSS}
+N 20 80 40 80 {lab=VSS}
+N 40 80 40 160 {lab=VSS}
+N -20 -80 -20 0 {lab=A}
+N -20 0 -20 80 {lab=A}
+N -160 0 -20 0 {lab=A}
+C {iopin.sym} -160 -160 0 1 {name=p1 lab=VDD}
+C {iopin.sym} -160 160 0 1 {name=p2 lab=VSS}
+C {ipin.sym} -160 0 0 0 {name=p3 lab=A}
+C {opin.sym} 260 0 0 0 {name=p4 lab=Y}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -80 0 0 {name=MP
+W=1
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+T {1/2
+weak and long, so the
+other switch is
+released late} 130 -100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 80 0 0 {name=MN
+W=4
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+T {4/0.5
+strong pull-down, trips
+at 0.8 to 1.0 V, so the
+switch is off first} 130 60 0 0 0.2 0.2 {}
