@@ -5,14 +5,14 @@ CONFIG := signoff/matin_follower.toml
 CONFIGS := signoff/matin_follower.toml signoff/mf_core.toml
 LEAVES := mf_bias mf_stage1 mf_stage2 mf_comp mf_switch mf_decoder
 GATES := mf_inv_min mf_inv_drive mf_inv_late mf_nand2 mf_nand3 mf_nand4
-NETLISTS := $(foreach leaf,$(LEAVES),build/xschem/$(leaf).spice)
+NETLISTS := $(foreach leaf,$(LEAVES) $(GATES),build/xschem/$(leaf).spice)
 CELLS := build/netlist/mf_bias.spice build/netlist/mf_core.spice \
 	build/netlist/mf_switch.spice build/netlist/mf_decoder.spice
 XSCHEM_HOME := $(CURDIR)/build/home
 XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all install netlists schematics layout layout-plot characterise plots records test pytest signoff clean
+.PHONY: all install netlists layout layout-plot characterise plots records test pytest signoff clean
 .DELETE_ON_ERROR:
 .SECONDARY: $(NETLISTS)
 
@@ -39,10 +39,7 @@ build/netlist/%.spice: build/xschem/%.spice
 	@mkdir -p build/netlist
 	cp $< $@
 
-netlists: $(CELLS)
-
-schematics:
-	$(PYTHON) scripts/make_schematics.py
+netlists: $(CELLS) $(NETLISTS)
 
 # LAYOUT
 # Magic reads the script and quits; a script error leaves no GDS, which fails the rule.
