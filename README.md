@@ -88,10 +88,9 @@ The project needs `signoff`, the sign-off tool installed on the machine. Only it
 
 | Folder | Contents |
 |---|---|
-| xschem/src | The leaf cells as device tables, one file a block, with the reason for each size. The decoder's table is typed out from its gate list by scripts/make_decoder_table.py |
-| xschem | The xschem schematics and symbols, generated from xschem/src by scripts/make_schematics.py |
+| xschem | The leaf cells as xschem schematics and symbols, kept by hand, with each device's size and the reason for it written beside the device. The decoder is drawn from six gate leaves (mf_inv_min, mf_inv_drive, mf_inv_late, mf_nand2, mf_nand3, mf_nand4) |
 | spice | mf_core and the top level, hand-written, with the wire loads between blocks |
 | benches | One ngspice deck a bench |
-| scripts | Measurement scripts that benches call, the generator, and the make helpers |
+| scripts | Measurement scripts that benches call, the plot scripts and the make helpers |
 | signoff | The sign-off configuration, its locked limits and the pending list |
 | doc | The design review and the notes on design failures |
