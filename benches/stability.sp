@@ -35,24 +35,6 @@ iprobe 0 out dc 0 ac 0
 set num_threads=1
 save out sense i(vprobe)
 
-* COMPENSATION ZERO
-* z = 1/(2 pi Cc (Rz - 1/gm6)), with Rz the kit's head and body resistors and
-* Cc the MIM element as the corner sets them, taken at the operating point.
-* The post script divides z by the loop's unity-gain frequency for z_over_gbw.
-op
-let gm6 = @m.xdut.xcore.x2.xm6.msky130_fd_pr__nfet_g5v0d10v5[gm]
-let rz = @r.xdut.xcore.x3.xrz.x0.rhead[resistance] + @r.xdut.xcore.x3.xrz.x0.rbody[resistance]
-let cc = @c.xdut.xcore.x3.xcc.c1[capacitance]
-print gm6 rz cc > tian_op.txt
-
-* PAIR OPERATING POINT
-let pair_gm = @m.xdut.xcore.x1.xm1a.msky130_fd_pr__pfet_g5v0d10v5[gm]
-let pair_id = @m.xdut.xcore.x1.xm1a.msky130_fd_pr__pfet_g5v0d10v5[id]
-let pair_gm_id = pair_gm/abs(pair_id)
-let pair_gm_us = pair_gm*1e6
-echo "pair_gm_us = $&pair_gm_us"
-echo "pair_gm_id = $&pair_gm_id"
-
 * VOLTAGE AND CURRENT INJECTION
 ac dec 40 10 1g
 alter @vprobe[acmag] = 0

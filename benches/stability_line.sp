@@ -68,19 +68,6 @@ iprobe_far 0 line_end_far dc 0 ac 0
 set num_threads=1
 save out sense i(vprobe) line_end_far sense_far i(vprobe_far)
 
-* COMPENSATION ZERO
-* As in the stability bench, z = 1/(2 pi Cc (Rz - 1/gm6)) from the operating
-* point, over the loop's unity-gain frequency for z_over_gbw.
-op
-let gm6 = @m.xdut.xcore.x2.xm6.msky130_fd_pr__nfet_g5v0d10v5[gm]
-let rz = @r.xdut.xcore.x3.xrz.x0.rhead[resistance] + @r.xdut.xcore.x3.xrz.x0.rbody[resistance]
-let cc = @c.xdut.xcore.x3.xcc.c1[capacitance]
-print gm6 rz cc > tian_near_op.txt
-let gm6 = @m.xdut_far.xcore.x2.xm6.msky130_fd_pr__nfet_g5v0d10v5[gm]
-let rz = @r.xdut_far.xcore.x3.xrz.x0.rhead[resistance] + @r.xdut_far.xcore.x3.xrz.x0.rbody[resistance]
-let cc = @c.xdut_far.xcore.x3.xcc.c1[capacitance]
-print gm6 rz cc > tian_far_op.txt
-
 * VOLTAGE AND CURRENT INJECTION
 ac dec 40 10 1g
 alter @vprobe[acmag] = 0

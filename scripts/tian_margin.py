@@ -160,23 +160,32 @@ def figure_names(tag):
     }
 
 
-def measure_probe(directory, stem, tag):
+def measure_probe(directory, stem, tag, zero=False, poles=()):
     columns = read_columns(os.path.join(directory, f"{stem}.txt"), AC_COLUMNS)
-    operating = read_values(os.path.join(directory, f"{stem}_op.txt"), OP_NAMES)
+    operating = {}
+    if zero or poles:
+        wanted = (OP_NAMES if zero else ()) + tuple(poles)
+        operating = read_values(os.path.join(directory, f"{stem}_op.txt"), wanted)
     gains = [
         tian_gain(complex(vr, vi), complex(sr, si), complex(ir, ii))
         for vr, vi, sr, si, ir, ii in zip(*(columns[name] for name in AC_COLUMNS[1:]))
     ]
     result = margins(columns["frequency"], gains)
-    zero = zero_frequency(operating["gm6"], operating["rz"], operating["cc"])
     names = figure_names(tag)
     lines = [
         f"{names['pm']} = {result['pm_deg']:.3f}",
         f"{names['gm']} = {result['gm_db']:.3f}",
         f"{names['ugf']} = {result['ugf_hz'] / 1e6:.5g}",
-        f"{names['zero']} = {zero / 1e6:.5g}",
-        f"{names['ratio']} = {zero / result['ugf_hz']:.4g}",
     ]
+    if zero:
+        frequency = zero_frequency(operating["gm6"], operating["rz"], operating["cc"])
+        lines.append(f"{names['zero']} = {frequency / 1e6:.5g}")
+        lines.append(f"{names['ratio']} = {frequency / result['ugf_hz']:.4g}")
+    for pole in poles:
+        if operating[pole] <= 0:
+            raise MeasureError(f"{stem}_op.txt: {pole} must be positive, not {operating[pole]:g}")
+        suffix = f"_{tag}" if tag else ""
+        lines.append(f"{pole}_over_gbw{suffix} = {operating[pole] / result['ugf_hz']:.4g}")
     if not result["gm_found"]:
         top = columns["frequency"][-1]
         lines.append(f"note: {stem} phase stays above -180 deg up to {top:.3g} Hz, "
@@ -187,7 +196,12 @@ def measure_probe(directory, stem, tag):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Phase and gain margin from a Tian loop-break probe.")
     parser.add_argument("probes", nargs="+", metavar="STEM[:TAG]",
-                        help="STEM.txt and STEM_op.txt as the deck writes them; TAG goes into the figure names")
+                        help="STEM.txt as the deck writes it; TAG goes into the figure names")
+    parser.add_argument("--zero", action="store_true",
+                        help="also print the compensation zero and its ratio to the unity-gain "
+                             "frequency, from gm6, rz and cc in STEM_op.txt")
+    parser.add_argument("--pole", action="append", default=[], metavar="NAME",
+                        help="also print NAME_over_gbw, with NAME a frequency in Hz in STEM_op.txt")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"),
                         help="run folder (default: $SIGNOFF_DIR)")
     arguments = parser.parse_args(argv)
@@ -198,7 +212,7 @@ def main(argv=None):
         lines = []
         for probe in arguments.probes:
             stem, _, tag = probe.partition(":")
-            lines += measure_probe(arguments.dir, stem, tag)
+            lines += measure_probe(arguments.dir, stem, tag, arguments.zero, arguments.pole)
     except MeasureError as error:
         print(f"tian_margin: {error}", file=sys.stderr)
         return 1

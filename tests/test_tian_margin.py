@@ -25,7 +25,7 @@ def probe_readings(loop_gain, frequency, driver_impedance, load_impedance):
     return vout, vsense, iprobe
 
 
-def write_probe(folder, stem, loop, gm6=3e-3, rz=2000.0, cc=8e-12, points=40):
+def write_probe(folder, stem, loop, gm6=3e-3, rz=2000.0, cc=8e-12, points=40, extra=None):
     rows = []
     for step in range(8 * points + 1):
         frequency = 10 ** (1 + step / points)
@@ -39,6 +39,8 @@ def write_probe(folder, stem, loop, gm6=3e-3, rz=2000.0, cc=8e-12, points=40):
             handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
     with open(folder / f"{stem}_op.txt", "w") as handle:
         handle.write(f"gm6 = {gm6:.10e}\nrz = {rz:.10e}\ncc = {cc:.10e}\n")
+        for name, value in (extra or {}).items():
+            handle.write(f"{name} = {value:.10e}\n")
 
 
 def two_pole(s):
@@ -89,7 +91,7 @@ def test_three_pole_gain_margin(tmp_path, capsys):
 
 def test_zero_over_unity_frequency(tmp_path, capsys):
     write_probe(tmp_path, "tian", two_pole, gm6=2.5e-3, rz=1900.0, cc=8e-12)
-    code, captured = run(tmp_path, "tian", capsys=capsys)
+    code, captured = run(tmp_path, "--zero", "tian", capsys=capsys)
     zero = 1 / (2 * math.pi * 8e-12 * (1900.0 - 400.0))
     values = figures(captured.out)
     assert code == 0
@@ -100,12 +102,38 @@ def test_zero_over_unity_frequency(tmp_path, capsys):
 def test_tagged_probes_keep_their_own_figures(tmp_path, capsys):
     write_probe(tmp_path, "tian_near", two_pole)
     write_probe(tmp_path, "tian_far", three_pole)
-    code, captured = run(tmp_path, "tian_near", "tian_far:far", capsys=capsys)
+    code, captured = run(tmp_path, "--zero", "tian_near", "tian_far:far", capsys=capsys)
     values = figures(captured.out)
     assert code == 0
     assert values["pm_deg"] == pytest.approx(45.0, abs=0.2)
     assert values["gm_far_db"] == pytest.approx(12.04, abs=0.1)
     assert values["pm_far_deg"] > 40 and "ugf_far_mhz" in values and "z_over_gbw_far" in values
+
+
+def test_pole_over_unity_frequency(tmp_path, capsys):
+    write_probe(tmp_path, "tian", two_pole, extra={"mirror_pole": 45e6})
+    code, captured = run(tmp_path, "--pole", "mirror_pole", "tian", capsys=capsys)
+    values = figures(captured.out)
+    assert code == 0
+    assert values["mirror_pole_over_gbw"] == pytest.approx(4.5, rel=0.01)
+    assert "z_mhz" not in values
+
+
+def test_tagged_pole_keeps_its_tag(tmp_path, capsys):
+    write_probe(tmp_path, "tian_far", two_pole, extra={"mirror_pole": 25e6})
+    code, captured = run(tmp_path, "--pole", "mirror_pole", "tian_far:far", capsys=capsys)
+    assert code == 0
+    assert figures(captured.out)["mirror_pole_over_gbw_far"] == pytest.approx(2.5, rel=0.01)
+
+
+def test_margins_alone_need_no_operating_point(tmp_path, capsys):
+    write_probe(tmp_path, "tian", two_pole)
+    (tmp_path / "tian_op.txt").unlink()
+    code, captured = run(tmp_path, "tian", capsys=capsys)
+    values = figures(captured.out)
+    assert code == 0
+    assert values["pm_deg"] == pytest.approx(45.0, abs=0.2)
+    assert not {"z_mhz", "z_over_gbw"} & set(values)
 
 
 def test_driver_impedance_is_removed():
@@ -163,7 +191,30 @@ def test_missing_file_fails(tmp_path, capsys):
 def test_missing_operating_point_fails(tmp_path, capsys):
     write_probe(tmp_path, "tian", two_pole)
     (tmp_path / "tian_op.txt").write_text("gm6 = 3e-3\nrz = 2000\n")
-    code, captured = run(tmp_path, "tian", capsys=capsys)
+    code, captured = run(tmp_path, "--zero", "tian", capsys=capsys)
+    assert code == 1 and captured.out == ""
+
+
+@pytest.mark.parametrize("option", [["--zero"], ["--pole", "mirror_pole"]])
+def test_absent_operating_point_fails_when_asked(tmp_path, capsys, option):
+    write_probe(tmp_path, "tian", two_pole, extra={"mirror_pole": 45e6})
+    (tmp_path / "tian_op.txt").unlink()
+    code, captured = run(tmp_path, *option, "tian", capsys=capsys)
+    assert code == 1 and captured.out == ""
+
+
+@pytest.mark.parametrize("value", ["-45e6", "0", "fast"])
+def test_bad_pole_fails(tmp_path, capsys, value):
+    write_probe(tmp_path, "tian", two_pole)
+    with open(tmp_path / "tian_op.txt", "a") as handle:
+        handle.write(f"mirror_pole = {value}\n")
+    code, captured = run(tmp_path, "--pole", "mirror_pole", "tian", capsys=capsys)
+    assert code == 1 and captured.out == ""
+
+
+def test_pole_absent_from_operating_point_fails(tmp_path, capsys):
+    write_probe(tmp_path, "tian", two_pole)
+    code, captured = run(tmp_path, "--pole", "mirror_pole", "tian", capsys=capsys)
     assert code == 1 and captured.out == ""
 
 
