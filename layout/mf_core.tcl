@@ -302,12 +302,15 @@ place $pulldown_cell m8 $x8 $y8
 set w8 [dict get $pulldown w]
 drop [strip $x8 $pulldown 1] $y8 0.5
 rect m2 [expr {[strip $x8 $pulldown 1] - 0.25}] [expr {$y8 - 0.25}] [expr {[strip $x8 $pulldown 1] + 0.25}] [lindex $n1_line 1]
-rect m1 53.0 [expr {$y8 - 0.4}] [expr {[strip $x8 $pulldown 0] + 0.115}] [expr {$y8 + 0.4}]
+# The tap ring and the VSS strap beside it follow M8's channel length.
+set pd_left [expr {[strip $x8 $pulldown 0] - 1.105}]
+set pd_right [expr {[strip $x8 $pulldown 1] + 1.105}]
+rect m1 $pd_left [expr {$y8 - 0.4}] [expr {[strip $x8 $pulldown 0] + 0.115}] [expr {$y8 + 0.4}]
 set pd_top [expr {$y8 - $w8 / 2.0 - 0.16}]
 via via1 [expr {$x8 - 0.25}] [expr {$pd_top - 0.74}] [expr {$x8 + 0.25}] $pd_top
 rect m2 [expr {$x8 - 0.25}] -11.0 [expr {$x8 + 0.25}] $pd_top
 port_label PD m2 [expr {$x8 - 0.25}] -11.0 [expr {$x8 + 0.25}] -10.5 7
-ring p 53.0 [expr {$pd_top - 1.34}] 56.0 [expr {$y8 + $w8 / 2.0 + 1.5}]
+ring p $pd_left [expr {$pd_top - 1.34}] $pd_right [expr {$y8 + $w8 / 2.0 + 1.5}]
 
 # NULLING RESISTOR
 set yr 17.5
@@ -321,7 +324,8 @@ set nx_y [climb $x8 [expr {$yr + $rz_end - 0.6}] 3]
 # VSS
 rect m1 -1.39 -11.0 [expr {$x6 + 14.545}] -10.2
 rect m1 -1.39 -10.2 44.79 -9.3
-rect m1 52.5 -11.0 53.0 [expr {$yr - $rz_l / 2.0 - 3.2}]
+rect m1 [expr {$pd_left - 0.5}] -11.0 $pd_left [expr {$pd_top - 1.34}]
+rect m1 52.5 [expr {$y8 + $w8 / 2.0 + 1.5}] 53.0 [expr {$yr - $rz_l / 2.0 - 3.2}]
 port_label VSS m1 -1.39 -11.0 0.61 -10.5 2
 
 # SECOND STAGE LOAD M7
