@@ -1,0 +1,81 @@
+MATIN-FOLLOWER charge into OUT on entry to and exit from mode 11, OUT held at 0.95 V
+
+.include ../spice/matin_follower.spice
+
+* SUPPLIES AND BIAS
+vdd vdd 0 {vdd}
+vbias_supply vbias 0 3.3
+ibias vbias ibias dc 5u
+
+* TM PINS
+* Both pins rise at 2 us (00 to 11) and fall at 12 us (11 to 00).
+vtm tm_source 0 pwl(0 0 2u 0 2.002u {vdd} 12u {vdd} 12.002u 0)
+rtm1 tm_source tm1 1k
+rtm0 tm_source tm0 1k
+
+* REFERENCE
+vref vref_source 0 dc 0.95
+rref vref_source vref 1k
+
+* TEST BUS
+vatb atb_level 0 0.95
+ratb atb_level atb 1k
+
+* HELD OUTPUT
+* Another driver holds the line at 0.95 V through 1 kOhm while the buffer is off.
+* The 20 pF of line load stays on OUT.
+vhold hold 0 dc 0.95
+rhold hold out 1k
+cload out 0 20p
+
+xdut vdd 0 vref ibias tm1 tm0 out out atb matin_follower
+
+.control
+set num_threads=1
+save v(out) i(vhold) v(xdut.xcore.n1)
+tran 2n 22u
+
+* RESTING LEVELS
+* The buffer's offset against the holding source draws a steady current in mode 00,
+* so each change is counted against the current and level where it ends up.
+meas tran rest_off avg i(vhold) from=11u to=12u
+meas tran rest_on avg i(vhold) from=21u to=22u
+meas tran level_off avg v(out) from=11u to=12u
+meas tran level_on avg v(out) from=21u to=22u
+
+* CHARGE FROM THE BUFFER INTO THE LINE
+* i(vhold) is positive when current leaves OUT for the holding source, so a positive
+* charge is one that the buffer pushes onto the line.
+let entry_window = (time ge 2u) * (time lt 12u)
+let exit_window = time ge 12u
+let entry_charge = integ((i(vhold) - rest_off) * entry_window)
+let exit_charge = integ((i(vhold) - rest_on) * exit_window)
+let q_entry_pc = entry_charge[length(time) - 1] * 1e12
+let q_exit_pc = exit_charge[length(time) - 1] * 1e12
+echo "q_entry_pc = $&q_entry_pc"
+echo "q_exit_pc = $&q_exit_pc"
+
+* PEAK DEVIATION
+* Signed, against the level that OUT settles to after each change.
+let entry_deviation = (v(out) - level_off) * entry_window
+let exit_deviation = (v(out) - level_on) * exit_window
+let entry_peak_mv = vecmax(entry_deviation) * 1e3
+let entry_dip_mv = vecmin(entry_deviation) * 1e3
+let exit_peak_mv = vecmax(exit_deviation) * 1e3
+let exit_dip_mv = vecmin(exit_deviation) * 1e3
+echo "entry_peak_mv = $&entry_peak_mv"
+echo "entry_dip_mv = $&entry_dip_mv"
+echo "exit_peak_mv = $&exit_peak_mv"
+echo "exit_dip_mv = $&exit_dip_mv"
+
+* N1 CLAMP
+meas tran n1_on avg v(xdut.xcore.n1) from=21u to=22u
+meas tran n1_low when v(xdut.xcore.n1)=0.1 fall=1 from=2u to=12u
+meas tran n1_back when v(xdut.xcore.n1)='0.9*n1_on' rise=1 from=12u to=22u
+let n1_fall_us = (n1_low - 2u) * 1e6
+let n1_rise_us = (n1_back - 12u) * 1e6
+echo "n1_fall_us = $&n1_fall_us"
+echo "n1_rise_us = $&n1_rise_us"
+.endc
+
+.end
