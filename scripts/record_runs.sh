@@ -2,51 +2,70 @@
 # Runs the design-review records that no row gates, and keeps their logs in build/records.
 set -euo pipefail
 config=signoff/matin_follower.toml
-out=build/records
+out=$(pwd)/build/records
 rm -rf "$out"
 mkdir -p "$out"
 
+# signoff sim exits non-zero when any printed row is missed. Every record still runs,
+# and the script fails at the end so that a miss or a broken run is never passed over.
+missed=()
+record() {
+    local name=$1
+    shift
+    echo "record $name"
+    if ! signoff sim --out "$out/$name" -j 2 "$@" > "$out/$name.log" 2>&1; then
+        missed+=("$name")
+    fi
+}
+
 # SWITCH ON-RESISTANCE
-for corner in tt ss_cold ss_hot ff_hot; do
-    signoff sim --out "$out/switch_ron_$corner" "$config" switch_ron --corner "$corner" \
-        > "$out/switch_ron_$corner.log" 2>&1
-done
+record switch_ron "$config" switch_ron --corner tt,ss_cold,ss_hot,ff_hot
 
 # MODE CHANGES WITH PIN SKEW
-for corner in tt ss_cold ff_hot; do
-    signoff sim --out "$out/decode_skew_$corner" "$config" decode_skew --corner "$corner" \
-        > "$out/decode_skew_$corner.log" 2>&1
-done
+record decode_skew "$config" decode_skew --corner tt,ss_cold,ff_hot
 
-# SYSTEMATIC OFFSET
-# The offset row draws mismatch; with no samples the bench gives the systematic part.
-signoff sim --out "$out/offset_tt" "$config" offset --corner tt --samples 0 > "$out/offset_tt.log" 2>&1
+# MODE 11 ENTRY AND EXIT ON A HELD OUTPUT
+record pd_charge "$config" pd_charge --corner ss_cold,ff_hot
 
 # SETTLING AT THE SLOW HOT CORNER
-signoff sim --out "$out/settle_ss_hot" "$config" settle --corner ss_hot > "$out/settle_ss_hot.log" 2>&1
+record settle_ss_hot "$config" settle --corner ss_hot
+
+# CROSSINGS
+record crossings records/crossings.toml stability settle noise supply \
+    --corner ff_hot_low_supply,ss_cold_high_supply,tt_cold,tt_hot,ss_cold_passives_low,ff_hot_passives_high
+
+# MISMATCH AT THE EXTREME CORNERS
+record offset_mismatch "$config" offset --corner ss_cold,ff_hot
+record track_mismatch records/mismatch.toml track --corner ss_cold,ff_hot
+record stability_mismatch records/mismatch.toml stability --corner ff_hot
 
 # WHAT THE ZERO CARRIES
-# A copy of the project with Rz cut from 3.5 um to 1 um, which moves the zero out to
-# more than 10 GBW, against the same bench.
-copy=$out/rz_short
+# A copy of the project with Rz cut from 5.38 um to 1 um, which puts it near 1/gm6 and
+# the zero beyond 10 GBW, against the same benches. The extraction would not see a
+# schematic edit, so both sides run on the schematic.
+copy=$out/rz_short_project
 mkdir -p "$copy"
 git ls-files | tar -cf - -T - | tar -xf - -C "$copy"
-sed -i 's/^L = 3.5$/L = 1/' "$copy/xschem/src/mf_comp.toml"
-grep -q '^L = 1$' "$copy/xschem/src/mf_comp.toml" || { echo "record: Rz edit did not apply" >&2; exit 1; }
+if [ "$(grep -c '^L=5.38$' "$copy/xschem/mf_comp.sch")" != 1 ]; then
+    echo "record rz_short: no single RZ line L=5.38 in xschem/mf_comp.sch" >&2
+    exit 1
+fi
+sed -i 's/^L=5.38$/L=1/' "$copy/xschem/mf_comp.sch"
 (
     cd "$copy"
-    python3 scripts/make_schematics.py mf_comp
     make --no-print-directory netlists > netlists.log 2>&1
-    for corner in tt ff_hot; do
-        signoff sim --out build/stability_$corner "$config" stability --corner "$corner" \
-            > "../rz_short_stability_$corner.log" 2>&1
-    done
+    grep -q 'XRZ .* L=1 ' build/netlist/mf_core.spice
 )
-for corner in tt ff_hot; do
-    signoff sim --out "$out/stability_$corner" "$config" stability --corner "$corner" \
-        > "$out/stability_$corner.log" 2>&1
-done
+cd "$copy"
+record rz_short "$config" stability loop_op --corner tt,ff_hot --schematic
+cd - > /dev/null
+record rz_baseline "$config" stability loop_op --corner tt,ff_hot --schematic
 
+# SUMMARY
 for log in "$out"/*.log; do
-    grep -E '^(decode_skew|settle|stability|switch_ron|offset) ' "$log" | sed "s|^|$(basename "$log" .log): |"
+    grep -E '^(row |[a-z_]+ [a-z_0-9]+[ :])' "$log" | sed "s|^|$(basename "$log" .log): |" || true
 done
+if [ ${#missed[@]} -gt 0 ]; then
+    echo "records with a missed row or a failed run: ${missed[*]}" >&2
+    exit 1
+fi
