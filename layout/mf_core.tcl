@@ -9,7 +9,7 @@ set diode {w 5 l 2 nf 1}
 set pullup {w 1 l 0.5 nf 1}
 set driver {w 20 l 1 nf 20}
 set load {w 5 l 2 nf 12}                ;# one of three rows of M7
-set pulldown {w 1 l 0.5 nf 1}           ;# M8
+set pulldown {w 1 l 3 nf 1}             ;# M8
 set rz_l 5.38
 set cc_side 21
 

@@ -67,7 +67,7 @@ T {180/2 nf=36
 diode, 180 uA} 55 -65 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} -220 240 0 0 {name=M8
 W=1
-L=0.5
+L=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -79,6 +79,7 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-T {1/0.5
+T {1/3
 holds N1 low in power-down,
-small to spare N1} -165 275 0 0 0.2 0.2 {}
+long so N1 falls over 0.3 us
+and OUT dips half as far} -165 275 0 0 0.2 0.2 {}
