@@ -15,7 +15,7 @@ The first stage is on the left, the second stage in the middle and the compensat
 - The input pair is one row of eight units of 60/1 um (four fingers each) in the order A B B A A B B A, where A is M1 (gate INP) and B is M2 (gate INN). A one-finger dummy sits at each end with its gate, source and drain on TAIL. The row has its own n-well and n-tap ring on TAIL.
 - The mirror is one row below the pair, ten units of 15/3 um in the order dummy M3 M4 M4 M3 M3 M4 M4 M3 dummy. The dummies have gate, source and drain on VSS, so LVS drops them. A p-tap ring on VSS surrounds the row.
 - The tail M5, the VBP diode and the power-down pull-up sit above the pair in a VDD n-well with its own ring. TAIL comes down to the pair on metal3 at the row centre.
-- M6 (twenty fingers of 20/1 um) sits beside the mirror, and Rz and M8 stand in the gap between the first stage and M6, each in its own p-tap ring. M7 is three rows of twelve fingers above M6 in a VDD n-well.
+- M6 (twenty fingers of 20/1 um) sits beside the mirror, and Rz and M8 (1/3 um) stand in the gap between the first stage and M6, each in its own p-tap ring. The ring and the VSS strap around M8 are sized from its channel length in the script. M7 is three rows of twelve fingers above M6 in a VDD n-well.
 - Cc is a 3 by 3 array of 21 by 21 um MIM units beside the second stage. One metal3 sheet joins the bottom plates on OUT, and a metal4 bar above the array joins the top plates on NX.
 
 In each row the sources and drains are strapped by metal2 bands that run across every finger, with a via only where the finger belongs to the band's net. The gates of one unit are joined by a metal1 bar over their contacts (top for A, bottom for B), and each bar drops to the INP or INN line.
@@ -67,7 +67,7 @@ Benches can probe N1 and MIR on the extraction (``v(xdut.xcore.n1)``, ``v(xdut.x
 Results
 -------
 
-Figures are from ``signoff run signoff/mf_core.toml`` on the extracted layout. DRC finds no error in the KLayout deck or in Magic's full rules, and LVS matches 24 devices and 8 ports. The extraction adds 1091 fF of wiring capacitance, of which 375 fF lies between OUT and NX, in parallel with Cc.
+Figures are from ``signoff run signoff/mf_core.toml`` on the extracted layout, with wire resistance (``parasitics = "rc"``). DRC finds no error in the KLayout deck or in Magic's full rules, and LVS matches 24 devices and 8 ports. The extraction adds 1092 fF of wiring capacitance, of which about 375 fF lies between OUT and NX in parallel with Cc, and 3863 wire resistors. The cell covers 11781 um2.
 
 Phase margin of the core alone as a follower (core_stability, Tian probe), in degrees:
 
@@ -79,23 +79,23 @@ Phase margin of the core alone as a follower (core_stability, Tian probe), in de
      - 20 pF
      - 50 pF
    * - tt
-     - 93.1
+     - 93.3
      - 86.0
-     - 73.7
+     - 73.4
    * - ss_cold
-     - 99.7
+     - 100.0
      - 93.6
-     - 82.4
+     - 82.1
    * - ss_hot
-     - 94.0
+     - 94.2
      - 87.9
-     - 76.9
+     - 76.7
    * - ff_hot
-     - 88.2
+     - 88.3
      - 80.3
-     - 67.4
+     - 67.1
 
-The whole-buffer stability bench gives 73.3 deg at tt and 50 pF on the schematic and 73.7 deg with the extracted core.
+The whole-buffer stability bench gives 73.3 deg at tt and 50 pF on the schematic and 73.4 deg with the extracted core (``signoff sim signoff/matin_follower.toml stability --corner tt``, with and without ``--schematic``).
 
 Planted fault
 -------------

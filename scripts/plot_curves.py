@@ -16,7 +16,7 @@ import tian_margin  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build" / "characterise" / "spec"
 IMAGES = ROOT / "doc" / "img"
-SOURCE = "schematic, tt, from make (signoff sim --corner tt)"
+SOURCE = "extracted mf_core, tt, from make (signoff sim --corner tt)"
 
 
 def loop_gain():
