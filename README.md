@@ -2,7 +2,7 @@
 
 MATIN-FOLLOWER is a low-noise unity-gain reference buffer for the SAR ADC and comparator bank of a mixed-signal microcontroller on SKY130. It copies an on-chip reference of 0.6 to 1.3 V onto a distributed load of 5 to 50 pF from a 3.15 to 3.45 V supply, over -40 to 85 C. Every transistor is a 5 V device (g5v0d10v5). A transmission-gate bank with its own static decoder connects the buffer to the analog test bus (ATB) for the production tester.
 
-The amplifier is a two-stage Miller design. A PMOS pair in its own n-well, with an NMOS mirror load, drives an NMOS common-source stage with a PMOS current-source load. The nulling resistor (res_high_po) is sized above 1/gm6 so that the compensation zero sits in the left half-plane at three times the GBW or more. That zero holds the phase margin over the 10:1 load range with one 8 pF MIM capacitor.
+The amplifier is a two-stage Miller design. A PMOS pair in its own n-well, with an NMOS mirror load, drives an NMOS common-source stage with a PMOS current-source load. The nulling resistor (res_high_po) is sized above 1/gm6 so that the compensation zero sits in the left half-plane at three times the GBW or more. That zero holds the phase margin over the 10:1 load range with one 8 pF MIM capacitor, drawn as nine units.
 
 ```
                  IBIAS (5 uA in)
@@ -19,33 +19,52 @@ The amplifier is a two-stage Miller design. A PMOS pair in its own n-well, with 
 
 ## Results
 
-All figures below are from the schematic, at the typical corner (tt, 3.3 V, 27 C, except where a row sets its own temperature), taken from `signoff run signoff/matin_follower.toml` as CI runs it on this tree. That run also covers ss_cold, ss_hot and ff_hot; the worst corner of each row is in the last column. No figure here comes from an extracted layout or from the model, neither of which exists yet.
+The amplifier core mf_core is drawn and extracted (see Layout below). mf_bias, mf_switch and mf_decoder are simulated from their schematics with their wire loads. Each figure names its run:
 
-| Row | Limit | tt | Worst over the four corners |
-|---|---|---|---|
-| Tracking error after 0.6 to 1.3 V steps | at most 5000 uV | 1057 uV | 1655 uV (ff_hot) |
-| Phase margin, 5 / 20 / 50 pF | at least 50 deg | 94.3 / 86.8 / 73.9 deg | 67.6 deg (ff_hot, 50 pF) |
-| Settling to 0.5 mV into 20 pF, vbase 0.6 / 1.2 V | at most 500 ns | 217 / 220 ns | 298 ns (ss_hot, 1.2 V) |
-| Noise density at 100 kHz, vbase 0.6 / 0.95 / 1.3 V | at most 40 nV/rtHz | 17.4 / 17.5 / 17.6 nV/rtHz | 20.4 nV/rtHz (ss_hot, 1.3 V) |
-| Output error span, 0.6 to 1.3 V | at most 1000 uV | 218 uV | 389 uV (ff_hot) |
-| Offset sigma, 30 mismatch samples | at most 2.5 mV | 1.23 mV | typical only |
-| Supply current at 3.3 V and 27 C, vbase 0.6 / 1.3 V | at most 260 uA | 214.4 / 210.0 uA | 227.6 uA (ss models, 0.6 V) |
-| Power-down current at 85 C, TM pins included | at most 1000 nA | 0.84 nA | 2.04 nA (ff_hot) |
-| Mode 01 ATB settling, 100 pF tester load | at most 20 us | 7.69 us | 9.12 us (ss_hot, 50 pF, 1.2 V) |
-| Mode 10 settling from the ATB | at most 20 us | 0.58 us | 0.61 us (ss_hot) |
-| Mode 10 step error | at most 1000 uV | 42.8 uV | 72.3 uV (ff_hot) |
-| Mode 11 output leakage at 85 C | at most 100 nA | 1.43 nA | 2.33 nA (ff_hot) |
-| Decoder outputs against the truth table | 0 errors | 0 | 0 |
-| Phase margin with 500 ohm of distributed line, SENSE at the pins | at least 50 deg | 76.4 deg (50 pF) | 70.5 deg (ff_hot, 50 pF) |
-| Integrated noise, 10 Hz to 1 MHz (stretch, estimate from .noise) | at most 40 uVrms | 17.2 uVrms | 20.0 uVrms (ss_hot) |
-| PSRR at 100 kHz (stretch) | at least 40 dB | 81.8 dB | 71.5 dB (ss_hot) |
+- Schematic: ``signoff sim signoff/matin_follower.toml BENCHES --corner C --schematic`` at each of the four corners, with every cell from its schematic. The worst of the four is given.
+- Extracted, tt: the same benches at tt with mf_core extracted, as ``make`` runs them.
+- Extracted, worst: ``signoff run signoff/matin_follower.toml``, the CI run, at tt, ss_cold, ss_hot and ff_hot with mf_core extracted (wire resistance and capacitance).
+
+The typical corner is tt at 3.3 V and 27 C, except where a row sets its own temperature. signoff words each row as "met on the schematic" while any cell is a schematic; its closing line names the cells that were. No figure here comes from the model, which does not exist yet.
+
+| Row | Limit | Schematic, worst | Extracted, tt | Extracted, worst |
+|---|---|---|---|---|
+| Tracking error after 0.6 to 1.3 V steps | at most 5000 uV | 163 uV (ff_hot) | 53 uV | 173 uV (ff_hot) |
+| Phase margin, 5 / 20 / 50 pF | at least 50 deg | 66.9 deg (ff_hot, 50 pF) | 93.2 / 85.9 / 73.4 deg | 67.1 deg (ff_hot, 50 pF) |
+| Settling to 0.5 mV into 20 pF, vbase 0.6 / 1.2 V | at most 500 ns | 301 ns (ss_hot, 1.2 V) | 227 / 231 ns | 313 ns (ss_hot, 1.2 V) |
+| Noise density at 100 kHz, vbase 0.6 / 0.95 / 1.3 V | at most 40 nV/rtHz | 22.2 nV/rtHz (ss_hot, 1.3 V) | 18.9 / 19.0 / 19.2 nV/rtHz | 22.2 nV/rtHz (ss_hot, 1.3 V) |
+| Output error span, 0.6 to 1.3 V | at most 1000 uV | 28 uV (ff_hot) | 12 uV | 32 uV (ss_hot) |
+| Offset sigma, 30 mismatch samples | at most 2.5 mV | 1.29 mV (tt) | 1.65 mV | typical only |
+| Systematic offset, no mismatch | -0.5 to 0.5 mV | -0.139 mV (ff_hot) | -0.050 mV | -0.148 mV (ff_hot) |
+| Supply current at 3.3 V and 27 C, vbase 0.6 / 1.3 V | at most 260 uA | 227.6 uA (ss models, 0.6 V) | 212.8 / 208.5 uA | 225.7 uA (ss models, 0.6 V) |
+| Power-down current at 85 C, TM pins included | at most 1000 nA | 2.04 nA (ff_hot) | 0.96 nA | 2.17 nA (ff_hot) |
+| Start-up, VDD ramped in 10 us, after the ramp | at most 10 us | 0 us | 0 us | 0 us |
+| Wake-up from mode 11, worse pin order | at most 10 us | 1.09 us (ss_cold) | 0.95 us | 1.43 us (ss_cold) |
+| Mode 01 ATB settling, 100 pF tester load | at most 20 us | 9.15 us (ss_hot, 50 pF, 1.2 V) | 7.69 us | 9.15 us (ss_hot, 50 pF, 1.2 V) |
+| Mode 10 settling from the ATB | at most 20 us | 0.61 us (ss_hot) | 0.59 us | 0.61 us (ss_hot) |
+| Mode 10 step error | at most 1000 uV | 7.1 uV (ss_hot) | 0.7 uV | 6.9 uV (ss_hot) |
+| Mode 11 output leakage at 85 C | at most 100 nA | 2.33 nA (ff_hot) | 1.39 nA | 2.30 nA (ff_hot) |
+| Decoder outputs against the truth table | 0 errors | 0 | 0 | 0 |
+| Phase margin with 500 ohm of distributed line, SENSE at the pins | at least 50 deg | 69.8 deg (ff_hot, 50 pF) | 75.7 deg (50 pF) | 69.8 deg (ff_hot, 50 pF) |
+| Integrated noise, 10 Hz to 1 MHz (stretch, estimate from .noise) | at most 40 uVrms | 21.7 uVrms (ss_hot) | 18.7 uVrms | 21.8 uVrms (ss_hot) |
+| PSRR at 100 kHz (stretch) | at least 40 dB | 71.4 dB (ss_hot) | 82.1 dB | 71.1 dB (ss_hot) |
+
+OUT is already within 0.5 mV of its final value when VDD reaches its end value, 5.7 to 7.6 us into the 10 us ramp, so the start-up figure is zero at every corner. On the way it rises to 1.8 V at ss_cold while the pair has no headroom.
 
 ![Loop gain at tt](doc/img/loop_gain.png)
 ![Settling at tt](doc/img/settle.png)
 
-Both plots are drawn by `make plots` (scripts/plot_curves.py) from the schematic runs at tt that `make` leaves in build/characterise.
+Both plots are drawn by `make plots` (scripts/plot_curves.py) from the runs at tt with mf_core extracted that `make` leaves in build/characterise.
 
-The model agreement, logic bench and flow rows are not measured yet. They stand in signoff/pending with the parts that are still to be built (the Verilog-A model, the decoder RTL and its flow, the drawn core with its own analog configuration, and the planted faults).
+The model agreement, logic bench and flow rows are not measured yet. They stand in signoff/pending with the parts that are still to be built (the Verilog-A model, the decoder RTL and its flow, and the two planted faults that need them).
+
+## Layout
+
+mf_core is drawn by one Magic Tcl script, layout/mf_core.tcl, from the PDK's own device generators, with every wire placed by coordinates. The cell is 171 by 69 um. The first stage is on the left, with the input pair in one row of eight 60/1 um units in the order A B B A A B B A with a dummy at each end, in its own n-well on TAIL. The mirror row below it is dummy M3 M4 M4 M3 M3 M4 M4 M3 dummy, in 15/3 um units. M6, Rz and M8 sit beside the first stage's output so that N1 stays short (126 fF of wiring in all, 25 fF of it to OUT), M7 is above M6, and Cc is a 3 by 3 array of 21 um MIM units on the right. N1 and MIR are labelled so that benches can probe them on the extraction. doc/layout.rst has the floorplan, the labels and the core's own results.
+
+![mf_core layout](doc/img/mf_core_layout.png)
+
+The picture is drawn by `make layout-plot` (scripts/plot_layout.py, KLayout) from build/layout/mf_core.gds.
 
 ## Ports
 
@@ -71,18 +90,32 @@ The load may be spread along its wire. With 500 ohm of line between the pins and
 | 10 | Input taken from the ATB | off | on | off | 0 |
 | 11 | Power-down, OUT high-impedance | on | off | off | 1 |
 
-The decoder breaks S_IN before it makes S_OUT, and S_REF before S_IN, in both directions. The tester changes TM one bit at a time, through 00. A direct change between 01 and 10 passes through 11 for the pin skew, and the power-down pulse moves OUT by up to 179 mV for about half a microsecond (decode_skew record, ss_cold).
+The decoder breaks S_IN before it makes S_OUT, and S_REF before S_IN, in both directions. The tester changes TM one bit at a time, through 00. A direct change between 01 and 10 passes through 11 for the pin skew, and the power-down pulse moves OUT by up to 140 mV for about 0.44 us (decode_skew record, ff_hot, extracted core).
+
+### Entering and leaving mode 11
+
+Power-down pulls N1 to VSS through M8, so Cc carries a step onto OUT on entry, and on exit M7 drives the line until N1 has recovered. A second driver that holds the reference line while this buffer sleeps takes that charge. The pd_charge record holds OUT at 0.95 V through 1 kOhm with 20 pF on the line (``make records``, extracted core):
+
+| Corner | Entry charge | Entry dip | Exit charge | Exit peak |
+|---|---|---|---|---|
+| ss_cold | -9.5 pC | -45 mV | +91.7 pC | +205 mV |
+| ff_hot | -7.0 pC | -42 mV | +58.0 pC | +198 mV |
+
+A positive charge is pushed onto the line by the buffer. With OUT left floating in mode 11, it rests where leakage puts it (0 to 2 V over the corners), and on wake-up it first rises by about 0.9 V above that level before it settles. The wakeup row's bench reaches 2.9 V at ss_cold with 20 pF. The reference is not valid until the wake-up time in the results table has passed.
 
 ## Building and checking
 
 ```
 make          # installs what is missing, netlists the schematics and characterises the buffer at tt
-make test     # the whole check: pytest, then signoff run on every configuration in signoff/
+make layout   # runs layout/mf_core.tcl in Magic and writes build/layout/mf_core.gds
+make test     # the whole check: pytest, then signoff run on both configurations in signoff/
 ```
 
-`make records` reruns the design-review records (switch on-resistance, mode changes with pin skew, the systematic offset, settling at ss_hot, and the loop with a short nulling resistor) into build/records. `.ci/run` installs the Python packages it needs (pytest, NumPy, Matplotlib) and runs `make test`. ngspice, xschem and the sky130A kit under PDK_ROOT come with the machine image.
+There are two configurations. signoff/matin_follower.toml (kind models) holds every row of the specification on the whole buffer, with mf_core extracted. signoff/mf_core.toml (kind analog) lists mf_core alone and holds DRC, LVS and the core's phase margin on its extraction. Each has its planted fault (tests/faults): Cc built as one column of its array, which the phase margin row catches, and a via left out of the mirror gate, which LVS catches.
 
-The project needs `signoff`, the sign-off tool installed on the machine. Only its last line SIGNOFF PASS is a sign-off. Until the model, the logic, the layout and the planted faults exist, the run ends in SIGNOFF OPEN, and CI prints signoff/pending, the one list of what is not met or not built.
+`make records` reruns the design-review records into build/records: switch on-resistance, mode changes with pin skew, mode 11 charge, settling at ss_hot, the crossings (records/crossings.toml), mismatch at ss_cold and ff_hot (records/mismatch.toml), and the loop with a short nulling resistor. Their figures are in the design review. `.ci/run` installs the Python packages it needs (pytest, NumPy, Matplotlib) and runs `make test`. ngspice, xschem, Magic, Netgen, KLayout and the sky130A kit under PDK_ROOT come with the machine image.
+
+The project needs `signoff`, the sign-off tool installed on the machine. Only its last line SIGNOFF PASS is a sign-off. Until the model and the logic exist, the run of the whole buffer ends in SIGNOFF OPEN, and CI prints signoff/pending, the one list of what is not met or not built.
 
 ## Layout of the sources
 
@@ -90,7 +123,10 @@ The project needs `signoff`, the sign-off tool installed on the machine. Only it
 |---|---|
 | xschem | The leaf cells as xschem schematics and symbols, kept by hand, with each device's size and the reason for it written beside the device. The decoder is drawn from six gate leaves (mf_inv_min, mf_inv_drive, mf_inv_late, mf_nand2, mf_nand3, mf_nand4) |
 | spice | mf_core and the top level, hand-written, with the wire loads between blocks |
+| layout | layout/mf_core.tcl, the Magic script that draws mf_core |
 | benches | One ngspice deck a bench |
 | scripts | Measurement scripts that benches call, the plot scripts and the make helpers |
-| signoff | The sign-off configuration, its locked limits and the pending list |
-| doc | The design review and the notes on design failures |
+| signoff | The two sign-off configurations, their locked limits and the pending list |
+| records | Configurations for the records outside CI (crossings and mismatch) |
+| tests | pytest checks of the schematics and the measurement scripts; test inputs in tests/cases, planted faults in tests/faults |
+| doc | The design review, the layout notes and the notes on design failures |
