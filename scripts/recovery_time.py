@@ -4,47 +4,11 @@ import math
 import os
 import sys
 
-
-class RecoveryError(Exception):
-    pass
+from waveform import WaveformError as RecoveryError, read_columns
 
 
 def read_waveform(path, output_name):
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise RecoveryError(f"{path}: {error.strerror}")
-
-    if not lines:
-        raise RecoveryError(f"{path}: empty file")
-    names = lines[0].split()
-    for name in ("time", output_name):
-        if name not in names:
-            raise RecoveryError(f"{path}: no column {name} in {names}")
-    time_column, output_column = names.index("time"), names.index(output_name)
-
-    times, outputs = [], []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != len(names):
-            raise RecoveryError(f"{path}:{number}: expected {len(names)} columns")
-        try:
-            time, output = float(fields[time_column]), float(fields[output_column])
-        except ValueError:
-            raise RecoveryError(f"{path}:{number}: not a number")
-        if not (math.isfinite(time) and math.isfinite(output)):
-            raise RecoveryError(f"{path}:{number}: value is not finite")
-        if times and time <= times[-1]:
-            raise RecoveryError(f"{path}:{number}: time does not increase")
-        times.append(time)
-        outputs.append(output)
-
-    if len(times) < 3:
-        raise RecoveryError(f"{path}: too few samples")
-    return times, outputs
+    return read_columns(path, ("time", output_name))
 
 
 def final_value(times, outputs, window):

@@ -4,48 +4,11 @@ import math
 import os
 import sys
 
-
-class SettleError(Exception):
-    pass
+from waveform import WaveformError as SettleError, read_columns
 
 
 def read_waveform(path, source_name, output_name):
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise SettleError(f"{path}: {error.strerror}")
-
-    if not lines:
-        raise SettleError(f"{path}: empty file")
-    names = lines[0].split()
-    for name in ("time", source_name, output_name):
-        if name not in names:
-            raise SettleError(f"{path}: no column {name} in {names}")
-    columns = [names.index(name) for name in ("time", source_name, output_name)]
-
-    times, sources, outputs = [], [], []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != len(names):
-            raise SettleError(f"{path}:{number}: expected {len(names)} columns")
-        try:
-            values = [float(fields[column]) for column in columns]
-        except ValueError:
-            raise SettleError(f"{path}:{number}: not a number")
-        if not all(math.isfinite(value) for value in values):
-            raise SettleError(f"{path}:{number}: value is not finite")
-        if times and values[0] <= times[-1]:
-            raise SettleError(f"{path}:{number}: time does not increase")
-        times.append(values[0])
-        sources.append(values[1])
-        outputs.append(values[2])
-
-    if len(times) < 3:
-        raise SettleError(f"{path}: too few samples")
-    return times, sources, outputs
+    return read_columns(path, ("time", source_name, output_name))
 
 
 def interpolate_time(t0, t1, v0, v1, level):

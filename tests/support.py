@@ -1,8 +1,12 @@
 import importlib.util
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
+
+# The scripts import their shared reader as a sibling module, as they do when run.
+sys.path.insert(0, str(ROOT / "scripts"))
 
 
 def load_script(name):
