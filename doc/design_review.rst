@@ -1,11 +1,14 @@
 Design review
 =============
 
-The architecture was reviewed before any design work by readers who had only the specification and the plan. DR1 to DR10 come from the first review and were folded into the plan before the circuit was drawn. DR11 and DR12 come from a second reading of the plan and the specification. Every figure in the status column is from the schematic (no layout is drawn yet) and names the run that produced it:
+The architecture was reviewed before any design work by readers who had only the specification and the plan. DR1 to DR10 come from the first review and were folded into the plan before the circuit was drawn. DR11 and DR12 come from a second reading of the plan and the specification. DR13 to DR18 come from a review of the landed circuit, which read the netlists, benches and scripts and ran single benches at single corners in a copy of the project.
 
-- ``signoff run signoff/matin_follower.toml``, the CI run, at tt, ss_cold, ss_hot and ff_hot;
-- ``make records`` (``scripts/record_runs.sh``), outside CI, for the switch on-resistance, the mode-change skew runs, the systematic offset, settling at ss_hot and the short nulling resistor;
-- ``signoff sim signoff/matin_follower.toml BENCH --corner C``, one bench at one corner, where a row is named below.
+Every figure in the status column names the run that produced it and says whether mf_core was its schematic or its extraction:
+
+- ``signoff run signoff/matin_follower.toml``, the CI run, at tt, ss_cold, ss_hot and ff_hot. mf_core is its Magic extraction with wire resistance and capacitance, and mf_bias, mf_switch and mf_decoder are schematics with their wire loads;
+- ``signoff run signoff/mf_core.toml``, also in CI, the core alone on its extraction;
+- ``make records`` (``scripts/record_runs.sh``), outside CI, on the extraction unless marked schematic;
+- ``signoff sim signoff/matin_follower.toml BENCH --corner C``, one bench at one corner, with ``--schematic`` where the schematic is named.
 
 .. list-table::
    :header-rows: 1
@@ -28,19 +31,19 @@ The architecture was reviewed before any design work by readers who had only the
      - With Rz at 1/gm6 plus 2 to 3 kOhm the zero sat at 1.2 to 2.5 GBW and pulled the dominant closed-loop pole down, so 0.5 mV settling took 450 to 490 ns at the old GBW floor.
      - Rz - 1/gm6 = 1/(3 gm1) at the corner of highest gm1, Cc of 8 pF, GBW floor of 3.1 MHz at ss_hot, settling budget from the closed-loop pole.
      - settling row (ss_hot, both edges, vbase 0.6 and 1.2); z_over_gbw printed by the stability bench at every corner
-     - Met. Settling at ss_hot is 293.5 and 298.0 ns (records, settle at ss_hot). z_over_gbw is 2.93 at ss_cold (20 pF), 4.44 at tt and 6.71 at ff_hot. The GBW at ss_hot is 2.88 MHz at 20 pF, below the 3.1 MHz floor; the settling row still holds with 200 ns to spare, so it was left. See doc/notes/zero-below-3gbw-at-ss-cold.rst.
+     - Met. Settling at ss_hot is 308.0 and 313.3 ns on the extraction (CI run), against 296.3 and 301.3 ns on the schematic. z_over_gbw is 2.93 at ss_cold (20 pF), 4.45 at tt and 6.77 at ff_hot (loop_op, schematic). The unity-gain frequency at ss_hot is 2.71 MHz at 20 pF on the extraction, below the 3.1 MHz floor. The settling row still holds with 187 ns to spare, so it was left. See doc/notes/zero-below-3gbw-at-ss-cold.rst.
    * - DR3
      - moderate
      - With gm6 of 2.5 mS, p2 at 50 pF is 1.2 to 1.8 GBW and the phase margin at ff_hot is 49 deg without the zero.
      - gm6 of 3.2 mS or more, Cc fixed at 8 pF, 55 deg at ff_hot and 50 pF before extraction. The systematic offset from unequal M4 and M6 current density is stated.
      - phase_margin row at ff_hot and 50 pF; records, stability with Rz cut to 1 um; offset bench without mismatch
-     - Met. gm6 is 2.95 mS at tt, short of the 3.2 mS target, but the phase margin is 67.6 deg at ff_hot and 50 pF. With Rz cut to 1 um (zero at 14 GBW) it falls to 62.1 deg there and to 66.5 deg at tt, so the zero carries 5 to 7 deg. The systematic offset is -0.84 mV at tt (records, offset with no mismatch samples).
+     - Met. gm6 is 3.03 mS at tt (loop_op, schematic), short of the 3.2 mS target, but the phase margin is 67.1 deg at ff_hot and 50 pF on the extraction (CI run) and 66.9 deg on the schematic. With Rz cut to 1 um (509 ohm at tt, zero at 30 GBW) the phase margin at 50 pF falls from 73.3 to 64.2 deg at tt and from 66.9 to 60.0 deg at ff_hot, so the zero carries 7 to 9 deg (records, rz_short against rz_baseline, schematic). The systematic offset is now held by its own row (DR14).
    * - DR4
      - moderate
      - A 3 mm wide pair for gm/ID of 20 puts about 1 pF on the mirror node and N1 and buys no noise at 100 kHz.
      - Pair in the 1 to 2 um bin, W about 200 to 300 um. The noise budget is thermal-limited.
      - noise bench lists the largest device shares at 100 kHz; stability bench prints the pair's gm and gm/ID
-     - Met. Pair of 240/1 um. gm/ID is 19.4 at tt, 16.5 at ss_hot and 23.9 at ss_cold. At tt the mirror devices give 10.0 nV/rtHz each and the pair 6.4 each, for 17.5 nV/rtHz in all. The first mirror (10/2 um) gave 24 nV/rtHz; see doc/notes/mirror-flicker-over-budget.rst.
+     - Met. Pair of 240/1 um a side, in four units of 60/1 um. gm/ID is 19.3 at tt, 23.8 at ss_cold and 16.4 at ff_hot (loop_op, schematic). At tt and 0.95 V each of the eight mirror units gives 5.65 nV/rtHz, 11.3 nV/rtHz a side, for 19.0 nV/rtHz in all on the extraction and 22.2 nV/rtHz at ss_hot and 1.3 V (CI run). The 60/3 um mirror of DR14 raised gm3 and the mirror's share from 10.0 nV/rtHz a side. The first mirror (10/2 um) gave 24 nV/rtHz; see doc/notes/mirror-flicker-over-budget.rst.
    * - DR5
      - moderate
      - With R_ISO plus S_OUT at 30 kOhm the ATB settles in about 16.4 us against 20 us, and at 1.3 V and ss_cold the PMOS half of S_OUT is off.
@@ -64,19 +67,19 @@ The architecture was reviewed before any design work by readers who had only the
      - A direct change from 01 to 10 with TM1 10 ns ahead reads 11 and pulses PD, which drags OUT through Cc.
      - TM changes one bit at a time, through 00, and the datasheet says so. The decoder breaks S_IN and S_OUT, and S_REF and S_IN, before it makes the other.
      - records, decode_skew at tt, ss_cold and ff_hot, 10 ns of skew in both directions
-     - Recorded. S_IN and S_OUT never both have 0.5 V of gate drive. Through 11, OUT moves 163 to 179 mV and is back within 0.5 mV after 0.43 to 0.49 us. Through 00, or with both pins moving together, it moves at most 1.5 mV.
+     - Recorded. S_IN and S_OUT never both have 0.5 V of gate drive. Through 11, OUT moves 79 to 140 mV and is back within 0.5 mV after 0.42 to 0.44 us. Through 00, or with both pins moving together, it moves at most 1.3 mV (records, decode_skew at tt, ss_cold and ff_hot). The slower N1 clamp of DR18 halved the move at ss_cold (181 to 94 mV).
    * - DR9
      - minor
      - The mirror-pole estimate left out 2 pi and the pair drain, about 2 deg at ff_hot and 50 pF.
      - The mirror node is counted whole and kept above 5 GBW.
      - phase_margin row on the extracted core
-     - Open on the extracted core, which is not drawn yet (signoff/pending). On the schematic the phase margin is 67.6 deg at ff_hot and 50 pF.
+     - Closed. The mirror pole is 8.1 GBW at tt, 8.9 at ss_cold and 7.3 at ff_hot (loop_op, schematic, mirror node counted whole). On the extraction the phase margin is 67.1 deg at ff_hot and 50 pF (CI run), against 66.9 deg on the schematic, and the core alone gives 67.1 deg there (``signoff run signoff/mf_core.toml``).
    * - DR10
      - minor
      - With the zero below p2, 5 pF settles slower than 20 pF, and no row covers it.
      - The settle bench records 5 pF beside the 20 pF row; the stability bench prints the gain margin.
      - settle bench prints settle_5p_ns; stability bench prints gm_db
-     - Recorded. 5 pF settles in 320.6 and 326.6 ns at ss_hot against 293.5 and 298.0 ns at 20 pF. The gain margin is 28.6 dB at tt and 5 pF and at least 24 dB at every corner and load.
+     - Recorded. On the extraction 5 pF settles in 336.4 and 343.4 ns at ss_hot against 308.0 and 313.3 ns at 20 pF (records, settle_ss_hot). The gain margin is 28.8 dB at tt and 5 pF and at least 24.2 dB at every corner and load (CI run).
    * - DR11
      - serious
      - With SENSE tied at the far end of a distributed load, the wire resistance is inside the loop. 50 pF along 500 ohm at a 4 MHz crossover adds about 18 deg of lag, and no bench had a line resistance.
@@ -87,5 +90,107 @@ The architecture was reviewed before any design work by readers who had only the
      - serious
      - Phase margin, settling and noise density bind on the extracted core, but a configuration of kind models simulates the schematic only, so wiring on N1 or an LVS error would pass unseen.
      - A second configuration, of kind analog, lists mf_core alone and holds those three rows on its extraction. It comes with the drawn core.
-     - signoff/pending rows core_layout, core_analog and core_extracted_rows
-     - Not built yet. The three rows pass on the schematic today and stay on the pending list until the extracted core holds them.
+     - ``signoff run signoff/mf_core.toml``: drc, lvs and core_phase_margin; the CI run on the extraction
+     - Closed. mf_core is drawn (layout/mf_core.tcl) and ``signoff run signoff/mf_core.toml`` passes DRC, LVS (24 devices and 8 ports) and core_phase_margin at every corner, 67.1 deg at worst (ff_hot, 50 pF). Every bench of the whole buffer simulates that extraction. On it the CI run gives a phase margin of 67.1 deg (ff_hot, 50 pF), settling of 313.3 ns (ss_hot, 1.2 V) and noise of 22.2 nV/rtHz (ss_hot, 1.3 V).
+   * - DR13
+     - serious
+     - The benches could not run on an extraction. The stability bench read gm6, the pair's gm, Rz and Cc by instance name and the offset bench read the mirror node inside x1. With mf_core extracted, the phase_margin row printed "not measured: 3 of 3 runs gave no value".
+     - A bench that holds a row probes only the ports and the nets labelled in the layout (N1 and MIR). The margin comes from the Tian probe alone. The operating-point prints moved to the loop_op bench, which has no row and runs on the schematic.
+     - every row of the CI run gives a figure with mf_core extracted
+     - Met. Every row that has a bench gives a figure on the extraction at all four corners (CI run). See doc/notes/benches-probed-inner-devices.rst.
+   * - DR14
+     - serious
+     - M6 ran at about 4.4 times less current density than the mirror, so the output sat 0.84 mV below VREF at tt and 1.65 mV below at ff_hot with no mismatch. With the offset row's 30 seeds, tracking at ff_hot reached 5224 uV in one sample against its 5000 uV limit.
+     - M3 and M4 are four 15/3 um units a side (60/3 um), close to M6's current density. The phase margin at ff_hot and 50 pF stays above 55 deg on the schematic.
+     - systematic_offset row (-0.5 to 0.5 mV, no mismatch, every corner); records of offset and tracking with 30 samples at ss_cold and ff_hot
+     - Met. The systematic offset is -0.148 to +0.050 mV on the extraction (CI run) and -0.139 to +0.052 mV on the schematic. With 30 mismatch samples the offset spreads from -2.35 to +2.87 mV at ss_cold and from -2.52 to +2.67 mV at ff_hot (sigma 1.65 mV at both), and the worst tracking sample is 2885 uV at ss_cold and 2690 uV at ff_hot, every one inside 5000 uV (records, offset_mismatch and track_mismatch). The phase margin at ff_hot and 50 pF is 66.9 deg on the schematic. See doc/notes/systematic-offset-from-mirror-density.rst.
+   * - DR15
+     - serious
+     - M3 and M4 were one finger each (20/4 um), so the mirror could not be drawn common-centroid with dummies.
+     - The pair and the mirror are split into equal units that the layout arranges, the schematic's unit count equal to the layout's. The pair is A B B A A B B A with a dummy at each end in its own n-well on TAIL, and the mirror is dummy M3 M4 M4 M3 M3 M4 M4 M3 dummy, with the dummies shorted so that LVS drops them.
+     - offset row (30 samples) on the extraction; LVS of mf_core
+     - Met. LVS matches 24 devices and 8 ports. The offset sigma is 1.65 mV at tt on the extraction (CI run) against 1.29 mV on the schematic, inside 2.5 mV. The two draw on different device lists (the extraction numbers its devices in its own order), so the figures are two sets of samples rather than one set moved by the layout.
+   * - DR16
+     - moderate
+     - Rz and R_ISO were res_high_po at W = 1 um, which Magic does not draw, and Cc was one 63 x 63 um MIM against a 30 x 30 um unit limit.
+     - Rz and R_ISO are res_high_po_1p41 at L = 5.38 um and 56.86 um, the same values. Cc is nine 21 x 21 um units, 8.05 pF.
+     - LVS of mf_core; switch_ron record; z_over_gbw at ss_cold (loop_op)
+     - Met. LVS matches. z_over_gbw is 2.93 at ss_cold (loop_op, schematic). R_ISO plus S_OUT is 12.6 to 17.2 kOhm over the four corners and both ends of the range (records, switch_ron). See doc/notes/passives-off-the-kit-grid.rst.
+   * - DR17
+     - moderate
+     - The schematics were generated from device tables by a script, with every device in a row and a label on every pin. Opened in xschem they showed no circuit, each block lived in two files, and the decoder was a 1.1k-line transistor list.
+     - Each .sch is the source, kept by hand, with devices placed as the circuit reads and each size's reason beside its device. The decoder is drawn from six gate leaves. The tables and both generators are gone.
+     - tests/test_schematics.py: every leaf netlists, and each device's size matches the text beside it
+     - Met. The hand-kept leaves netlist to the same devices, sizes and nets as the generated ones (compared device by device), and noise, decode, track and decode_skew at tt gave the same figures before and after.
+   * - DR18
+     - moderate
+     - Entering and leaving mode 11 dumps charge on OUT. M8 pulled N1 to VSS in about 60 ns and Cc dragged OUT with it. On exit M7 sources 180 uA into the line until N1 has recovered.
+     - M8 is 1/3 um in place of 1/0.5 um, so N1 falls over 0.3 us. No small change softens the exit, which is stated in the README.
+     - pd_charge record: OUT held at 0.95 V through 1 kOhm, 20 pF, entry and exit at ss_cold and ff_hot
+     - Recorded. Entry takes 9.5 pC off the line at ss_cold and 7.0 pC at ff_hot, and dips OUT by 45 and 42 mV (105 and 75 mV before). Exit pushes 91.7 and 58.0 pC onto the line and lifts OUT by 205 and 198 mV (records, pd_charge). See doc/notes/mode-11-charge.rst.
+
+Records
+-------
+
+The records run outside CI with ``make records`` and are kept in build/records. Every figure below is on the extracted core unless it says schematic.
+
+Crossings of the specification's ranges beyond the four locked corners (records, crossings, from records/crossings.toml). Noise is the worst over vbase 0.6, 0.95 and 1.3 V, and settling the worse of the two vbase steps at 20 pF. The supply current is taken at the corner's own supply and temperature, at vbase 0.6 V and 1.3 V. Every row of the specification that these benches hold was met at every crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Phase margin, 5 / 50 pF
+     - Settling
+     - Noise at 100 kHz
+     - Supply current
+   * - ff, 3.15 V, 85 C, res and cap low
+     - 88.2 / 67.0 deg
+     - 205.5 ns
+     - 22.0 nV/rtHz
+     - 212.9 / 208.6 uA
+   * - ss, 3.45 V, -40 C, res and cap high
+     - 100.3 / 82.5 deg
+     - 245.7 ns
+     - 16.0 nV/rtHz
+     - 228.8 / 214.2 uA
+   * - tt, 3.3 V, -40 C
+     - 96.6 / 76.5 deg
+     - 203.4 ns
+     - 16.0 nV/rtHz
+     - 212.6 / 207.8 uA
+   * - tt, 3.3 V, 85 C
+     - 91.3 / 71.7 deg
+     - 255.7 ns
+     - 22.0 nV/rtHz
+     - 213.2 / 209.2 uA
+   * - ss, 3.15 V, -40 C, res and cap low
+     - 92.5 / 71.6 deg
+     - 170.0 ns
+     - 16.2 nV/rtHz
+     - 221.9 / 208.7 uA
+   * - ff, 3.45 V, 85 C, res and cap high
+     - 94.5 / 76.4 deg
+     - 306.6 ns
+     - 21.9 nV/rtHz
+     - 214.8 / 210.7 uA
+
+signoff sets res and cap together, so a crossing of res low with cap high was not run.
+
+Mismatch at the extreme corners, 30 fixed seeds (records, offset_mismatch, track_mismatch and stability_mismatch, the last two from records/mismatch.toml):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold
+     - ff_hot
+   * - Offset, sigma and spread
+     - 1.65 mV, -2.35 to +2.87 mV
+     - 1.65 mV, -2.52 to +2.67 mV
+   * - Tracking error, worst sample (limit 5000 uV)
+     - 2885 uV
+     - 2690 uV
+   * - Phase margin at 50 pF, range of the samples
+     - not run
+     - 66.4 to 67.6 deg
