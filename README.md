@@ -60,7 +60,7 @@ The model agreement, logic bench and flow rows are not measured yet. They stand 
 
 ## Layout
 
-mf_core is drawn by one Magic Tcl script, layout/mf_core.tcl, from the PDK's own device generators, with every wire placed by coordinates. The cell is 171 by 69 um. The first stage is on the left, with the input pair in one row of eight 60/1 um units in the order A B B A A B B A with a dummy at each end, in its own n-well on TAIL. The mirror row below it is dummy M3 M4 M4 M3 M3 M4 M4 M3 dummy, in 15/3 um units. M6, Rz and M8 sit beside the first stage's output so that N1 stays short (126 fF of wiring in all, 25 fF of it to OUT), M7 is above M6, and Cc is a 3 by 3 array of 21 um MIM units on the right. N1 and MIR are labelled so that benches can probe them on the extraction. doc/layout.rst has the floorplan, the labels and the core's own results.
+mf_core is drawn by one Magic Tcl script, layout/mf_core.tcl, from the PDK's own device generators, with every wire placed by coordinates. The cell is 171 by 69 um. The first stage is on the left, with the input pair in one row of eight 60/1 um units in the order A B B A A B B A with a dummy at each end, in its own n-well on TAIL. The mirror row below it is dummy M3 M4 M4 M3 M3 M4 M4 M3 dummy, in 15/3 um units. M6, Rz and M8 sit beside the first stage's output so that N1 stays short (126 fF of wiring in all, 25 fF of it to OUT, in the extraction of ``signoff run signoff/mf_core.toml``), M7 is above M6, and Cc is a 3 by 3 array of 21 um MIM units on the right. N1 and MIR are labelled so that benches can probe them on the extraction. doc/layout.rst has the floorplan, the labels and the core's own results.
 
 ![mf_core layout](doc/img/mf_core_layout.png)
 
@@ -101,7 +101,7 @@ Power-down pulls N1 to VSS through M8, so Cc carries a step onto OUT on entry, a
 | ss_cold | -9.5 pC | -45 mV | +91.7 pC | +205 mV |
 | ff_hot | -7.0 pC | -42 mV | +58.0 pC | +198 mV |
 
-A positive charge is pushed onto the line by the buffer. With OUT left floating in mode 11, it rests where leakage puts it (0 to 2 V over the corners), and on wake-up it first rises by about 0.9 V above that level before it settles. The wakeup row's bench reaches 2.9 V at ss_cold with 20 pF. The reference is not valid until the wake-up time in the results table has passed.
+A positive charge is pushed onto the line by the buffer. With OUT left floating in mode 11, it rests where leakage puts it (0 to 2 V over the corners), and on wake-up it first rises by about 0.9 V above that level before it settles. The wakeup row's bench reaches 2.9 V at ss_cold with 20 pF (CI run, extracted core). The reference is not valid until the wake-up time in the results table has passed.
 
 ## Building and checking
 
