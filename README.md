@@ -49,7 +49,7 @@ The typical corner is tt at 3.3 V and 27 C, except where a row sets its own temp
 | Integrated noise, 10 Hz to 1 MHz (stretch, estimate from .noise) | at most 40 uVrms | 21.7 uVrms (ss_hot) | 18.7 uVrms | 21.8 uVrms (ss_hot) |
 | PSRR at 100 kHz (stretch) | at least 40 dB | 71.4 dB (ss_hot) | 82.1 dB | 71.1 dB (ss_hot) |
 
-OUT is already within 0.5 mV of its final value when VDD reaches its end value, 5.7 to 7.6 us into the 10 us ramp, so the start-up figure is zero at every corner. On the way it rises to 1.8 V at ss_cold while the pair has no headroom.
+OUT is already within 0.5 mV of its final value when VDD reaches its end value, 5.7 to 7.6 us into the 10 us ramp, so the start-up figure is zero at every corner. On the way it rises to 1.8 V at ss_cold while the pair has no headroom (startup bench, CI run, extracted core).
 
 ![Loop gain at tt](doc/img/loop_gain.png)
 ![Settling at tt](doc/img/settle.png)
