@@ -12,7 +12,7 @@ XSCHEM_HOME := $(CURDIR)/build/home
 XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all install netlists layout layout-plot characterise plots records test pytest signoff clean
+.PHONY: all install netlists layout layout-plot rtl flow characterise plots records test pytest signoff clean
 .DELETE_ON_ERROR:
 .SECONDARY: $(NETLISTS)
 
@@ -54,8 +54,19 @@ build/layout/mf_core.gds: layout/mf_core.tcl
 layout-plot: build/layout/mf_core.gds
 	$(PYTHON_EXE) scripts/plot_layout.py build/layout/mf_core.gds doc/img/mf_core_layout.png
 
+# LOGIC
+# The decode bench runs the RTL in Icarus through d_cosim, from this build.
+rtl: build/rtl/mf_decoder_cosim.vvp
+
+build/rtl/mf_decoder_cosim.vvp: rtl/mf_decoder.sv rtl/mf_decoder_cosim.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ $^
+
+flow:
+	bash flow/run.sh
+
 # CHARACTERISATION AT TT
-characterise: netlists layout
+characterise: netlists layout rtl
 	bash scripts/characterise.sh $(CONFIG)
 
 # PLOTS FOR THE README
@@ -64,14 +75,14 @@ plots: characterise
 
 # DESIGN-REVIEW RECORDS
 # Outside CI; their figures are quoted in the design review.
-records: netlists layout
+records: netlists layout rtl
 	bash scripts/record_runs.sh
 
 # CHECKS
 pytest: netlists
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists layout
+signoff: netlists layout rtl
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: install
