@@ -17,9 +17,13 @@ python3 -c 'import pytest, numpy, matplotlib' 2>/dev/null ||
 # KIT AND TOOLS
 # These come with the machine image; none of them is served by a package registry here.
 status=0
-for command in ngspice xschem magic netgen klayout signoff; do
+for command in ngspice xschem magic netgen klayout iverilog vvp yosys openroad signoff; do
     command -v "$command" >/dev/null || { echo "install: $command is not on PATH" >&2; status=1; }
 done
 pdk_root=${PDK_ROOT:-/opt/pdk}
 [ -d "$pdk_root/sky130A/libs.tech/combined" ] || { echo "install: no sky130A kit under $pdk_root" >&2; status=1; }
+[ -f "${FLOW_HOME:-}/Makefile" ] && [ -d "$FLOW_HOME/platforms/sky130hd" ] ||
+    { echo "install: FLOW_HOME does not point at an ORFS flow folder with sky130hd" >&2; status=1; }
+[ -f /usr/local/lib/ngspice/ivlng.so ] && [ -f /usr/local/lib/ngspice/ivlng.vpi ] ||
+    { echo "install: ngspice has no Icarus co-simulation library (ivlng) for d_cosim" >&2; status=1; }
 exit $status
