@@ -1,0 +1,107 @@
+Decoder logic view
+==================
+
+The product's test-mode decoder is the 3.3 V transistor cell mf_decoder, drawn in xschem from g5v0d10v5 gates with break-before-make between the switch enables. We keep its truth table once more as synthesisable SystemVerilog in rtl/mf_decoder.sv. The RTL is the reference that the transistor decode bench is checked against, and it goes through the kit's stock OpenROAD flow on sky130hd. The routed result is a 1.8 V digital view of the decode on sky130_fd_sc_hd cells. It is never placed in the buffer and says nothing about the transistor cell's own delays or its break-before-make.
+
+The RTL is four continuous assignments and their complements. It gives the settled levels of the modes table in the README (section Modes) and no ordering between edges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Asserted (high) when
+   * - TM1, TM0
+     - input
+     - test-mode pins
+   * - EN_REF, EN_REF_B
+     - output
+     - S_REF is on (codes 00, 01 and 11), and its complement
+   * - EN_IN, EN_IN_B
+     - output
+     - S_IN is on (code 10), and its complement
+   * - EN_OUT, EN_OUT_B
+     - output
+     - S_OUT is on (code 01), and its complement
+   * - PD, PDB
+     - output
+     - power-down (code 11), and its complement
+
+Testbench
+---------
+
+rtl/mf_decoder_tb.sv is self-checking. It holds its own copy of the modes table, written as S_REF S_IN S_OUT PD for each code, and checks the complements against it too. It runs in Icarus (``iverilog -g2012``) through scripts/rtl_bench.sh, which is the command of the ``rtl`` bench.
+
+- Start-up: for each of the four codes, the pins start unknown on TM1 and floating on TM0, then the other way round, and are then driven to the code. Every output is checked once the pins are known.
+- Codes and changes: all twelve ordered changes between two codes, with each output checked before and after the change.
+- An output bit that differs from the table counts in ``failures``. An unknown or floating output after the pins are known counts in ``unknowns``, both at each check and from a watch on every output change.
+
+The watch samples 1 ps after a change. Without this delay the complements' single delta cycle through x counted as unknowns (see the note Unknowns counted within one time slot).
+
+scripts/rtl_bench.sh exits non-zero when Icarus fails to compile or run, or when either figure is missing from the log. tests/test_rtl_bench.py checks it on copies of the RTL: with EN_IN and EN_OUT swapped it must print exactly 56 failures (codes 01 and 10 are checked 14 times, with four wrong bits each), a floating PDB must count as unknown, and a compile error, a missing figure or an early stop must fail.
+
+Transistor decode bench
+-----------------------
+
+benches/decode.sp drives TM through 1 kOhm sources with 2 ns edges on the whole buffer, as before. The expected outputs now come from the RTL. An XSPICE adc_bridge reads the two TM pins, rtl/mf_decoder_cosim.sv runs in Icarus through d_cosim (``simulation="ivlng"``), and a dac_bridge turns its outputs into bench nodes (want_en_ref and so on) at 0 or 1 V. The wrapper has one input vector and one output vector, because d_cosim can reorder scalar ports. The bridges only observe the pins and drive nodes of the bench, so no ideal element is added inside the IP. ``make rtl`` builds build/rtl/mf_decoder_cosim.vvp, and the deck finds it through $ROOT.
+
+Each of the eleven codes is read 50 ns before the next TM edge. An error is counted when the pins do not read the intended code, when the RTL bit is not exactly 0 or 1 (an unknown from Icarus), or when a transistor output is more than 10% of VDD away from the RTL level. A value that can't be read keeps a preset that fails.
+
+Flow
+----
+
+flow/run.sh runs the stock ORFS Makefile under $FLOW_HOME with flow/config.mk, on two cores. Its work folder is $SIGNOFF_DIR/orfs when signoff runs it, and build/flow/orfs when it is run by hand (``make flow``). It empties that folder first.
+
+- The die is 60 by 60 um with the core 5 um inside it. A core sized by CORE_UTILIZATION was too narrow for the platform's met4 straps (see the note Core too narrow for the power straps).
+- CORNERS is ``slow fast``, with sky130_fd_sc_hd__ss_100C_1v60 and sky130_fd_sc_hd__ff_n40C_1v95. HOLD_SLACK_MARGIN is 0.1 ns.
+- flow/mf_decoder.sdc times every input to every output against a virtual clock of 10 ns, with 2 ns of input delay and 2 ns of output delay, a buf_2 driving each input, 10 fF on each output and ``set_timing_derate -early 0.95 -late 1.05``. TM is static, so the 10 ns stands for a tester strobe, far shorter than any real change of mode.
+
+After the flow, flow/timing.tcl reads 6_final.odb and 6_final.spef in OpenROAD with one corner's Liberty at a time and the same SDC. It stops when an output has no constrained path, so an unconstrained port can't pass as an infinite slack. scripts/flow_figures.py takes the worse slack of the two corners. It counts the violations in the router's 5_route_drc.rpt, checks that count against the routing step's metrics (5_2_route.json), and adds the antenna nets that the final check_antennas found there. A missing or garbled report fails the script. Its tests are in tests/test_flow_figures.py.
+
+Results
+-------
+
+Figures from ``signoff sim signoff/matin_follower.toml rtl --out build/sim-rtl`` (0.9 s), ``signoff sim signoff/matin_follower.toml flow --out build/sim-flow`` (41 s) and ``signoff sim signoff/matin_follower.toml decode --corner tt --out build/sim-decode -j 2`` (mf_decoder, mf_switch and mf_bias from their schematics, mf_core extracted).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Value
+     - Run
+   * - Testbench failures
+     - 0
+     - 0
+     - rtl
+   * - Unknown outputs after start-up
+     - 0
+     - 0
+     - rtl
+   * - Setup slack, slow / fast / worse
+     - at least 0 ns
+     - 4.558 / 5.483 / 4.558 ns
+     - flow
+   * - Hold slack, slow / fast / worse
+     - at least 0 ns
+     - 5.000 / 4.354 / 4.354 ns
+     - flow
+   * - Routing DRC and antenna violations
+     - 0
+     - 0 (0 DRC, 0 antenna)
+     - flow
+   * - Logic cells and their area
+     - none
+     - 16 cells, 136.4 um2
+     - flow
+   * - Transistor decoder against the RTL, tt
+     - 0 errors
+     - 0
+     - decode
+
+The 16 cells are six gates and ten port buffers that the flow inserts. The die also holds 30 tap cells and the fillers. The large slack only shows that the decode is easy on sky130hd. The routed view is not a timing model of the transistor cell.
+
+Planted fault
+-------------
+
+tests/faults/logic_enables_swapped.patch swaps EN_IN and EN_OUT in the RTL. It is the [[fault]] fault_logic of signoff/matin_follower.toml and must fail the logic_bench row. In a patched copy of the project, ``signoff sim signoff/matin_follower.toml rtl --out build/sim-rtl-fault`` gave 56 failures and 0 unknowns. The decode bench, which takes its expected outputs from the same RTL, gave 20 errors there at tt (``--out build/sim-decode-fault``), since codes 01 and 10 are read five times with four wrong bits each.
