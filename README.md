@@ -56,7 +56,22 @@ OUT is already within 0.5 mV of its final value when VDD reaches its end value, 
 
 Both plots are drawn by `make plots` (scripts/plot_curves.py) from the runs at tt with mf_core extracted that `make` leaves in build/characterise.
 
-The model agreement, logic bench and flow rows are not measured yet. They stand in signoff/pending with the parts that are still to be built (the Verilog-A model, the decoder RTL and its flow, and the two planted faults that need them).
+The model agreement row is not measured yet. It stands in signoff/pending with the parts that are still to be built (the Verilog-A model and the planted circuit fault that needs it). The decoder's logic view has its own rows, below.
+
+## Decoder logic
+
+The truth table of the decoder is also kept as SystemVerilog (rtl/mf_decoder.sv). A self-checking Icarus testbench holds its own copy of the modes table and runs every code, all twelve changes between codes, and a start-up from unknown and floating pins. The RTL goes through the kit's stock OpenROAD flow on sky130hd by flow/run.sh. This routed view is a 1.8 V digital view of the decode. The product's decoder is the 3.3 V transistor cell. The transistor decode bench takes its expected outputs from the same RTL through ngspice's d_cosim. doc/logic.rst has the details.
+
+| Row | Limit | Value | Run |
+|---|---|---|---|
+| Testbench failures | 0 | 0 | ``signoff sim signoff/matin_follower.toml rtl --out build/sim-rtl`` |
+| Unknown outputs after start-up | 0 | 0 | rtl run above |
+| Setup slack, worse of slow and fast, 5% derate | at least 0 ns | 4.558 ns (slow) | ``signoff sim signoff/matin_follower.toml flow --out build/sim-flow`` |
+| Hold slack, worse of slow and fast, 5% derate | at least 0 ns | 4.354 ns (fast) | flow run above |
+| Routing DRC and antenna violations | 0 | 0 | flow run above |
+| Transistor decoder against the RTL | 0 errors | 0 at tt | ``signoff sim signoff/matin_follower.toml decode --corner tt --out build/sim-decode -j 2`` |
+
+The routed decoder has 16 cells (six gates and ten port buffers) of 136.4 um2 in a 60 by 60 um die.
 
 ## Layout
 
@@ -108,10 +123,12 @@ A positive charge is pushed onto the line by the buffer. With OUT left floating 
 ```
 make          # installs what is missing, netlists the schematics and characterises the buffer at tt
 make layout   # runs layout/mf_core.tcl in Magic and writes build/layout/mf_core.gds
+make rtl      # compiles the decoder RTL for the decode bench's d_cosim into build/rtl
+make flow     # runs flow/run.sh, the stock flow on the decoder RTL, in build/flow
 make test     # the whole check: pytest, then signoff run on both configurations in signoff/
 ```
 
-There are two configurations. signoff/matin_follower.toml (kind models) holds every row of the specification on the whole buffer, with mf_core extracted. signoff/mf_core.toml (kind analog) lists mf_core alone and holds DRC, LVS and the core's phase margin on its extraction. Each has its planted fault (tests/faults): Cc built as one column of its array, which the phase margin row catches, and a via left out of the mirror gate, which LVS catches.
+There are two configurations. signoff/matin_follower.toml (kind models) holds every row of the specification on the whole buffer, with mf_core extracted. signoff/mf_core.toml (kind analog) lists mf_core alone and holds DRC, LVS and the core's phase margin on its extraction. Each has its planted faults (tests/faults): Cc built as one column of its array, which the phase margin row catches, EN_IN and EN_OUT swapped in the decoder RTL, which the logic bench catches, and a via left out of the mirror gate, which LVS catches.
 
 `make records` reruns the design-review records into build/records: switch on-resistance, mode changes with pin skew, mode 11 charge, settling at ss_hot, the crossings (records/crossings.toml), mismatch at ss_cold and ff_hot (records/mismatch.toml), and the loop with a short nulling resistor. Their figures are in the design review. `.ci/run` installs the Python packages it needs (pytest, NumPy, Matplotlib) and runs `make test`. ngspice, xschem, Magic, Netgen, KLayout and the sky130A kit under PDK_ROOT come with the machine image.
 
@@ -124,6 +141,8 @@ The project needs `signoff`, the sign-off tool installed on the machine. Only it
 | xschem | The leaf cells as xschem schematics and symbols, kept by hand, with each device's size and the reason for it written beside the device. The decoder is drawn from six gate leaves (mf_inv_min, mf_inv_drive, mf_inv_late, mf_nand2, mf_nand3, mf_nand4) |
 | spice | mf_core and the top level, hand-written, with the wire loads between blocks |
 | layout | layout/mf_core.tcl, the Magic script that draws mf_core |
+| rtl | The decoder RTL, its Icarus testbench and the vector wrapper for d_cosim |
+| flow | The stock flow's design config, constraints and timing script for the decoder logic |
 | benches | One ngspice deck a bench |
 | scripts | Measurement scripts that benches call, the plot scripts and the make helpers |
 | signoff | The two sign-off configurations, their locked limits and the pending list |
