@@ -30,6 +30,9 @@ save out atb
 * Each edge has 19.9 us from its midpoint, just inside the row's limit. An edge
 * that has not settled by then is reported as a failure, never as a figure.
 tran 10n 40u 0 20n
+set wr_singlescale
+set wr_vecnames
+wrdata atb_drive.txt v(out) v(atb)
 
 * SETTLING BAND
 * OUT is judged against its value at the end of each window and ATB against OUT.

@@ -28,6 +28,9 @@ save v(vref) v(out)
 dc vsource 0.6 1.3 0.01
 
 let error = v(out)-v(vref)
+set wr_singlescale
+set wr_vecnames
+wrdata linearity.txt v(vref) error
 meas dc middle find error at=0.95
 let span = vecmax(abs(error-middle))
 let error_span_uv = span*1e6

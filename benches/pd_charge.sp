@@ -34,6 +34,9 @@ xdut vdd 0 vref ibias tm1 tm0 out out atb matin_follower
 set num_threads=1
 save v(out) i(vhold) v(xdut.xcore.n1)
 tran 2n 22u
+set wr_singlescale
+set wr_vecnames
+wrdata pd_charge.txt v(out) i(vhold) v(xdut.xcore.n1)
 
 * RESTING LEVELS
 * The buffer's offset against the holding source draws a steady current in mode 00,

@@ -28,6 +28,9 @@ save v(out) v(vdd)
 ac dec 20 1k 10meg
 
 let rejection = -db(v(out)/v(vdd))
+set wr_singlescale
+set wr_vecnames
+wrdata psrr.txt rejection
 meas ac psrr_db find rejection at=100k
 meas ac psrr_1k_db find rejection at=1k
 meas ac psrr_1meg_db find rejection at=1meg
