@@ -12,7 +12,7 @@ XSCHEM_HOME := $(CURDIR)/build/home
 XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all install netlists layout layout-plot characterise plots records test pytest signoff clean
+.PHONY: all install netlists layout layout-plot characterise plots datasheet records test pytest signoff clean
 .DELETE_ON_ERROR:
 .SECONDARY: $(NETLISTS)
 
@@ -58,9 +58,18 @@ layout-plot: build/layout/mf_core.gds
 characterise: netlists layout
 	bash scripts/characterise.sh $(CONFIG)
 
-# PLOTS FOR THE README
+# PLOTS FOR THE README AND THE DATASHEET
 plots: characterise
 	$(PYTHON) scripts/plot_curves.py
+
+# DATASHEET
+# Tables from a finished sign-off run (make signoff) and the pd_charge record (make
+# records); neither is rerun here. A signoff sim run needs its command line too:
+# make datasheet DATASHEET_RUN=build/sim-all DATASHEET_COMMAND="signoff sim ..."
+DATASHEET_RUN ?= build/signoff/matin_follower
+DATASHEET_COMMAND ?=
+datasheet:
+	$(PYTHON) doc/datasheet.py --run $(DATASHEET_RUN) $(if $(DATASHEET_COMMAND),--command '$(DATASHEET_COMMAND)')
 
 # DESIGN-REVIEW RECORDS
 # Outside CI; their figures are quoted in the design review.
