@@ -159,7 +159,9 @@ def integrate_power(freq, power, start, stop):
     return total
 
 
-def output_noise(noise_path, switch_path):
+def output_spectrum(noise_path, switch_path):
+    """Frequencies, output noise power with the listed switches at 4kT gds, the
+    switch groups' kit and own powers, and the other devices' noise vectors."""
     scale, vectors = read_raw(noise_path)
     freq = vectors[scale]
     if any(b <= a for a, b in zip(freq, freq[1:])):
@@ -198,7 +200,7 @@ def output_noise(noise_path, switch_path):
 
     # Probe noise is 4kT/R through the switch's transfer, so gds R times it is 4kT gds through the same.
     power = [sum(values[index] ** 2 for values in kept.values()) for index in range(len(freq))]
-    switch_figures = {}
+    switch_powers = {}
     for group, devices in groups.items():
         own = [0.0] * len(freq)
         kit = [0.0] * len(freq)
@@ -207,6 +209,15 @@ def output_noise(noise_path, switch_path):
                 own[index] += gds * probe_ohms * totals[probe][index] ** 2
                 kit[index] += totals[device][index] ** 2
         power = [total + value for total, value in zip(power, own)]
+        switch_powers[group] = (kit, own)
+
+    return freq, power, switch_powers, kept
+
+
+def output_noise(noise_path, switch_path):
+    freq, power, switch_powers, kept = output_spectrum(noise_path, switch_path)
+    switch_figures = {}
+    for group, (kit, own) in switch_powers.items():
         switch_figures[group] = (
             interpolate_log(freq, kit, DENSITY_FREQUENCY) if all(map(math.isfinite, kit)) else math.nan,
             interpolate_log(freq, own, DENSITY_FREQUENCY),
