@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Draws the loop gain and settling plots in doc/img from a `make` run at tt."""
-
+import argparse
+import math
 import sys
 from pathlib import Path
 
@@ -8,30 +8,49 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+import matplotlib.ticker  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import settle_time  # noqa: E402
+import switch_noise  # noqa: E402
 import tian_margin  # noqa: E402
+from waveform import WaveformError, read_columns  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-RUNS = ROOT / "build" / "characterise" / "spec"
-IMAGES = ROOT / "doc" / "img"
-SOURCE = "extracted mf_core, tt, from make (signoff sim --corner tt)"
+SOURCE = "tt, extracted mf_core"
+
+# 600 x 400 pixels
+SIZE = (7.5, 5)
+DPI = 80
 
 
-def loop_gain():
-    figure, (magnitude, phase) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
+class PlotError(Exception):
+    pass
+
+
+def save(figure, path):
+    figure.tight_layout()
+    figure.savefig(path, dpi=DPI)
+    plt.close(figure)
+
+
+def loop_gain(runs, images):
+    curves = []
     for load in ("5p", "20p", "50p"):
-        columns = tian_margin.read_columns(RUNS / "stability" / f"tt_cload_{load}" / "tian.txt",
-                                           tian_margin.AC_COLUMNS)
-        gains = [
-            tian_margin.tian_gain(complex(vr, vi), complex(sr, si), complex(ir, ii))
-            for vr, vi, sr, si, ir, ii in zip(*(columns[name] for name in tian_margin.AC_COLUMNS[1:]))
-        ]
-        degrees = tian_margin.unwrap_degrees(gains)
-        frequency = columns["frequency"]
-        magnitude.semilogx(frequency, [20 * tian_margin.math.log10(abs(g)) for g in gains], label=load)
-        phase.semilogx(frequency, degrees, label=load)
+        path = runs / "stability" / f"tt_cload_{load}" / "tian.txt"
+        try:
+            columns = tian_margin.read_columns(path, tian_margin.AC_COLUMNS)
+            gains = [
+                tian_margin.tian_gain(complex(vr, vi), complex(sr, si), complex(ir, ii))
+                for vr, vi, sr, si, ir, ii in zip(*(columns[name] for name in tian_margin.AC_COLUMNS[1:]))
+            ]
+        except tian_margin.MeasureError as error:
+            raise PlotError(str(error)) from None
+        curves.append((load, columns["frequency"], gains))
+
+    figure, (magnitude, phase) = plt.subplots(2, 1, figsize=SIZE, sharex=True)
+    for load, frequency, gains in curves:
+        magnitude.semilogx(frequency, [20 * math.log10(abs(gain)) for gain in gains], label=load)
+        phase.semilogx(frequency, tian_margin.unwrap_degrees(gains), label=load)
     magnitude.axhline(0, color="grey", linewidth=0.5)
     phase.axhline(-180, color="grey", linewidth=0.5)
     magnitude.set_ylabel("loop gain (dB)")
@@ -39,31 +58,145 @@ def loop_gain():
     phase.set_xlabel("frequency (Hz)")
     magnitude.legend(title="load")
     magnitude.set_title(f"Loop gain, Tian probe ({SOURCE})", fontsize=9)
-    figure.tight_layout()
-    figure.savefig(IMAGES / "loop_gain.png", dpi=80)
+    save(figure, images / "loop_gain.png")
 
 
-def settling():
-    times, sources, outputs = settle_time.read_waveform(
-        RUNS / "settle" / "tt_vbase_0.6" / "settle_20p.txt", "v(source)", "v(out)")
-    figure, axis = plt.subplots(figsize=(6, 3))
+def step_response(runs, images):
+    traces = []
+    for load in ("20p", "5p"):
+        path = runs / "settle" / "tt_vbase_0.6" / f"settle_{load}.txt"
+        traces.append((load, read_columns(path, ("time", "v(source)", "v(out)"))))
+
     start, stop = 1.9e-6, 2.8e-6
+    figure, axis = plt.subplots(figsize=SIZE)
+    times, sources, _ = traces[0][1]
     window = [k for k, t in enumerate(times) if start <= t <= stop]
-    axis.plot([times[k] * 1e6 for k in window], [sources[k] for k in window], label="source")
-    axis.plot([times[k] * 1e6 for k in window], [outputs[k] for k in window], label="OUT, 20 pF")
+    axis.plot([times[k] * 1e6 for k in window], [sources[k] for k in window], label="source", color="grey")
+    for load, (times, _, outputs) in traces:
+        window = [k for k, t in enumerate(times) if start <= t <= stop]
+        axis.plot([times[k] * 1e6 for k in window], [outputs[k] for k in window], label=f"OUT, {load}F")
     axis.set_xlabel("time (us)")
     axis.set_ylabel("V")
     axis.legend()
-    axis.set_title(f"100 mV step at 0.6 V ({SOURCE})", fontsize=9)
-    figure.tight_layout()
-    figure.savefig(IMAGES / "settle.png", dpi=80)
+    axis.set_title(f"100 mV step at 0.6 V through 1 kOhm ({SOURCE})", fontsize=9)
+    save(figure, images / "settle.png")
 
 
-def main():
-    IMAGES.mkdir(parents=True, exist_ok=True)
-    loop_gain()
-    settling()
-    return 0
+def noise_spectrum(runs, images):
+    folder = runs / "noise" / "tt_vbase_0.95"
+    try:
+        frequency, power, _, _ = switch_noise.output_spectrum(folder / "noise_density.raw", folder / "switch_op.txt")
+    except switch_noise.MeasureError as error:
+        raise PlotError(str(error)) from None
+
+    figure, axis = plt.subplots(figsize=SIZE)
+    axis.loglog(frequency, [math.sqrt(value) * 1e9 for value in power])
+    axis.plot([1e5], [40], "rv", label="limit at 100 kHz")
+    axis.yaxis.set_major_formatter(matplotlib.ticker.ScalarFormatter())
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("output noise (nV/rtHz)")
+    axis.legend()
+    axis.set_title(f"Output noise, 0.95 V, 20 pF, switches at 4kT gds ({SOURCE})", fontsize=9)
+    save(figure, images / "noise.png")
+
+
+def output_error(runs, images):
+    path = runs / "linearity" / "tt" / "linearity.txt"
+    reference, error = read_columns(path, ("v(vref)", "error"), scale="v(vref)")
+    middle = None
+    for k in range(len(reference) - 1):
+        if reference[k] <= 0.95 <= reference[k + 1]:
+            weight = (0.95 - reference[k]) / (reference[k + 1] - reference[k])
+            middle = error[k] + weight * (error[k + 1] - error[k])
+    if middle is None:
+        raise PlotError(f"{path}: the sweep does not pass 0.95 V")
+
+    figure, axis = plt.subplots(figsize=SIZE)
+    axis.plot(reference, [(value - middle) * 1e6 for value in error])
+    axis.axhline(0, color="grey", linewidth=0.5)
+    axis.set_xlabel("VREF (V)")
+    axis.set_ylabel("output error against 0.95 V (uV)")
+    axis.set_title(f"Output error over the reference range, 20 pF ({SOURCE})", fontsize=9)
+    save(figure, images / "output_error.png")
+
+
+def supply_rejection(runs, images):
+    path = runs / "psrr" / "tt" / "psrr.txt"
+    frequency, rejection = read_columns(path, ("frequency", "rejection"), scale="frequency")
+
+    figure, axis = plt.subplots(figsize=SIZE)
+    axis.semilogx(frequency, rejection)
+    axis.plot([1e5], [40], "r^", label="stretch limit at 100 kHz")
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("PSRR (dB)")
+    axis.legend()
+    axis.set_title(f"Supply rejection, 0.95 V, 20 pF ({SOURCE})", fontsize=9)
+    save(figure, images / "psrr.png")
+
+
+def atb_settling(runs, images):
+    path = runs / "atb_drive" / "tt_cload_50p_vbase_1.2" / "atb_drive.txt"
+    times, outputs, readings = read_columns(path, ("time", "v(out)", "v(atb)"))
+    window = [k for k, t in enumerate(times) if t <= 20e-6]
+    if len(window) < 3:
+        raise PlotError(f"{path} holds too little of the first edge")
+    microseconds = [times[k] * 1e6 for k in window]
+
+    figure, (levels, difference) = plt.subplots(2, 1, figsize=SIZE, sharex=True)
+    levels.plot(microseconds, [outputs[k] for k in window], label="OUT")
+    levels.plot(microseconds, [readings[k] for k in window], label="ATB, 100 pF")
+    levels.set_ylabel("V")
+    levels.legend()
+    difference.semilogy(microseconds, [max(abs(readings[k] - outputs[k]) * 1e3, 1e-3) for k in window])
+    difference.axhline(0.5, color="red", linewidth=0.8, linestyle="--", label="0.5 mV")
+    difference.set_ylabel("|ATB - OUT| (mV)")
+    difference.set_xlabel("time (us)")
+    difference.legend()
+    levels.set_title(f"Mode 01, 100 mV step at 1.2 V, 50 pF on OUT ({SOURCE})", fontsize=9)
+    save(figure, images / "atb_drive.png")
+
+
+def mode_11(runs, images):
+    path = runs / "pd_charge" / "tt" / "pd_charge.txt"
+    times, outputs, currents, first_stage = read_columns(path, ("time", "v(out)", "i(vhold)", "v(xdut.xcore.n1)"))
+    microseconds = [t * 1e6 for t in times]
+
+    figure, (line, node, current) = plt.subplots(3, 1, figsize=SIZE, sharex=True)
+    line.plot(microseconds, outputs)
+    line.set_ylabel("OUT (V)")
+    node.plot(microseconds, first_stage, color="tab:orange")
+    node.set_ylabel("N1 (V)")
+    current.plot(microseconds, [value * 1e3 for value in currents], color="tab:green")
+    current.set_ylabel("into line (mA)")
+    current.set_xlabel("time (us)")
+    for axis in (line, node, current):
+        for edge in (2, 12):
+            axis.axvline(edge, color="grey", linewidth=0.5)
+    line.set_title(f"Mode 11 entry at 2 us and exit at 12 us, OUT held at 0.95 V through 1 kOhm ({SOURCE})",
+                   fontsize=9)
+    save(figure, images / "mode_11.png")
+
+
+PLOTS = [loop_gain, step_response, noise_spectrum, output_error, supply_rejection, atb_settling, mode_11]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Typical-curve plots for the datasheet, from a run at tt.")
+    parser.add_argument("--runs", default=str(ROOT / "build" / "characterise" / "spec"),
+                        help="the spec folder of the run")
+    parser.add_argument("--images", default=str(ROOT / "doc" / "img"))
+    arguments = parser.parse_args(argv)
+
+    runs, images = Path(arguments.runs), Path(arguments.images)
+    images.mkdir(parents=True, exist_ok=True)
+    failed = 0
+    for plot in PLOTS:
+        try:
+            plot(runs, images)
+        except (PlotError, WaveformError) as error:
+            print(f"plot_curves: {plot.__name__}: {error}", file=sys.stderr)
+            failed += 1
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":
