@@ -9,7 +9,8 @@ import tomllib
 from pathlib import Path
 
 PLACEHOLDER = re.compile(r"\{\{(\w+)\}\}")
-FIGURE_LINE = re.compile(r"^\s*(?:model\.)?([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+# "name = value" as echo prints it, or as meas does with its at=, from= and to= after it
+FIGURE_LINE = re.compile(r"^\s*(?:model\.)?([A-Za-z_]\w*)\s*=\s*(\S+)(?:\s+(?:at|from|to)=\s*\S+)*\s*$")
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 
 # Longest suffix first, so that _mhz wins over _hz.
@@ -34,6 +35,7 @@ COMMAND_SOURCES = {
 
 
 PD_CHARGE = ["q_entry_pc", "entry_dip_mv", "q_exit_pc", "exit_peak_mv", "n1_fall_us", "n1_rise_us"]
+WAKEUP = ["wakeup_peak_tm1_first_v", "wakeup_peak_tm0_first_v"]
 
 
 class DatasheetError(Exception):
@@ -339,6 +341,13 @@ def model_table(run, config, pending_rows, pending_items):
     return figures_table(figures, config)
 
 
+def run_table(run, bench, config, wanted):
+    figures = read_bench_figures(run, bench)
+    if not figures:
+        raise DatasheetError(f"{run} holds no {bench} figures")
+    return figures_table(figures, config, wanted)
+
+
 def record_table(records, bench, config, wanted):
     figures = read_bench_figures(records / bench, bench)
     if not figures:
@@ -413,6 +422,8 @@ def build(root, run, config_path, pending_path, template_path, records, command=
         "project": rows_table(project, values, pending_rows, config, cells),
         "model": model_table(run, config, pending_rows, pending_items),
         "model_run": f"From `{command}` ({folder}).",
+        "wakeup": run_table(run, "wakeup", config, WAKEUP),
+        "wakeup_run": f"From `{command}` ({folder}), {core_text(cells)}.",
     }
     tables["pd_charge"], places = record_table(records, "pd_charge", config, PD_CHARGE)
     tables["pd_charge_run"] = record_text(records, "pd_charge", places, config_path, root)

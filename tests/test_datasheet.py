@@ -191,7 +191,23 @@ def test_model_figures_by_corner_with_units(project):
     assert row_cells(page, "p1_hz") == ["`p1_hz`", "Hz", "120", "95"]
     assert row_cells(page, "gbw_mhz") == ["`gbw_mhz`", "MHz", "4.1", "5.2"]
     assert row_cells(page, "slew_v_per_us") == ["`slew_v_per_us`", "V/us", "2.5", "3.1"]
-    assert "`rest`" not in page
+    assert row_cells(page, "fit_peak_v") == ["`fit_peak_v`", "V", "1.5", ""]
+    assert "`fit_error`" not in page
+    assert "TEMP" not in page
+
+
+def test_wakeup_peaks_from_meas_lines(project):
+    status, page = generate(project)
+    assert status == 0
+    assert row_cells(page, "wakeup_peak_tm1_first_v") == ["`wakeup_peak_tm1_first_v`", "V", "2.3", "1.8"]
+    assert row_cells(page, "wakeup_peak_tm0_first_v") == ["`wakeup_peak_tm0_first_v`", "V", "2.25", "1.9"]
+    assert "`wakeup_us`" not in page
+
+
+def test_missing_wakeup_figures_fail(project):
+    shutil.rmtree(project / "run" / "spec" / "wakeup")
+    status, _ = generate(project)
+    assert status == 1
 
 
 def test_model_pending_when_not_run(project):
