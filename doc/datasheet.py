@@ -178,14 +178,18 @@ def read_bench_figures(run, bench):
     return figures
 
 
-def read_verdict(run):
+def read_report(run):
+    """The run's report.json, which signoff run writes and signoff sim does not."""
     path = run / "report.json"
     if not path.is_file():
         return None
     try:
-        return json.loads(path.read_text())["verdict"]
-    except (ValueError, KeyError, TypeError):
-        raise DatasheetError(f"{path} gives no verdict") from None
+        report = json.loads(path.read_text())
+    except ValueError:
+        raise DatasheetError(f"{path} is not JSON") from None
+    if not isinstance(report, dict) or not isinstance(report.get("verdict"), str):
+        raise DatasheetError(f"{path} gives no verdict")
+    return report
 
 
 # FORMATTING
@@ -331,6 +335,19 @@ def figures_table(figures, config, wanted=None):
     return table(["Figure", "Unit"] + places, lines)
 
 
+def faults_table(report):
+    if report is None:
+        return "No planted fault was run, since a signoff sim run runs none."
+    try:
+        items = report["checks"]["faults"]["items"]
+        lines = [[f"`{item['name']}`", item["status"], item["text"]] for item in items]
+    except (KeyError, TypeError):
+        raise DatasheetError("report.json has no readable faults check") from None
+    if not lines:
+        return "The run planted no fault."
+    return table(["Fault", "Status", "signoff's account"], lines)
+
+
 def model_table(run, config, pending_rows, pending_items):
     figures = read_bench_figures(run, "model")
     if not figures:
@@ -398,7 +415,8 @@ def build(root, run, config_path, pending_path, template_path, records, command=
     pending_rows, pending_items = read_pending(root / pending_path, name)
     values = read_values(run / "spec" / "values.csv")
     cells = read_cells(run)
-    verdict = read_verdict(run)
+    report = read_report(run)
+    verdict = report["verdict"] if report else None
     command, folder = describe_run(run, root, command, config_path, verdict)
 
     known = {row["name"] for row in config["rows"]}
@@ -421,6 +439,7 @@ def build(root, run, config_path, pending_path, template_path, records, command=
         "stretch": rows_table(stretch, values, pending_rows, config, cells),
         "project": rows_table(project, values, pending_rows, config, cells),
         "model": model_table(run, config, pending_rows, pending_items),
+        "faults": faults_table(report),
         "model_run": f"From `{command}` ({folder}).",
         "wakeup": run_table(run, "wakeup", config, WAKEUP),
         "wakeup_run": f"From `{command}` ({folder}), {core_text(cells)}.",

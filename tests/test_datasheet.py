@@ -158,6 +158,20 @@ def test_sim_run_needs_its_command(project):
     assert status == 0
     assert f"made by `{command}`" in page
     assert "Verdict: not judged" in page
+    assert "No planted fault was run" in page
+
+
+def test_faults_from_the_report(project):
+    status, page = generate(project)
+    assert status == 0
+    assert row_cells(page, "circuit_cc_one_column") == [
+        "`circuit_cc_one_column`", "pass", "caught by spec:margin: 33.8 deg (at least 50) at ff_hot cload=50p"]
+
+
+def test_report_without_verdict_fails(project):
+    (project / "run" / "report.json").write_text('{"checks": {}}')
+    status, _ = generate(project)
+    assert status == 1
 
 
 def test_unknown_placeholder_fails(project):
