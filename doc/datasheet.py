@@ -223,17 +223,17 @@ def corner_of(where):
 
 
 def cells_text(cells, config):
-    extracted = [name for name, state in cells.items() if state == "extracted"]
-    schematic = [name for name, state in cells.items() if state == "schematic"]
+    def listing(names):
+        return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+
     parts = []
-    for name in extracted:
+    for name in [name for name, state in cells.items() if state == "extracted"]:
         wires = "wire R and C" if config["cells"].get(name, {}).get("parasitics") == "rc" else "its parasitics"
         parts.append(f"{name} extracted with {wires}")
-    if len(schematic) == 1:
-        parts.append(f"{schematic[0]} from its schematic")
-    elif schematic:
-        parts.append(", ".join(schematic) + " from their schematics")
-    return ", ".join(parts)
+    schematic = [name for name, state in cells.items() if state == "schematic"]
+    if schematic:
+        parts.append(listing(schematic) + (" from its schematic" if len(schematic) == 1 else " from their schematics"))
+    return ", and ".join(parts)
 
 
 def core_text(cells):

@@ -91,7 +91,7 @@ def test_run_cells_and_verdict_are_named(project):
     status, page = generate(project)
     assert status == 0
     assert "from run/spec/values.csv, made by `signoff run signoff/buffer.toml --out run`" in page
-    assert "Cells: mf_core extracted with wire R and C, mf_bias from its schematic." in page
+    assert "Cells: mf_core extracted with wire R and C, and mf_bias from its schematic." in page
     assert "Verdict: SIGNOFF OPEN." in page
     assert "| ss_cold | ss | 3.15 | -40 | high |" in page
 
