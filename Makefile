@@ -12,7 +12,7 @@ XSCHEM_HOME := $(CURDIR)/build/home
 XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all install netlists layout layout-plot characterise plots records test pytest signoff clean
+.PHONY: all install netlists layout layout-plot model model-records characterise plots records test pytest signoff clean
 .DELETE_ON_ERROR:
 .SECONDARY: $(NETLISTS)
 
@@ -54,6 +54,13 @@ build/layout/mf_core.gds: layout/mf_core.tcl
 layout-plot: build/layout/mf_core.gds
 	$(PYTHON_EXE) scripts/plot_layout.py build/layout/mf_core.gds doc/img/mf_core_layout.png
 
+# VERILOG-A MODEL
+model: build/model/matin_follower.osdi
+
+build/model/matin_follower.osdi: model/matin_follower.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
 # CHARACTERISATION AT TT
 characterise: netlists layout
 	bash scripts/characterise.sh $(CONFIG)
@@ -68,10 +75,10 @@ records: netlists layout
 	bash scripts/record_runs.sh
 
 # CHECKS
-pytest: netlists
+pytest: netlists model
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists layout
+signoff: netlists layout model
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: install

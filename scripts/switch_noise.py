@@ -159,7 +159,9 @@ def integrate_power(freq, power, start, stop):
     return total
 
 
-def output_noise(noise_path, switch_path):
+def output_power(noise_path, switch_path):
+    """Frequencies, output noise power with the switches as 4kT gds, each kept device's
+    output density, and each switch group's kit and own power at 100 kHz."""
     scale, vectors = read_raw(noise_path)
     freq = vectors[scale]
     if any(b <= a for a, b in zip(freq, freq[1:])):
@@ -211,7 +213,11 @@ def output_noise(noise_path, switch_path):
             interpolate_log(freq, kit, DENSITY_FREQUENCY) if all(map(math.isfinite, kit)) else math.nan,
             interpolate_log(freq, own, DENSITY_FREQUENCY),
         )
+    return freq, power, kept, switch_figures
 
+
+def output_noise(noise_path, switch_path):
+    freq, power, kept, switch_figures = output_power(noise_path, switch_path)
     density = math.sqrt(interpolate_log(freq, power, DENSITY_FREQUENCY))
     integrated = math.sqrt(integrate_power(freq, power, *BAND))
     ranking = sorted(

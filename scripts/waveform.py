@@ -5,8 +5,9 @@ class WaveformError(Exception):
     pass
 
 
-def read_columns(path, names):
-    """The named columns of an ngspice wrdata file with a header line, as lists of floats."""
+def read_columns(path, names, scale="time"):
+    """The named columns of an ngspice wrdata file with a header line, as lists of floats.
+    The scale column (time, or frequency for an AC run) must be among the names and rise."""
     try:
         with open(path) as handle:
             lines = handle.read().splitlines()
@@ -20,7 +21,7 @@ def read_columns(path, names):
         if name not in header:
             raise WaveformError(f"{path}: no column {name} in {header}")
     indices = [header.index(name) for name in names]
-    time_position = names.index("time")
+    time_position = names.index(scale)
 
     columns = [[] for _ in names]
     for number, line in enumerate(lines[1:], start=2):
@@ -37,7 +38,7 @@ def read_columns(path, names):
             raise WaveformError(f"{path}:{number}: value is not finite")
         times = columns[time_position]
         if times and values[time_position] <= times[-1]:
-            raise WaveformError(f"{path}:{number}: time does not increase")
+            raise WaveformError(f"{path}:{number}: {scale} does not increase")
         for column, value in zip(columns, values):
             column.append(value)
 
