@@ -606,14 +606,14 @@ def fit(folder, header, netlist):
     transistor_settle = settle_by_edge(folder / "transistor_settle.txt")
 
     # MODEL PARAMETERS
-    # The model's output resistance returns to VSS, so the forced-output limits are
-    # taken back to the model's source and sink parameters at the forcing level.
+    # The model's output resistance returns to VREF, so the forced-output limits carry
+    # the overdrive across it as well.
     parameters = {"offset": values["offset"], "white_density": white, "flicker_corner": corner,
                   "flicker_exponent": exponent}
     parameters.update(passive)
     parameters.update(active)
-    resistive = OFFSET_LEVEL / parameters["r2"]
-    parameters["source_current"] = values["source_limit"] + resistive
+    resistive = LIMIT_OVERDRIVE / parameters["r2"]
+    parameters["source_current"] = values["source_limit"] - resistive
     parameters["sink_current"] = values["sink_limit"] - resistive
     parameters["n1_low"] = values["n1_quiescent"] - values["n1_sourcing"]
     parameters["n1_high"] = values["n1_sinking"] - values["n1_quiescent"]

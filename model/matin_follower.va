@@ -101,7 +101,8 @@ module matin_follower_va(VDD, VSS, VREF, OUT, SENSE);
         load_current = saturate(-gm2 * V(n1, VSS), source_current, sink_current);
         I(VDD, OUT) <+ source_current;
         I(OUT, VSS) <+ source_current - load_current;
-        I(OUT, VSS) <+ V(OUT, VSS) / r2 + c2 * ddt(V(OUT, VSS));
+        // r2 returns to the reference so that it draws no quiescent current at any level.
+        I(OUT, VSS) <+ V(OUT, VREF) / r2 + c2 * ddt(V(OUT, VSS));
 
         // QUIESCENT SUPPLY
         I(VDD, VSS) <+ bias_current;
