@@ -17,7 +17,7 @@ python3 -c 'import pytest, numpy, matplotlib' 2>/dev/null ||
 # KIT AND TOOLS
 # These come with the machine image; none of them is served by a package registry here.
 status=0
-for command in ngspice xschem magic netgen klayout signoff; do
+for command in ngspice openvaf xschem magic netgen klayout signoff; do
     command -v "$command" >/dev/null || { echo "install: $command is not on PATH" >&2; status=1; }
 done
 pdk_root=${PDK_ROOT:-/opt/pdk}
