@@ -61,6 +61,10 @@ build/model/matin_follower.osdi: model/matin_follower.va
 	@mkdir -p build/model
 	openvaf $< -o $@
 
+# Outside CI: the model fitted at every corner under a SAR kick train.
+model-records: netlists layout model
+	bash scripts/model_records.sh
+
 # CHARACTERISATION AT TT
 characterise: netlists layout
 	bash scripts/characterise.sh $(CONFIG)
