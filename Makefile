@@ -66,7 +66,7 @@ model-records: netlists layout model
 	bash scripts/model_records.sh
 
 # CHARACTERISATION AT TT
-characterise: netlists layout
+characterise: netlists layout model
 	bash scripts/characterise.sh $(CONFIG)
 
 # PLOTS FOR THE README

@@ -5,7 +5,7 @@ config=${1:-signoff/matin_follower.toml}
 out=build/characterise
 
 benches=(track stability stability_line settle noise linearity offset supply powerdown
-         atb_drive atb_input hiz decode psrr startup wakeup)
+         atb_drive atb_input hiz decode psrr startup wakeup model)
 signoff sim --out "$out" "$config" "${benches[@]}" --corner tt > "$out.log" 2>&1 || {
     tail -n 40 "$out.log"
     exit 1

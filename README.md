@@ -25,7 +25,7 @@ The amplifier core mf_core is drawn and extracted (see Layout below). mf_bias, m
 - Extracted, tt: the same benches at tt with mf_core extracted, as ``make`` runs them.
 - Extracted, worst: ``signoff run signoff/matin_follower.toml``, the CI run, at tt, ss_cold, ss_hot and ff_hot with mf_core extracted (wire resistance and capacitance).
 
-The typical corner is tt at 3.3 V and 27 C, except where a row sets its own temperature. signoff words each row as "met on the schematic" while any cell is a schematic; its closing line names the cells that were. No figure here comes from the model, which does not exist yet.
+The typical corner is tt at 3.3 V and 27 C, except where a row sets its own temperature. signoff words each row as "met on the schematic" while any cell is a schematic; its closing line names the cells that were. The model agreement row compares the Verilog-A model with the transistors; the model's own figures are in doc/model.rst.
 
 | Row | Limit | Schematic, worst | Extracted, tt | Extracted, worst |
 |---|---|---|---|---|
@@ -45,6 +45,7 @@ The typical corner is tt at 3.3 V and 27 C, except where a row sets its own temp
 | Mode 10 step error | at most 1000 uV | 7.1 uV (ss_hot) | 0.7 uV | 6.9 uV (ss_hot) |
 | Mode 11 output leakage at 85 C | at most 100 nA | 2.33 nA (ff_hot) | 1.39 nA | 2.30 nA (ff_hot) |
 | Decoder outputs against the truth table | 0 errors | 0 | 0 | 0 |
+| Model settling against the transistors, 20 pF | at most 15 % | not run | 1.90 % | 2.37 % (ff_hot, from signoff sim of the model bench at the four corners) |
 | Phase margin with 500 ohm of distributed line, SENSE at the pins | at least 50 deg | 69.8 deg (ff_hot, 50 pF) | 75.7 deg (50 pF) | 69.8 deg (ff_hot, 50 pF) |
 | Integrated noise, 10 Hz to 1 MHz (stretch, estimate from .noise) | at most 40 uVrms | 21.7 uVrms (ss_hot) | 18.7 uVrms | 21.8 uVrms (ss_hot) |
 | PSRR at 100 kHz (stretch) | at least 40 dB | 71.4 dB (ss_hot) | 82.1 dB | 71.1 dB (ss_hot) |
@@ -56,7 +57,7 @@ OUT is already within 0.5 mV of its final value when VDD reaches its end value, 
 
 Both plots are drawn by `make plots` (scripts/plot_curves.py) from the runs at tt with mf_core extracted that `make` leaves in build/characterise.
 
-The model agreement, logic bench and flow rows are not measured yet. They stand in signoff/pending with the parts that are still to be built (the Verilog-A model, the decoder RTL and its flow, and the two planted faults that need them).
+The logic bench and flow rows are not measured yet. They stand in signoff/pending with the parts that are still to be built (the decoder RTL and its flow, and the planted logic fault).
 
 ## Layout
 
@@ -108,14 +109,19 @@ A positive charge is pushed onto the line by the buffer. With OUT left floating 
 ```
 make          # installs what is missing, netlists the schematics and characterises the buffer at tt
 make layout   # runs layout/mf_core.tcl in Magic and writes build/layout/mf_core.gds
+make model   # compiles model/matin_follower.va with OpenVAF into build/model
 make test     # the whole check: pytest, then signoff run on both configurations in signoff/
 ```
 
-There are two configurations. signoff/matin_follower.toml (kind models) holds every row of the specification on the whole buffer, with mf_core extracted. signoff/mf_core.toml (kind analog) lists mf_core alone and holds DRC, LVS and the core's phase margin on its extraction. Each has its planted fault (tests/faults): Cc built as one column of its array, which the phase margin row catches, and a via left out of the mirror gate, which LVS catches.
+There are two configurations. signoff/matin_follower.toml (kind models) holds every row of the specification on the whole buffer, with mf_core extracted. signoff/mf_core.toml (kind analog) lists mf_core alone and holds DRC, LVS and the core's phase margin on its extraction. The planted faults are in tests/faults:
 
-`make records` reruns the design-review records into build/records: switch on-resistance, mode changes with pin skew, mode 11 charge, settling at ss_hot, the crossings (records/crossings.toml), mismatch at ss_cold and ff_hot (records/mismatch.toml), and the loop with a short nulling resistor. Their figures are in the design review. `.ci/run` installs the Python packages it needs (pytest, NumPy, Matplotlib) and runs `make test`. ngspice, xschem, Magic, Netgen, KLayout and the sky130A kit under PDK_ROOT come with the machine image.
+- Cc built as one column of its array (signoff/matin_follower.toml), which the phase margin row catches.
+- The tail built from two of its four units (signoff/matin_follower.toml), which the settling row catches. It also halves the model's fitted GBW and slew rates.
+- A via left out of the mirror gate (signoff/mf_core.toml), which LVS catches.
 
-The project needs `signoff`, the sign-off tool installed on the machine. Only its last line SIGNOFF PASS is a sign-off. Until the model and the logic exist, the run of the whole buffer ends in SIGNOFF OPEN, and CI prints signoff/pending, the one list of what is not met or not built.
+`make records` reruns the design-review records into build/records: switch on-resistance, mode changes with pin skew, mode 11 charge, settling at ss_hot, the crossings (records/crossings.toml), mismatch at ss_cold and ff_hot (records/mismatch.toml), and the loop with a short nulling resistor. Their figures are in the design review. `make model-records` fits the model at the four corners and runs it under a SAR kick train into build/model-records (doc/model.rst). `.ci/run` installs the Python packages it needs (pytest, NumPy, Matplotlib) and runs `make test`. ngspice, OpenVAF, xschem, Magic, Netgen, KLayout and the sky130A kit under PDK_ROOT come with the machine image.
+
+The project needs `signoff`, the sign-off tool installed on the machine. Only its last line SIGNOFF PASS is a sign-off. Until the logic exists, the run of the whole buffer ends in SIGNOFF OPEN, and CI prints signoff/pending, the one list of what is not met or not built.
 
 ## Layout of the sources
 
@@ -128,5 +134,6 @@ The project needs `signoff`, the sign-off tool installed on the machine. Only it
 | scripts | Measurement scripts that benches call, the plot scripts and the make helpers |
 | signoff | The two sign-off configurations, their locked limits and the pending list |
 | records | Configurations for the records outside CI (crossings and mismatch) |
-| tests | pytest checks of the schematics and the measurement scripts; test inputs in tests/cases, planted faults in tests/faults |
+| model | The Verilog-A model, its fit (the model bench) and the SAR kick train |
+| tests | pytest checks of the schematics, the measurement scripts and the model's fit; test inputs in tests/cases, planted faults in tests/faults |
 | doc | The design review, the layout notes and the notes on design failures |
