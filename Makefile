@@ -12,7 +12,7 @@ XSCHEM_HOME := $(CURDIR)/build/home
 XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all install netlists layout layout-plot rtl flow characterise plots datasheet records test pytest signoff clean
+.PHONY: all install netlists layout layout-plot rtl flow model model-records characterise plots datasheet records test pytest signoff clean
 .DELETE_ON_ERROR:
 .SECONDARY: $(NETLISTS)
 
@@ -65,8 +65,19 @@ build/rtl/mf_decoder_cosim.vvp: rtl/mf_decoder.sv rtl/mf_decoder_cosim.sv
 flow:
 	bash flow/run.sh
 
+# VERILOG-A MODEL
+model: build/model/matin_follower.osdi
+
+build/model/matin_follower.osdi: model/matin_follower.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
+# Outside CI: the model fitted at every corner under a SAR kick train.
+model-records: netlists layout model
+	bash scripts/model_records.sh
+
 # CHARACTERISATION AT TT
-characterise: netlists layout rtl
+characterise: netlists layout rtl model
 	bash scripts/characterise.sh $(CONFIG)
 
 # PLOTS FOR THE README AND THE DATASHEET
@@ -88,10 +99,10 @@ records: netlists layout rtl
 	bash scripts/record_runs.sh
 
 # CHECKS
-pytest: netlists
+pytest: netlists model
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists layout rtl
+signoff: netlists layout rtl model
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: install

@@ -6,7 +6,7 @@ out=build/characterise
 
 # pd_charge has no row; the mode 11 plot reads its waveform.
 benches=(track stability stability_line settle noise linearity offset supply powerdown
-         atb_drive atb_input hiz decode psrr startup wakeup pd_charge)
+         atb_drive atb_input hiz decode psrr startup wakeup pd_charge model)
 signoff sim ${SIGNOFF_JOBS:+-j "$SIGNOFF_JOBS"} --out "$out" "$config" "${benches[@]}" --corner tt > "$out.log" 2>&1 || {
     tail -n 40 "$out.log"
     exit 1

@@ -85,7 +85,7 @@ def step_response(runs, images):
 def noise_spectrum(runs, images):
     folder = runs / "noise" / "tt_vbase_0.95"
     try:
-        frequency, power, _, _ = switch_noise.output_spectrum(folder / "noise_density.raw", folder / "switch_op.txt")
+        frequency, power, _, _ = switch_noise.output_power(folder / "noise_density.raw", folder / "switch_op.txt")
     except switch_noise.MeasureError as error:
         raise PlotError(str(error)) from None
 
