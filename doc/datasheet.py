@@ -15,7 +15,7 @@ VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 
 # Longest suffix first, so that _mhz wins over _hz.
 UNITS = [
-    ("_v_per_us", "V/us"), ("_per_us", "1/us"),
+    ("_v_per_us", "V/us"), ("_v_us", "V/us"), ("_per_us", "1/us"),
     ("_ghz", "GHz"), ("_mhz", "MHz"), ("_khz", "kHz"), ("_hz", "Hz"),
     ("_kohm", "kOhm"), ("_mohm", "MOhm"), ("_ohm", "Ohm"),
     ("_pct", "%"), ("_deg", "deg"), ("_db", "dB"),
@@ -151,14 +151,14 @@ def read_cells(run):
 
 
 def read_bench_figures(run, bench):
-    """'name = number' lines that a bench printed, as {where: {name: value}}."""
+    """'name = number' lines that a deck, its post script or a command bench printed, as {where: {name: value}}."""
     folder = run / "spec" / bench
     figures = {}
     if not folder.is_dir():
         return figures
     for place in sorted(path for path in folder.iterdir() if path.is_dir()):
         found = {}
-        for log in ("run.log", "post.log"):
+        for log in ("run.log", "post.log", "command.log"):
             path = place / log
             if not path.is_file():
                 continue
@@ -200,8 +200,12 @@ def format_number(value):
     return f"{value:.4g}"
 
 
+# A transconductance in uS or mS would otherwise read as a time.
+CONDUCTANCES = [("_us", "uS"), ("_ms", "mS"), ("_s", "S")]
+
+
 def unit_of(name):
-    for suffix, unit in UNITS:
+    for suffix, unit in CONDUCTANCES if name.startswith("gm") else UNITS:
         if name.endswith(suffix):
             return unit
     return ""

@@ -262,7 +262,8 @@ def test_record_on_the_schematic_says_so(project):
 @pytest.mark.parametrize("name, unit", [
     ("z_mhz", "MHz"), ("p2_hz", "Hz"), ("noise_nv", "nV/rtHz"), ("error_uv", "uV"), ("offset_mv", "mV"),
     ("tau_ns", "ns"), ("cc_pf", "pF"), ("rz_kohm", "kOhm"), ("rz_ohm", "Ohm"), ("gain_db", "dB"),
-    ("slew_v_per_us", "V/us"), ("z_over_gbw", ""),
+    ("slew_v_per_us", "V/us"), ("slew_rise_v_us", "V/us"), ("settle_us", "us"), ("z_over_gbw", ""),
+    ("gm1_us", "uS"), ("gm2_ms", "mS"), ("flow_ms", "ms"),
 ])
 def test_unit_from_suffix(name, unit):
     assert datasheet.unit_of(name) == unit

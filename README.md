@@ -19,6 +19,8 @@ The amplifier is a two-stage Miller design. A PMOS pair in its own n-well, with 
 
 ## Results
 
+The datasheet (doc/datasheet.md) gives every row with its typical value and its minimum and maximum over the corners, the typical curves, the model's fitted parameters at each corner and the rules for changing modes. Its tables are written by doc/datasheet.py from the CI run.
+
 The amplifier core mf_core is drawn and extracted (see Layout below). mf_bias, mf_switch and mf_decoder are simulated from their schematics with their wire loads. Each figure names its run:
 
 - Schematic: ``signoff sim signoff/matin_follower.toml BENCHES --corner C --schematic`` at each of the four corners, with every cell from its schematic. The worst of the four is given.
@@ -45,7 +47,7 @@ The typical corner is tt at 3.3 V and 27 C, except where a row sets its own temp
 | Mode 10 step error | at most 1000 uV | 7.1 uV (ss_hot) | 0.7 uV | 6.9 uV (ss_hot) |
 | Mode 11 output leakage at 85 C | at most 100 nA | 2.33 nA (ff_hot) | 1.39 nA | 2.30 nA (ff_hot) |
 | Decoder outputs against the truth table | 0 errors | 0 | 0 | 0 |
-| Model settling against the transistors, 20 pF | at most 15 % | not run | 1.90 % | 2.37 % (ff_hot, from signoff sim of the model bench at the four corners) |
+| Model settling time against the transistors, 20 pF (model) | at most 15 % | not run | 1.90 % | 2.37 % (ff_hot) |
 | Phase margin with 500 ohm of distributed line, SENSE at the pins | at least 50 deg | 69.8 deg (ff_hot, 50 pF) | 75.7 deg (50 pF) | 69.8 deg (ff_hot, 50 pF) |
 | Integrated noise, 10 Hz to 1 MHz (stretch, estimate from .noise) | at most 40 uVrms | 21.7 uVrms (ss_hot) | 18.7 uVrms | 21.8 uVrms (ss_hot) |
 | PSRR at 100 kHz (stretch) | at least 40 dB | 71.4 dB (ss_hot) | 82.1 dB | 71.1 dB (ss_hot) |
@@ -57,7 +59,7 @@ OUT is already within 0.5 mV of its final value when VDD reaches its end value, 
 
 Both plots are drawn by `make plots` (scripts/plot_curves.py) from the runs at tt with mf_core extracted that `make` leaves in build/characterise.
 
-The model agreement row is not measured yet. It stands in signoff/pending with the parts that are still to be built (the Verilog-A model and the planted circuit fault that needs it). The decoder's logic view has its own rows, below.
+The model row compares the 0.5 mV settling time of the Verilog-A model, fitted at each corner by the model bench, with that of the transistors in the same bench (doc/model.rst).
 
 ## Decoder logic
 
@@ -65,12 +67,12 @@ The truth table of the decoder is also kept as SystemVerilog (rtl/mf_decoder.sv)
 
 | Row | Limit | Value | Run |
 |---|---|---|---|
-| Testbench failures | 0 | 0 | ``signoff sim signoff/matin_follower.toml rtl --out build/sim-rtl`` |
-| Unknown outputs after start-up | 0 | 0 | rtl run above |
-| Setup slack, worse of slow and fast, 5% derate | at least 0 ns | 4.558 ns (slow) | ``signoff sim signoff/matin_follower.toml flow --out build/sim-flow`` |
-| Hold slack, worse of slow and fast, 5% derate | at least 0 ns | 4.354 ns (fast) | flow run above |
-| Routing DRC and antenna violations | 0 | 0 | flow run above |
-| Transistor decoder against the RTL | 0 errors | 0 at tt | ``signoff sim signoff/matin_follower.toml decode --corner tt --out build/sim-decode -j 2`` |
+| Testbench failures | 0 | 0 | CI run (``signoff run signoff/matin_follower.toml``) |
+| Unknown outputs after start-up | 0 | 0 | CI run |
+| Setup slack, worse of slow and fast, 5% derate | at least 0 ns | 4.558 ns (slow) | CI run |
+| Hold slack, worse of slow and fast, 5% derate | at least 0 ns | 4.354 ns (fast) | CI run |
+| Routing DRC and antenna violations | 0 | 0 | CI run |
+| Transistor decoder against the RTL | 0 errors | 0 at every corner | CI run, extracted core |
 
 The routed decoder has 16 cells (six gates and ten port buffers) of 136.4 um2 in a 60 by 60 um die.
 
@@ -127,6 +129,8 @@ make layout   # runs layout/mf_core.tcl in Magic and writes build/layout/mf_core
 make rtl      # compiles the decoder RTL for the decode bench's d_cosim into build/rtl
 make flow     # runs flow/run.sh, the stock flow on the decoder RTL, in build/flow
 make model    # compiles model/matin_follower.va with OpenVAF into build/model
+make plots    # redraws the typical curves in doc/img from the runs at tt
+make datasheet  # rewrites doc/datasheet.md from build/signoff/matin_follower and the pd_charge record
 make test     # the whole check: pytest, then signoff run on both configurations in signoff/
 ```
 
@@ -134,11 +138,12 @@ There are two configurations. signoff/matin_follower.toml (kind models) holds ev
 
 - Cc built as one column of its array (signoff/matin_follower.toml), which the phase margin row catches.
 - The tail built from two of its four units (signoff/matin_follower.toml), which the settling row catches. It also halves the model's fitted GBW and slew rates.
+- EN_IN and EN_OUT swapped in the decoder RTL (signoff/matin_follower.toml), which the logic bench catches.
 - A via left out of the mirror gate (signoff/mf_core.toml), which LVS catches.
 
-`make records` reruns the design-review records into build/records: switch on-resistance, mode changes with pin skew, mode 11 charge, settling at ss_hot, the crossings (records/crossings.toml), mismatch at ss_cold and ff_hot (records/mismatch.toml), and the loop with a short nulling resistor. Their figures are in the design review. `make model-records` fits the model at the four corners and runs it under a SAR kick train into build/model-records (doc/model.rst). `.ci/run` installs the Python packages it needs (pytest, NumPy, Matplotlib) and runs `make test`. ngspice, OpenVAF, xschem, Magic, Netgen, KLayout and the sky130A kit under PDK_ROOT come with the machine image.
+`make records` reruns the design-review records into build/records: switch on-resistance, mode changes with pin skew, mode 11 charge, settling at ss_hot, the crossings (records/crossings.toml), mismatch at ss_cold and ff_hot (records/mismatch.toml), and the loop with a short nulling resistor. Their figures are in the design review. `make model-records` fits the model at the four corners and runs it under a SAR kick train into build/model-records (doc/model.rst). `.ci/run` installs the Python packages it needs (pytest, NumPy, Matplotlib) and runs `make test`. ngspice (with its Icarus library for d_cosim), OpenVAF, Icarus, Yosys, OpenROAD with the stock flow under FLOW_HOME, xschem, Magic, Netgen, KLayout and the sky130A kit under PDK_ROOT come with the machine image.
 
-The project needs `signoff`, the sign-off tool installed on the machine. Only its last line SIGNOFF PASS is a sign-off. Until the logic exists, the run of the whole buffer ends in SIGNOFF OPEN, and CI prints signoff/pending, the one list of what is not met or not built.
+The project needs `signoff`, the sign-off tool installed on the machine. Only its last line SIGNOFF PASS is a sign-off. Both configurations end in SIGNOFF PASS in the CI run. CI also prints signoff/pending, the one list of what is not met or not built, which is empty.
 
 ## Layout of the sources
 
@@ -155,4 +160,4 @@ The project needs `signoff`, the sign-off tool installed on the machine. Only it
 | records | Configurations for the records outside CI (crossings and mismatch) |
 | model | The Verilog-A model, its fit (the model bench) and the SAR kick train |
 | tests | pytest checks of the schematics, the measurement scripts and the model's fit; test inputs in tests/cases, planted faults in tests/faults |
-| doc | The design review, the layout notes and the notes on design failures |
+| doc | The datasheet and its generator, the design review, the layout, model and logic notes, and the notes on design failures |

@@ -96,7 +96,7 @@ Cells in this run: mf_core extracted with wire R and C, and mf_bias, mf_decoder 
 
 The last column is the netlist column of values.csv, exactly as signoff wrote it. In a run with mf_core extracted and the other cells from their schematics, signoff writes "schematic" on every line, so that column does not tell the extracted core apart.
 
-The run ended SIGNOFF OPEN.
+The run ended SIGNOFF PASS.
 
 ### Specification rows
 
@@ -116,12 +116,12 @@ The run ended SIGNOFF OPEN.
 | `atb_input_tracking` | Mode 10: output step against the ATB step, with the reference input held elsewhere | at most 1000 | 0.7 | 0.7 (tt) | 6.9 (ss_hot) | uV | extracted core | schematic |
 | `high_impedance` | Mode 11: output current with the output forced from 0.6 to 1.3 V, at 85 C | at most 100 | 1.388 | 0.8365 (ss_cold temp=85) | 2.303 (ff_hot temp=85) | nA | extracted core | schematic |
 | `decoder` | Transistor decoder outputs against the truth table for every TM[1:0] code | at most 0 | 0 | 0 (all 4 points) | 0 (all 4 points) | count | extracted core | schematic |
-| `model_agreement` | Verilog-A model 0.5 mV settling time against the transistors, fitted at the same corner | at most 15 | pending |  |  | % | pending: not measured at tt: the Verilog-A model and its fit are not built yet |  |
-| `logic_bench` | Self-checking bench of the decoder logic | at most 0 | pending |  |  | count | pending: not measured at tt: the decoder's SystemVerilog and its self-checking bench are not written yet |  |
-| `logic_unknowns` | Unknown outputs in the reset and start-up test in Icarus | at most 0 | pending |  |  | count | pending: not measured at tt: no reset and start-up test in Icarus yet |  |
-| `flow_setup_slack` | Worst setup slack of the routed decoder logic at the slow and fast corners with 5% derate | at least 0 | pending |  |  | ns | pending: not measured at tt: the decoder logic has not been through the stock flow yet |  |
-| `flow_hold_slack` | Worst hold slack of the routed decoder logic at the slow and fast corners with 5% derate | at least 0 | pending |  |  | ns | pending: not measured at tt: the decoder logic has not been through the stock flow yet |  |
-| `flow_violations` | Routing and DRC violations of the routed decoder logic | at most 0 | pending |  |  | count | pending: not measured at tt: the decoder logic has not been through the stock flow yet |  |
+| `model_agreement` | Verilog-A model 0.5 mV settling time against the transistors, fitted at the same corner | at most 15 | 1.898 | 1.044 (ss_hot) | 2.371 (ff_hot) | % | Verilog-A model, against the extracted core | schematic |
+| `logic_bench` | Self-checking bench of the decoder logic | at most 0 | 0 | 0 (tt) | 0 (tt) | count | decoder RTL in Icarus | configured |
+| `logic_unknowns` | Unknown outputs in the reset and start-up test in Icarus | at most 0 | 0 | 0 (tt) | 0 (tt) | count | decoder RTL in Icarus | configured |
+| `flow_setup_slack` | Worst setup slack of the routed decoder logic at the slow and fast corners with 5% derate | at least 0 | 4.558 | 4.558 (tt) | 4.558 (tt) | ns | routed flow view of the decode, sky130hd | configured |
+| `flow_hold_slack` | Worst hold slack of the routed decoder logic at the slow and fast corners with 5% derate | at least 0 | 4.354 | 4.354 (tt) | 4.354 (tt) | ns | routed flow view of the decode, sky130hd | configured |
+| `flow_violations` | Routing and DRC violations of the routed decoder logic | at most 0 | 0 | 0 (tt) | 0 (tt) | count | routed flow view of the decode, sky130hd | configured |
 
 The offset row is the sigma of 30 fixed-seed mismatch samples at tt. The supply current row is taken at 3.3 V and 27 C with each corner's process models, and the power-down and high-impedance rows at 85 C.
 
@@ -183,27 +183,95 @@ mf_core is 171 by 69 um. It is drawn by a Magic Tcl script from the PDK's device
 
 ## Model
 
-The Verilog-A macromodel (model/matin_follower.va) has two poles, the compensation zero, slew limits, offset and noise density. OpenVAF compiles it to an OSDI library, which ngspice loads with `pre_osdi` in its .spiceinit (in a sign-off configuration, through the osdi list of [spice]). model/fit.py fits its parameters from simulations of mf_core at the corner being run, so a simulation at one corner takes that corner's parameters from the table below. The model stands in for the transistors in runs that are too long for them, such as full linearity or long noise spectra. It is held to the transistors on one figure, the 0.5 mV settling time (`model_agreement`).
+The Verilog-A macromodel (model/matin_follower.va) covers mode 00 with SENSE tied to OUT. It has an input offset, a pair current that saturates at separate rising and falling limits, the mirror pole, N1 with Rz and Cc to OUT (so the two poles and the left-half-plane zero come from the circuit equations), the output stage's source and sink limits, and white and flicker input noise. It leaves out modes 01, 10 and 11, the IBIAS pin, supply rejection and any dependence on VDD or temperature. A card holds for its own corner only.
+
+OpenVAF compiles it with `make model` into build/model/matin_follower.osdi, which ngspice loads before it reads the netlist (an `osdi` line in .spiceinit, or the osdi list of [spice] in a sign-off configuration). The model bench (model/fit.py) simulates the whole buffer in mode 00 at the corner being run, with mf_core extracted, and fits the parameters from the open loop, the impedance at N1, a 0.6 to 1.3 V step, the operating points and .noise. It leaves a card model_card.spice in its run folder. An OSDI instance name starts with N:
+
+```
+.include model_card.spice
+ndut vdd 0 vref out out matin_follower_fitted
+```
+
+The ports are VDD, VSS, VREF, OUT and SENSE. The model is held to the transistors on one figure, the 0.5 mV settling time in the settle bench's conditions (`model_agreement`). The equations, the fit and the parameter table are in the document "Verilog-A model".
 
 Fitted parameters at each corner, as the model bench printed them. From `signoff run signoff/matin_follower.toml` (build/signoff/matin_follower).
 
-Pending: model/matin_follower.va and model/fit.py are not written; no model bench.
+| Figure | Unit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| `settle_error_pct` | % | 1.898 | 1.182 | 1.044 | 2.371 |
+| `settle_model_ns` | ns | 228.3 | 243.1 | 307.7 | 202.6 |
+| `settle_transistor_ns` | ns | 226.9 | 243.4 | 308 | 200.6 |
+| `settle_model_rise_ns` | ns | 228.3 | 243.1 | 307.7 | 202.6 |
+| `settle_model_fall_ns` | ns | 227.3 | 241.8 | 306.6 | 201.7 |
+| `settle_transistor_rise_ns` | ns | 226.9 | 243.4 | 308 | 200.6 |
+| `settle_transistor_fall_ns` | ns | 223.1 | 239 | 303.4 | 197 |
+| `offset_mv` | mV | -0.04216 | 0.0289 | 0.05043 | -0.142 |
+| `gbw_mhz` | MHz | 3.634 | 3.932 | 2.785 | 3.534 |
+| `dc_gain_db` | dB | 86.45 | 85.17 | 79.42 | 83.46 |
+| `pole1_hz` | Hz | 171.3 | 214.5 | 293.2 | 234.7 |
+| `pole2_mhz` | MHz | 23.61 | 46.95 | 21.48 | 18.12 |
+| `pole3_mhz` | MHz | 78.51 | 46.95 | 66.36 | 98.26 |
+| `zero_mhz` | MHz | 16.06 | 12 | 12.34 | 22.52 |
+| `mirror_pole_mhz` | MHz | 18.91 | 22.65 | 16.39 | 16.55 |
+| `unity_gain_mhz` | MHz | 3.597 | 4.028 | 2.757 | 3.42 |
+| `phase_margin_deg` | deg | 86 | 93.91 | 88.16 | 80.18 |
+| `gm1_us` | uS | 194.2 | 235.1 | 166.4 | 167.8 |
+| `r1_mohm` | MOhm | 0.6386 | 0.6516 | 0.6578 | 0.6024 |
+| `c1_pf` | pF | 1.233 | 1.232 | 1.222 | 1.232 |
+| `rz_kohm` | kOhm | 1.53 | 1.676 | 1.773 | 1.363 |
+| `cc_pf` | pF | 8.508 | 9.514 | 9.51 | 7.558 |
+| `gm2_ms` | mS | 2.737 | 3.553 | 2.401 | 2.337 |
+| `r2_kohm` | kOhm | 61.93 | 33.33 | 35.6 | 63.07 |
+| `slew_rise_v_us` | V/us | 2.135 | 1.879 | 1.887 | 2.398 |
+| `slew_fall_v_us` | V/us | 2.298 | 2.032 | 2.042 | 2.59 |
+| `rise_current_ua` | uA | 18.51 | 18.16 | 18.55 | 18.59 |
+| `fall_current_ua` | uA | 19.98 | 19.68 | 20.19 | 20.17 |
+| `source_current_ua` | uA | 182.3 | 184.3 | 185.7 | 184.1 |
+| `sink_current_ma` | mA | 18.19 | 24.76 | 14.01 | 13.99 |
+| `n1_low_v` | V | 0.8557 | 0.9673 | 0.8244 | 0.7542 |
+| `n1_high_v` | V | 1.078 | 1.145 | 1.035 | 1.016 |
+| `bias_current_ua` | uA | 28.42 | 30.62 | 30.75 | 28.71 |
+| `noise_white_nv` | nV/rtHz | 16.04 | 13.04 | 18.99 | 18.71 |
+| `noise_corner_hz` | Hz | 30214 | 38995 | 24658 | 25496 |
+| `noise_exponent` |  | 0.89 | 0.89 | 0.89 | 0.89 |
+| `noise_model_nv` | nV/rtHz | 19.03 | 16.13 | 21.91 | 21.68 |
+| `noise_transistor_nv` | nV/rtHz | 19.02 | 16 | 21.98 | 21.74 |
+| `impedance_fit_error_pct` | % | 0.4299 | 0.4388 | 0.4615 | 0.4257 |
+| `loop_fit_error_pct` | % | 1.151 | 0.916 | 1.439 | 1.403 |
+| `noise_fit_error_pct` | % | 0.1887 | 0.1891 | 0.1822 | 0.1891 |
+
+In these figures gbw_mhz, the poles, the zero and phase_margin_deg are the fitted model's at 20 pF, and cc_pf lumps the gate-drain capacitance of M6 and the wiring from N1 to OUT with the drawn 8.05 pF. The settle_transistor figures and noise_transistor_nv are the transistors', run by the same bench.
+
+### SAR kick train
+
+Model figures from `make model-records` (build/model-records), with each corner's card from the model bench. A 12-bit binary-weighted DAC of 4096 units of 1 fF draws C_k x 1.0 V from OUT in a 2 ns pulse at each bit trial, at 1 MS/s (200 ns of sampling and twelve 66.7 ns bit cycles), with a 1.0 V reference through 1 kOhm and 20 pF on OUT. The error is OUT 1 ns before the next trial against OUT before the train. The transistors (mf_core extracted) run the first three conversions of the same train as a check.
+
+| Corner | Worst error, model, 1000 conversions | Error at the LSB decision, model | Worst error, transistors, 3 conversions |
+|---|---|---|---|
+| tt | +6.76 mV | 4.5 uV | +7.66 mV |
+| ss_cold | +4.39 mV | 3.0 uV | +5.24 mV |
+| ss_hot | +7.23 mV | 8.0 uV | +8.05 mV |
+| ff_hot | +9.52 mV | 5.9 uV | +10.43 mV |
+
+The worst error is at the MSB decision at every corner, an overshoot while the loop recovers from the dip of about 100 mV. The model reads 9 to 16 % below the transistors there, so its figures are not a bound. With 20 pF as the only charge reservoir the error is far above a 12-bit LSB (244 uV at 1.0 V), so a SAR converter on this buffer needs a reservoir capacitor on its reference or a conversion timing that leaves the MSB its own settling time.
 
 ## Decoder logic
 
-The product's decoder is the 3.3 V static CMOS transistor decoder (mf_decoder, g5v0d10v5 devices), and every row above simulates it as transistors. Its truth table is also written in SystemVerilog, which has a self-checking bench and a reset test in Icarus. The routed flow view is a 1.8 V digital view of the same decode on the sky130hd standard cells, taken through the kit's stock OpenROAD flow to show that the logic routes with no violation and no negative slack. It is not the product's decoder. The logic rows are `logic_bench`, `logic_unknowns` and the three `flow_` rows in the specification table.
+The product's decoder is the 3.3 V static CMOS transistor decoder (mf_decoder, g5v0d10v5 devices), and every row above simulates it as transistors. Its truth table is also written in SystemVerilog, which has a self-checking bench and a reset test in Icarus. The routed flow view is a 1.8 V digital view of the same decode on the sky130hd standard cells, taken through the kit's stock OpenROAD flow to show that the logic routes with no violation and no negative slack. It is not the product's decoder. The logic rows are `logic_bench`, `logic_unknowns` and the three `flow_` rows in the specification table. The transistor decode bench takes its expected outputs from the same RTL, run in Icarus through ngspice's d_cosim, so the truth table is written once. The document "Decoder logic view" has the bench, the flow settings and the routed view (16 cells, 136.4 um2).
 
 ## What was verified
 
 - Every specification and project row that has a figure above, at the corners that the row names, in the sign-off run named above with mf_core extracted.
 - Mismatch. The offset row draws 30 fixed seeds at tt. Outside CI the same 30 seeds were drawn for offset and tracking at ss_cold and ff_hot, and for the phase margin at ff_hot and 50 pF (design review, Records).
 - Crossings of the specification's ranges beyond the four corners: fast and hot at low supply, slow and cold at high supply, typical at both temperature ends, and the passives against the transistors. Every row that those benches hold was met (design review, Records).
-- Planted faults. Cc built as one column of its array, in the schematic and the layout alike, is planted in the sign-off run named above, which must catch it on the phase margin row (table below). A via left out of the mirror gate is planted in the configuration of mf_core alone (`signoff run signoff/mf_core.toml`), whose LVS must catch it. That run is not read by this page.
+- Planted faults. Three are planted in the sign-off run named above (table below). Cc built as one column of its array, in the schematic and the layout alike, must fail the phase margin row. The tail built from two of its four units, again in both, must fail the settling row, and it halves the model's fitted GBW and slew rates (document "Verilog-A model", Planted fault). EN_IN and EN_OUT swapped in the decoder RTL must fail the logic bench. A via left out of the mirror gate is planted in the configuration of mf_core alone (`signoff run signoff/mf_core.toml`), whose LVS must catch it. That run is not read by this page.
 - DRC and LVS of mf_core, in its own configuration (design review, DR12).
 
 | Fault | Status | signoff's account |
 |---|---|---|
-| `circuit_cc_one_column` | pass | caught by spec:phase_margin: 33.814 deg (at least 50) at ff_hot cload=50p; 12 values from 33.814 to 82.86, 5 outside |
+| `fault_logic` | pass | caught by spec:logic_bench: 56 count (at most 0) at tt |
+| `circuit_cc_one_column` | pass | caught by spec:phase_margin: 33.814 deg (at least 50) at ff_hot cload=50p; 12 values from 33.814 to 82.861, 5 outside |
+| `fault_circuit_model` | pass | caught by spec:settling: 608.454 ns (at most 500) at ss_hot vbase=1.2; 8 values from 429.21 to 608.45, 2 outside |
 
 Not verified:
 
