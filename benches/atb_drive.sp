@@ -6,8 +6,8 @@ MATIN-FOLLOWER mode 01, ATB reading after 100 mV reference steps into a 100 pF t
 
 * SUPPLIES AND BIAS
 vdd vdd 0 {vdd}
-vbias_supply vbias 0 3.3
-ibias vbias ibias dc 5u
+.include bias_source.sp
+xbias_source ibias bias_source
 
 * MODE 01
 rtm1 tm1 0 1k

@@ -4,8 +4,8 @@ MATIN-FOLLOWER mode 10, output after 100 mV steps driven onto the ATB
 
 * SUPPLIES AND BIAS
 vdd vdd 0 {vdd}
-vbias_supply vbias 0 3.3
-ibias vbias ibias dc 5u
+.include bias_source.sp
+xbias_source ibias bias_source
 
 * MODE 10
 rtm1 tm1 vdd 1k

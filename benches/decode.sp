@@ -4,8 +4,8 @@
 
 * SUPPLIES AND BIAS
 vdd VDD 0 {vdd}
-vbias_supply BIAS_SUPPLY 0 3.3
-ibias BIAS_SUPPLY IBIAS 5u
+.include bias_source.sp
+xbias_source IBIAS bias_source
 
 * REFERENCE, TEST BUS AND LOAD
 vref REF_SRC 0 0.95

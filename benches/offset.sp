@@ -4,8 +4,8 @@
 
 * SUPPLIES
 vdd vdd 0 {vdd}
-vbias_supply vbias 0 3.3
-ibias vbias ibias dc 5u
+.include bias_source.sp
+xbias_source ibias bias_source
 
 * MODE 00
 rtm1 tm1 0 1k

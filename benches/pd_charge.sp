@@ -4,8 +4,8 @@ MATIN-FOLLOWER charge into OUT on entry to and exit from mode 11, OUT held at 0.
 
 * SUPPLIES AND BIAS
 vdd vdd 0 {vdd}
-vbias_supply vbias 0 3.3
-ibias vbias ibias dc 5u
+.include bias_source.sp
+xbias_source ibias bias_source
 
 * TM PINS
 * Both pins rise at 2 us (00 to 11) and fall at 12 us (11 to 00).

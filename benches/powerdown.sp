@@ -6,8 +6,8 @@
 * Zero-volt meters split the VDD current between the supply pin and the TM pins.
 vdd vdd 0 {vdd}
 vmeter_vdd vdd vdd_pin 0
-vbias_supply vbias 0 3.3
-ibias vbias ibias dc 5u
+.include bias_source.sp
+xbias_source ibias bias_source
 
 * MODE 11
 vmeter_tm1 vdd tm1_drive 0

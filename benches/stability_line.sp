@@ -33,9 +33,9 @@ c10 far 0 {total_cap/20}
 
 * SUPPLIES AND BIAS
 vdd vdd 0 {vdd}
-vbias_supply vbias 0 3.3
-ibias vbias ibias dc 5u
-ibias_far vbias ibias_far dc 5u
+.include bias_source.sp
+xbias_source ibias bias_source
+xbias_source_far ibias_far bias_source
 
 * MODE 00
 rtm1 tm1 0 1k

@@ -6,8 +6,8 @@ MATIN-FOLLOWER start-up, VDD ramped from 0 V in mode 00
 * VDD ramps to the corner's supply in 10 us. The bench bias, VREF and the
 * tester's ATB level are there from the start.
 vdd vdd 0 pwl(0 0 10u {vdd})
-vbias_supply vbias 0 3.3
-ibias vbias ibias dc 5u
+.include bias_source.sp
+xbias_source ibias bias_source
 
 * MODE 00
 rtm1 tm1 0 1k

@@ -8,8 +8,8 @@ MATIN-FOLLOWER wake-up from mode 11 to mode 00, TM pins 10 ns apart
 
 * SUPPLIES AND BIAS
 vdd vdd 0 {vdd}
-vbias_supply vbias 0 3.3
-ibias vbias ibias dc 5u
+.include bias_source.sp
+xbias_source ibias bias_source
 
 * TM PINS
 vtm1 tm1_source 0 pwl(0 {vdd} {tm1_fall} {vdd} {tm1_fall+2n} 0)
