@@ -2,7 +2,9 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 export PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/matin_follower.toml
-CONFIGS := signoff/matin_follower.toml signoff/mf_core.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+DRAWN := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
+GDS := $(foreach cell,$(DRAWN),build/layout/$(cell).gds)
 LEAVES := mf_bias mf_stage1 mf_stage2 mf_comp mf_switch mf_decoder
 GATES := mf_inv_min mf_inv_drive mf_inv_late mf_nand2 mf_nand3 mf_nand4
 NETLISTS := $(foreach leaf,$(LEAVES) $(GATES),build/xschem/$(leaf).spice)
@@ -42,17 +44,19 @@ build/netlist/%.spice: build/xschem/%.spice
 netlists: $(CELLS) $(NETLISTS)
 
 # LAYOUT
-# Magic reads the script and quits; a script error leaves no GDS, which fails the rule.
-layout: build/layout/mf_core.gds
+# Magic reads each block's script and quits; a script error leaves no GDS, which fails the rule.
+layout: $(GDS)
 
-build/layout/mf_core.gds: layout/mf_core.tcl
+build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
 	rm -f $@
-	cd build/layout && $(MAGIC) ../../layout/mf_core.tcl </dev/null >magic.log 2>&1
-	@test -s $@ || { tail -20 build/layout/magic.log; echo "magic wrote no GDS, see build/layout/magic.log"; exit 1; }
+	cd build/layout && $(MAGIC) ../../layout/$*.tcl </dev/null >$*.magic.log 2>&1
+	@test -s $@ || { tail -20 build/layout/$*.magic.log; echo "magic wrote no GDS, see build/layout/$*.magic.log"; exit 1; }
 
-layout-plot: build/layout/mf_core.gds
-	$(PYTHON_EXE) scripts/plot_layout.py build/layout/mf_core.gds doc/img/mf_core_layout.png
+layout-plot: $(GDS)
+	for cell in $(DRAWN); do \
+		$(PYTHON_EXE) scripts/plot_layout.py --cell $$cell build/layout/$$cell.gds doc/img/$${cell}_layout.png || exit 1; \
+	done
 
 # LOGIC
 # The decode bench runs the RTL in Icarus through d_cosim, from this build.
