@@ -1,3 +1,5 @@
+# Scripts and benches run in the virtual environment that make install keeps in build/venv.
+export PATH := $(CURDIR)/build/venv/bin:$(PATH)
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 export PDK_ROOT ?= /opt/pdk

@@ -11,8 +11,20 @@ if ((${#missing[@]})); then
     DEBIAN_FRONTEND=noninteractive apt-get install -y "${missing[@]}"
 fi
 
-python3 -c 'import pytest, numpy, matplotlib' 2>/dev/null ||
-    python3 -m pip install --quiet --disable-pip-version-check pytest numpy matplotlib
+# PYTHON
+# The system interpreter refuses pip (PEP 668), so the checks run in a virtual
+# environment under build/ that sees the system's own packages. The Makefile puts
+# its bin folder first on PATH.
+venv=build/venv
+if ! "$venv/bin/python3" -c 'import pytest, numpy, matplotlib' 2>/dev/null; then
+    python3 -c 'import venv, ensurepip' 2>/dev/null || {
+        apt-get update
+        DEBIAN_FRONTEND=noninteractive apt-get install -y python3-venv
+    }
+    rm -rf "$venv"
+    python3 -m venv --system-site-packages "$venv"
+    "$venv/bin/python3" -m pip install --quiet --disable-pip-version-check pytest numpy matplotlib
+fi
 
 # KIT AND TOOLS
 # These come with the machine image; none of them is served by a package registry here.
