@@ -43,7 +43,11 @@ build/netlist/%.spice: build/xschem/%.spice
 	@mkdir -p build/netlist
 	cp $< $@
 
-netlists: $(CELLS) $(NETLISTS)
+# The whole IP for the top symbol, xschem/matin_follower.sym, which includes it.
+build/netlist/matin_follower.spice: spice/matin_follower.spice $(CELLS)
+	cat $^ > $@
+
+netlists: $(CELLS) $(NETLISTS) build/netlist/matin_follower.spice
 
 # LAYOUT
 # Magic reads each block's script and quits; a script error leaves no GDS, which fails the rule.
