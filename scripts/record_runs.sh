@@ -30,6 +30,11 @@ record pd_charge "$config" pd_charge --corner ss_cold,ff_hot
 # SETTLING AT THE SLOW HOT CORNER
 record settle_ss_hot "$config" settle --corner ss_hot
 
+# LOAD RANGE
+# The loop beyond the specified 50 pF, and the recovery from a SAR's charge kick.
+record load_range "$config" load_range --corner tt,ss_cold,ss_hot,ff_hot --at cload=100p,200p
+record kick "$config" kick --corner tt,ss_cold,ss_hot,ff_hot
+
 # CROSSINGS
 record crossings records/crossings.toml stability settle noise supply \
     --corner ff_hot_low_supply,ss_cold_high_supply,tt_cold,tt_hot,ss_cold_passives_low,ff_hot_passives_high
