@@ -99,6 +99,10 @@ The picture is drawn by `make layout-plot` (scripts/plot_layout.py, KLayout) fro
 
 The load may be spread along its wire. With 500 ohm of line between the pins and the last capacitor, the phase margin stays above 70 deg at every corner when SENSE joins OUT at the pins. Tying SENSE at the far end puts the line inside the loop. That case is printed by the same bench as pm_far_deg (56.7 deg at ff_hot and 50 pF, against 70.5 deg at the pins) and is not a supported connection.
 
+### Placing the IP in a schematic
+
+xschem/matin_follower.sym carries the pins of the port table. Add the project's xschem folder to XSCHEM_LIBRARY_PATH (xschem/xschemrc does this and sources the kit's own settings), place the symbol and join SENSE to OUT at the symbol's pins. The symbol netlists as one instance of the subcircuit matin_follower and includes build/netlist/matin_follower.spice, which `make netlists` writes from the SPICE top level and the four leaf netlists. That file holds the schematics of the leaves. A simulation on the extracted leaves takes the netlists that `signoff extract` writes into build/extracted. tests/cases/place_top.sch is a small example that the checks netlist.
+
 ## Modes
 
 | TM1 TM0 | Mode | S_REF | S_IN | S_OUT | PD |
