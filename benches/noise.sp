@@ -33,6 +33,11 @@ xdut vdd 0 vref ibias tm1 tm0 out out atb matin_follower
 * kit's S_REF figure beside its own (sref_kit_nv, sref_4ktg_nv at 100 kHz).
 .param probe_ohms=1t
 rprobe_sref vref xdut.inp {probe_ohms}
+
+* S_REF is drawn, so its devices lose their names in the extraction. Its conductance
+* is read between VREF and INP by this source in an ac run of its own, and the post
+* script finds its devices in the cell netlist by those two nets.
+isref vref xdut.inp dc 0 ac 0
 rprobe_sel2 xdut.xdecoder.xsel.s1 0 {probe_ohms}
 rprobe_refb1 xdut.en_ref_b xdut.xdecoder.xrefb.s1 {probe_ohms}
 rprobe_refb2 xdut.xdecoder.xrefb.s1 0 {probe_ohms}
@@ -50,15 +55,11 @@ set num_threads=1
 set filetype=ascii
 
 * CONDUCTING SWITCHES
-* S_REF (both halves) and every decoder NMOS whose gate is high in mode 00. A
-* device left off this list that gives NaN stops the post script with its name.
+* S_REF and every decoder NMOS whose gate is high in mode 00. A device left off
+* this list that gives NaN stops the post script with its name.
 op
 let ohms = @rprobe_sref[resistance]
 echo "probe_ohms $&ohms" > switch_op.txt
-let gds = @m.xdut.xswitch.xmnr.msky130_fd_pr__nfet_g5v0d10v5[gds]
-echo "switch sref m.xdut.xswitch.xmnr.msky130_fd_pr__nfet_g5v0d10v5 $&gds rprobe_sref" >> switch_op.txt
-let gds = @m.xdut.xswitch.xmpr.msky130_fd_pr__pfet_g5v0d10v5[gds]
-echo "switch sref m.xdut.xswitch.xmpr.msky130_fd_pr__pfet_g5v0d10v5 $&gds rprobe_sref" >> switch_op.txt
 let gds = @m.xdut.xdecoder.xsel.xmn2.msky130_fd_pr__nfet_g5v0d10v5[gds]
 echo "switch decoder m.xdut.xdecoder.xsel.xmn2.msky130_fd_pr__nfet_g5v0d10v5 $&gds rprobe_sel2" >> switch_op.txt
 let gds = @m.xdut.xdecoder.xrefb.xmn1.msky130_fd_pr__nfet_g5v0d10v5[gds]
@@ -81,6 +82,16 @@ let gds = @m.xdut.xdecoder.xout.xmn.msky130_fd_pr__nfet_g5v0d10v5[gds]
 echo "switch decoder m.xdut.xdecoder.xout.xmn.msky130_fd_pr__nfet_g5v0d10v5 $&gds rprobe_out" >> switch_op.txt
 let gds = @m.xdut.xdecoder.xpd.xmn.msky130_fd_pr__nfet_g5v0d10v5[gds]
 echo "switch decoder m.xdut.xdecoder.xpd.xmn.msky130_fd_pr__nfet_g5v0d10v5 $&gds rprobe_pd" >> switch_op.txt
+
+* S_REF CONDUCTANCE
+* 1 A across the channel at 10 Hz, where INP has no other path worth counting
+alter @isref[acmag] = 1
+alter @vref[acmag] = 0
+ac lin 1 10 10
+let sref_gds = 1 / mag(v(xdut.inp) - v(vref))
+alter @isref[acmag] = 0
+alter @vref[acmag] = 1
+echo "channel sref xdut.xswitch mf_switch VREF INP $&sref_gds rprobe_sref" >> switch_op.txt
 
 * NOISE BY DEVICE
 noise v(out) vref dec 50 10 1meg 1

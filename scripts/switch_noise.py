@@ -2,6 +2,7 @@
 import argparse
 import math
 import os
+import re
 import sys
 
 DENSITY_FREQUENCY = 1e5
@@ -80,9 +81,12 @@ def parse_raw(path, lines):
 
 
 def read_switches(path):
-    """Probe resistance, and each switch device's group, name, gds and probe."""
+    """Probe resistance, and each switch's group, devices or channel, gds and probe.
+    A switch line names one device and its gds at the operating point. A channel line
+    names a cell instance and the two nets of its switch, with the conductance measured
+    between them, for a drawn cell whose devices are renumbered by extraction."""
     probe_ohms = None
-    groups = {}
+    switches = []
     for number, line in enumerate(read_text(path).splitlines(), start=1):
         fields = line.split()
         if not fields:
@@ -94,14 +98,56 @@ def read_switches(path):
             gds = parse_number(fields[3], where)
             if not math.isfinite(gds) or gds <= 0:
                 raise MeasureError(f"{where}: gds of {fields[2]} is {fields[3]}")
-            groups.setdefault(fields[1], []).append((fields[2], gds, fields[4]))
+            switches.append({"group": fields[1], "device": fields[2], "gds": gds, "probe": fields[4]})
+        elif fields[0] == "channel" and len(fields) == 8:
+            gds = parse_number(fields[6], where)
+            if not math.isfinite(gds) or gds <= 0:
+                raise MeasureError(f"{where}: conductance of {fields[1]} is {fields[6]}")
+            switches.append({"group": fields[1], "instance": fields[2], "cell": fields[3],
+                             "nets": {fields[4].lower(), fields[5].lower()}, "gds": gds, "probe": fields[7]})
         else:
             raise MeasureError(f"{where}: cannot read '{line}'")
     if probe_ohms is None or not math.isfinite(probe_ohms) or probe_ohms <= 0:
         raise MeasureError(f"{path} gives no usable probe resistance")
-    if not groups:
+    if not switches:
         raise MeasureError(f"{path} names no switch")
-    return probe_ohms, groups
+    return probe_ohms, switches
+
+
+def cell_lines(path, cell):
+    """The element lines of .subckt CELL in a netlist, continuation lines joined."""
+    lines = []
+    for line in read_text(path).splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line)
+    body = None
+    for line in lines:
+        words = line.split()
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == cell:
+            body = []
+        elif words[0].lower() == ".ends" and body is not None:
+            return body
+        elif body is not None:
+            body.append(re.findall(r"\S+='[^']*'|\S+", line))
+    raise MeasureError(f"{path} holds no subcircuit {cell}")
+
+
+def channel_devices(path, instance, cell, nets):
+    """Noise names of the MOS devices of CELL whose drain and source lie on the two nets.
+    Extraction splits a net into pieces named NET__something, which count as NET."""
+    found = []
+    for words in cell_lines(path, cell):
+        positional = [word for word in words[1:] if "=" not in word]
+        if not words[0].lower().startswith("x") or len(positional) != 5 or "fet_" not in positional[4]:
+            continue
+        drain, source = (positional[k].lower().split("__")[0] for k in (0, 2))
+        if {drain, source} == nets:
+            found.append(f"m.{instance}.{words[0].lower()}.m{positional[4].lower()}")
+    if not found:
+        raise MeasureError(f"{path}: no transistor of {cell} joins {' and '.join(sorted(nets))}")
+    return found
 
 
 # NOISE SUMS
@@ -159,27 +205,43 @@ def integrate_power(freq, power, start, stop):
     return total
 
 
-def output_power(noise_path, switch_path):
+def cells_file(switch_path):
+    """The cell netlists of a run: cells.spice beside the switch list, which signoff writes
+    for a deck, or $SIGNOFF_NETLIST for a command bench."""
+    beside = os.path.join(os.path.dirname(os.path.abspath(switch_path)), "cells.spice")
+    if os.path.isfile(beside):
+        return beside
+    if os.environ.get("SIGNOFF_NETLIST"):
+        return os.environ["SIGNOFF_NETLIST"]
+    raise MeasureError(f"no cells.spice beside {switch_path} and no SIGNOFF_NETLIST")
+
+
+def output_power(noise_path, switch_path, cells_path=None):
     """Frequencies, output noise power with the switches as 4kT gds, each kept device's
     output density, and each switch group's kit and own power at 100 kHz."""
     scale, vectors = read_raw(noise_path)
     freq = vectors[scale]
     if any(b <= a for a, b in zip(freq, freq[1:])):
         raise MeasureError(f"{noise_path}: frequencies must rise")
-    probe_ohms, groups = read_switches(switch_path)
+    probe_ohms, switches = read_switches(switch_path)
     totals = device_totals(vectors)
+    for switch in switches:
+        if "device" in switch:
+            switch["devices"] = [switch["device"]]
+        else:
+            cells_path = cells_path or cells_file(switch_path)
+            switch["devices"] = channel_devices(cells_path, switch["instance"], switch["cell"], switch["nets"])
 
     # Every listed device and its probe must be in the noise run.
     removed = set()
-    for devices in groups.values():
-        for device, _, probe in devices:
-            for name in (device, probe):
-                if name not in totals:
-                    raise MeasureError(f"{noise_path} has no noise vector for {name}")
-            probe_values = totals[probe]
-            if not all(map(math.isfinite, probe_values)) or max(probe_values) <= 0:
-                raise MeasureError(f"probe {probe} sees no transfer to the output")
-            removed.update((device, probe))
+    for switch in switches:
+        for name in switch["devices"] + [switch["probe"]]:
+            if name not in totals:
+                raise MeasureError(f"{noise_path} has no noise vector for {name}")
+        probe_values = totals[switch["probe"]]
+        if not all(map(math.isfinite, probe_values)) or max(probe_values) <= 0:
+            raise MeasureError(f"probe {switch['probe']} sees no transfer to the output")
+        removed.update(switch["devices"] + [switch["probe"]])
     kept = {device: values for device, values in totals.items() if device not in removed}
     if not kept:
         raise MeasureError(f"{noise_path} has no device noise besides the switches")
@@ -200,15 +262,18 @@ def output_power(noise_path, switch_path):
 
     # Probe noise is 4kT/R through the switch's transfer, so gds R times it is 4kT gds through the same.
     power = [sum(values[index] ** 2 for values in kept.values()) for index in range(len(freq))]
+    own_power, kit_power = {}, {}
+    for switch in switches:
+        own = own_power.setdefault(switch["group"], [0.0] * len(freq))
+        kit = kit_power.setdefault(switch["group"], [0.0] * len(freq))
+        probe = totals[switch["probe"]]
+        for index in range(len(freq)):
+            own[index] += switch["gds"] * probe_ohms * probe[index] ** 2
+            kit[index] += sum(totals[device][index] ** 2 for device in switch["devices"])
     switch_figures = {}
-    for group, devices in groups.items():
-        own = [0.0] * len(freq)
-        kit = [0.0] * len(freq)
-        for device, gds, probe in devices:
-            for index in range(len(freq)):
-                own[index] += gds * probe_ohms * totals[probe][index] ** 2
-                kit[index] += totals[device][index] ** 2
+    for group, own in own_power.items():
         power = [total + value for total, value in zip(power, own)]
+        kit = kit_power[group]
         switch_figures[group] = (
             interpolate_log(freq, kit, DENSITY_FREQUENCY) if all(map(math.isfinite, kit)) else math.nan,
             interpolate_log(freq, own, DENSITY_FREQUENCY),
@@ -216,8 +281,8 @@ def output_power(noise_path, switch_path):
     return freq, power, kept, switch_figures
 
 
-def output_noise(noise_path, switch_path):
-    freq, power, kept, switch_figures = output_power(noise_path, switch_path)
+def output_noise(noise_path, switch_path, cells_path=None):
+    freq, power, kept, switch_figures = output_power(noise_path, switch_path, cells_path)
     density = math.sqrt(interpolate_log(freq, power, DENSITY_FREQUENCY))
     integrated = math.sqrt(integrate_power(freq, power, *BAND))
     ranking = sorted(
@@ -234,6 +299,7 @@ def main(argv=None):
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default: $SIGNOFF_DIR)")
     parser.add_argument("--noise", default="noise_density.raw")
     parser.add_argument("--switches", default="switch_op.txt")
+    parser.add_argument("--cells", help="cell netlists for channel lines (default: cells.spice in the run folder)")
     parser.add_argument("--top", type=int, default=8, help="devices listed by their share at 100 kHz")
     arguments = parser.parse_args(argv)
     if not arguments.dir:
@@ -242,7 +308,7 @@ def main(argv=None):
     folder = arguments.dir
     try:
         density, integrated, switches, ranking = output_noise(
-            os.path.join(folder, arguments.noise), os.path.join(folder, arguments.switches))
+            os.path.join(folder, arguments.noise), os.path.join(folder, arguments.switches), arguments.cells)
     except MeasureError as error:
         print(f"switch_noise: {error}", file=sys.stderr)
         return 1

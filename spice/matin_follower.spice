@@ -6,10 +6,10 @@
 xdecoder VDD VSS TM1 TM0 EN_REF EN_REF_B EN_IN EN_IN_B EN_OUT EN_OUT_B PD PDB mf_decoder
 
 * INPUT AND TEST-BUS SWITCHES
-xswitch VDD VSS VREF ATB INP OUT EN_REF EN_REF_B EN_IN EN_IN_B EN_OUT EN_OUT_B mf_switch
+xswitch VDD VSS VREF ATB INP OUT EN_REF EN_IN EN_IN_B EN_OUT EN_OUT_B mf_switch
 
 * BIAS AND AMPLIFIER
-xbias IBIAS PD ICORE VSS mf_bias
+xbias IBIAS PD PDB ICORE VSS mf_bias
 xcore VDD VSS INP SENSE OUT ICORE PD PDB mf_core
 
 * WIRE LOADS

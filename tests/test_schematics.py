@@ -62,7 +62,7 @@ def copy_of(leaf, tmp_path, edit=None):
 
 def test_every_device_of_the_bias_leaf_gets_its_own_note():
     notes = device_notes(XSCHEM / "mf_bias.sch")
-    assert sorted(notes) == ["XM1", "XM2", "XM3"]
+    assert sorted(notes) == ["XM1", "XM2", "XM3", "XM4"]
     assert notes["XM1"][1].startswith("5/4\n")
     assert notes["XM3"][1].startswith("2/0.5\n")
 

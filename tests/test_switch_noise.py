@@ -11,8 +11,16 @@ FOUR_KT = 4 * 1.380649e-23 * 300.15
 PROBE_OHMS = 1e12
 SWITCH_OHMS = 500.0
 POLE = 1e5
-NMOS = "m.xdut.xsw.xmn.msky130_fd_pr__nfet_g5v0d10v5"
-PMOS = "m.xdut.xsw.xmp.msky130_fd_pr__pfet_g5v0d10v5"
+NMOS = "m.xdut.xsw.xmnr.msky130_fd_pr__nfet_g5v0d10v5"
+OFF_NMOS = "m.xdut.xsw.xmni.msky130_fd_pr__nfet_g5v0d10v5"
+SWITCH_CELL = """* switch bank
+.subckt mf_switch VDD VSS VREF ATB INP EN_REF EN_IN
+XMNR INP EN_REF VREF VSS sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=10 nf=2 ad='int((nf+1)/2) * W/nf * 0.29'
++ as=1.45 sa=0
+XMNI INP EN_IN ATB VSS sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=5 nf=1
+XRISO ATB VREF VSS sky130_fd_pr__res_high_po_1p41 l=56.86
+.ends
+"""
 
 
 # SYNTHETIC RUN
@@ -48,8 +56,8 @@ def write_raw(path, freq, vectors):
 
 
 def bare_switch(folder, switch_kit=1e-10, resistor=4e-9, flicker=0.0, extra=None):
-    """A switch of SWITCH_OHMS (NMOS and PMOS halves) behind a flat resistor noise of
-    resistor V/rtHz, plus flicker V/rtHz at 1 Hz falling as 1/sqrt(f)."""
+    """S_REF, one NMOS of SWITCH_OHMS, behind a flat resistor noise of resistor V/rtHz,
+    plus flicker V/rtHz at 1 Hz falling as 1/sqrt(f) and an S_IN that is off."""
     freq = frequencies()
     probe = [math.sqrt(FOUR_KT / PROBE_OHMS * transfer_power(f)) for f in freq]
     vectors = {
@@ -57,8 +65,8 @@ def bare_switch(folder, switch_kit=1e-10, resistor=4e-9, flicker=0.0, extra=None
         f"onoise.{NMOS}": [switch_kit] * len(freq),
         f"onoise.{NMOS}.id": [switch_kit] * len(freq),
         f"onoise.{NMOS}.1overf": [0.0] * len(freq),
-        f"onoise.{PMOS}": [0.0] * len(freq),
-        f"onoise.{PMOS}.id": [0.0] * len(freq),
+        f"onoise.{OFF_NMOS}": [1e-12] * len(freq),
+        f"onoise.{OFF_NMOS}.id": [1e-12] * len(freq),
         "onoise.m.xdut.xamp.xm1.msky130_fd_pr__pfet_g5v0d10v5": [flicker / math.sqrt(f) for f in freq],
         "onoise_rref": [resistor] * len(freq),
         "onoise_rref_thermal": [resistor] * len(freq),
@@ -67,19 +75,39 @@ def bare_switch(folder, switch_kit=1e-10, resistor=4e-9, flicker=0.0, extra=None
     }
     if extra:
         vectors.update(extra)
-    devices = ["onoise." + NMOS, "onoise." + PMOS, "onoise.m.xdut.xamp.xm1.msky130_fd_pr__pfet_g5v0d10v5",
+    devices = ["onoise." + NMOS, "onoise." + OFF_NMOS, "onoise.m.xdut.xamp.xm1.msky130_fd_pr__pfet_g5v0d10v5",
                "onoise_rref", "onoise_rprobe_sw"]
     vectors["onoise_spectrum"] = [
         math.sqrt(sum(vectors[name][index] ** 2 for name in devices)) for index in range(len(freq))
     ]
     write_raw(folder / "noise_density.raw", freq, vectors)
+    (folder / "cells.spice").write_text(SWITCH_CELL)
     (folder / "switch_op.txt").write_text(
         f"probe_ohms {PROBE_OHMS:g}\n"
-        f"switch sref {NMOS} {0.75 / SWITCH_OHMS:.6e} rprobe_sw\n"
-        f"switch sref {PMOS} {0.25 / SWITCH_OHMS:.6e} rprobe_sw\n"
+        f"channel sref xdut.xsw mf_switch VREF INP {1 / SWITCH_OHMS:.6e} rprobe_sw\n"
     )
     return freq
 
+
+def extracted_fingers(folder):
+    """The same run with S_REF drawn as two renumbered fingers on pieces of its nets."""
+    raw = folder / "noise_density.raw"
+    _, vectors = switch_noise.read_raw(raw)
+    freq = vectors.pop("frequency")
+    renamed = {}
+    for name, values in vectors.items():
+        if NMOS in name:
+            for finger in ("x0", "x3"):
+                renamed[name.replace("xmnr", finger)] = [value / math.sqrt(2) for value in values]
+        else:
+            renamed[name.replace("xmni", "x1")] = values
+    write_raw(raw, freq, renamed)
+    (folder / "cells.spice").write_text(
+        ".subckt mf_switch VDD VSS VREF ATB INP EN_REF EN_IN\n"
+        "X0 INP__label2xt4 EN_REF__label6xt0 VREF VSS sky130_fd_pr__nfet_g5v0d10v5 ad=0.725 w=5 l=0.5\n"
+        "X1 INP EN_IN ATB__label3xt1 VSS sky130_fd_pr__nfet_g5v0d10v5 ad=0.725 w=5 l=0.5\n"
+        "X3 VREF__label0xt2 EN_REF__label6xt1 INP VSS sky130_fd_pr__nfet_g5v0d10v5 ad=0.725 w=5 l=0.5\n"
+        ".ends\n")
 
 
 def run(folder, capsys, *options):
@@ -96,8 +124,49 @@ def test_switch_noise_is_4kt_over_r_through_its_transfer(tmp_path, capsys):
     switch = FOUR_KT / SWITCH_OHMS * transfer_power(1e5)
     assert code == 0
     assert values["sref_4ktg_nv"] == pytest.approx(math.sqrt(switch) * 1e9, rel=1e-3)
-    assert values["density_nv"] == pytest.approx(math.sqrt(16e-18 + switch) * 1e9, rel=1e-3)
+    assert values["density_nv"] == pytest.approx(math.sqrt(16e-18 + 1e-24 + switch) * 1e9, rel=1e-3)
     assert values["sref_kit_nv"] == pytest.approx(0.1, rel=1e-3)
+
+
+def test_extracted_fingers_are_found_by_their_nets(tmp_path, capsys):
+    bare_switch(tmp_path)
+    code, captured = run(tmp_path, capsys)
+    assert code == 0
+    schematic = figures(captured.out)
+    extracted_fingers(tmp_path)
+    code, captured = run(tmp_path, capsys)
+    assert code == 0
+    values = figures(captured.out)
+    for name in ("density_nv", "sref_4ktg_nv", "sref_kit_nv"):
+        assert values[name] == pytest.approx(schematic[name], rel=1e-6)
+    assert "x1.msky130" in captured.out and "x0.msky130" not in captured.out
+
+
+def test_the_switch_off_beside_it_is_kept(tmp_path, capsys):
+    bare_switch(tmp_path, extra={f"onoise.{OFF_NMOS}": [3e-9] * 101, f"onoise.{OFF_NMOS}.id": [3e-9] * 101})
+    code, captured = run(tmp_path, capsys)
+    switch = FOUR_KT / SWITCH_OHMS * transfer_power(1e5)
+    assert code == 0
+    assert figures(captured.out)["density_nv"] == pytest.approx(math.sqrt(25e-18 + switch) * 1e9, rel=1e-3)
+
+
+def test_one_device_switch_line(tmp_path, capsys):
+    bare_switch(tmp_path)
+    (tmp_path / "switch_op.txt").write_text(
+        f"probe_ohms {PROBE_OHMS:g}\nswitch sref {NMOS} {1 / SWITCH_OHMS:.6e} rprobe_sw\n")
+    (tmp_path / "cells.spice").unlink()
+    code, captured = run(tmp_path, capsys)
+    switch = FOUR_KT / SWITCH_OHMS * transfer_power(1e5)
+    assert code == 0
+    assert figures(captured.out)["sref_4ktg_nv"] == pytest.approx(math.sqrt(switch) * 1e9, rel=1e-3)
+
+
+def test_cells_from_the_command_bench_netlist(tmp_path, capsys, monkeypatch):
+    bare_switch(tmp_path)
+    netlist = tmp_path / "netlist.spice"
+    (tmp_path / "cells.spice").rename(netlist)
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    assert run(tmp_path, capsys)[0] == 0
 
 
 def test_integrated_noise_of_white_and_flicker(tmp_path, capsys):
@@ -115,7 +184,7 @@ def test_kit_nan_in_a_switch_is_replaced(tmp_path, capsys):
     values = figures(captured.out)
     assert code == 0
     assert "sref_kit_nv" not in values and "not a number" in captured.out
-    assert values["density_nv"] == pytest.approx(math.sqrt(16e-18 + FOUR_KT * 250) * 1e9, rel=1e-3)
+    assert values["density_nv"] == pytest.approx(math.sqrt(16e-18 + 1e-24 + FOUR_KT * 250) * 1e9, rel=1e-3)
 
 
 def test_top_level_and_subcircuit_names_split_into_devices():
@@ -199,12 +268,38 @@ def test_probe_without_transfer_fails(tmp_path, capsys):
 def test_unknown_switch_device_fails(tmp_path, capsys):
     bare_switch(tmp_path)
     op = tmp_path / "switch_op.txt"
-    op.write_text(op.read_text().replace(PMOS, "m.xdut.xsw.xmq.msky130_fd_pr__pfet_g5v0d10v5"))
+    op.write_text(op.read_text() + "switch decoder m.xdut.xsw.xmq.msky130_fd_pr__pfet_g5v0d10v5 1e-3 rprobe_sw\n")
     code, captured = run(tmp_path, capsys)
     assert code == 1 and "xmq" in captured.err
 
 
-@pytest.mark.parametrize("line", ["switch sref only three", "probe_ohms nan", "switch sref dev -1e-3 rprobe_sw"])
+@pytest.mark.parametrize("nets", ["VREF ATB", "VREF OUT"])
+def test_channel_on_nets_no_switch_joins_fails(tmp_path, capsys, nets):
+    bare_switch(tmp_path)
+    op = tmp_path / "switch_op.txt"
+    op.write_text(op.read_text().replace("VREF INP", nets))
+    code, captured = run(tmp_path, capsys)
+    assert code == 1 and "no transistor" in captured.err
+
+
+def test_channel_without_cells_fails(tmp_path, capsys, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    bare_switch(tmp_path)
+    (tmp_path / "cells.spice").unlink()
+    code, captured = run(tmp_path, capsys)
+    assert code == 1 and "cells.spice" in captured.err
+
+
+def test_cells_without_the_switch_cell_fails(tmp_path, capsys):
+    bare_switch(tmp_path)
+    (tmp_path / "cells.spice").write_text(SWITCH_CELL.replace("mf_switch", "mf_other"))
+    code, captured = run(tmp_path, capsys)
+    assert code == 1 and "no subcircuit mf_switch" in captured.err
+
+
+@pytest.mark.parametrize("line", ["switch sref only three", "probe_ohms nan", "switch sref dev -1e-3 rprobe_sw",
+                                  "channel sref xdut.xsw mf_switch VREF INP nan rprobe_sw",
+                                  "channel sref xdut.xsw mf_switch VREF INP"])
 def test_garbled_switch_list_fails(tmp_path, capsys, line):
     bare_switch(tmp_path)
     op = tmp_path / "switch_op.txt"

@@ -14,6 +14,9 @@ T {IBIAS} 75 4 0 1 0.2 0.2 {}
 B 5 -102.5 7.5 -97.5 12.5 {name=PD dir=in}
 L 4 -100 10 -80 10 {}
 T {PD} -75 4 0 0 0.2 0.2 {}
+B 5 -102.5 27.5 -97.5 32.5 {name=PDB dir=in}
+L 4 -100 30 -80 30 {}
+T {PDB} -75 24 0 0 0.2 0.2 {}
 B 5 97.5 27.5 102.5 32.5 {name=ICORE dir=inout}
 L 4 80 30 100 30 {}
 T {ICORE} 75 24 0 1 0.2 0.2 {}

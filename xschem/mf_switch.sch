@@ -12,7 +12,6 @@ C {iopin.sym} -360 0 0 1 {name=p4 lab=ATB}
 C {iopin.sym} 540 -240 0 0 {name=p5 lab=INP}
 C {iopin.sym} 540 480 0 0 {name=p6 lab=OUT}
 C {ipin.sym} -100 -660 0 0 {name=p7 lab=EN_REF}
-C {ipin.sym} -100 -260 0 0 {name=p8 lab=EN_REF_B}
 C {ipin.sym} -100 -180 0 0 {name=p9 lab=EN_IN}
 C {ipin.sym} -100 220 0 0 {name=p10 lab=EN_IN_B}
 C {ipin.sym} -100 300 0 0 {name=p11 lab=EN_OUT}
@@ -20,22 +19,13 @@ C {ipin.sym} -100 700 0 0 {name=p12 lab=EN_OUT_B}
 N -360 -480 -90 -480 {lab=VREF}
 N -30 -600 -90 -600 {lab=VREF}
 N -90 -600 -90 -480 {lab=VREF}
-N -90 -480 -90 -360 {lab=VREF}
-N -90 -360 -30 -360 {lab=VREF}
 N 30 -600 90 -600 {lab=INP}
 N 90 -600 90 -480 {lab=INP}
-N 90 -480 90 -360 {lab=INP}
-N 90 -360 30 -360 {lab=INP}
 N 0 -600 0 -580 {lab=VSS}
 N 0 -580 40 -580 {lab=VSS}
 C {lab_pin.sym} 40 -580 0 1 {name=l1 sig_type=std_logic lab=VSS}
-N 0 -360 0 -380 {lab=VDD}
-N 0 -380 40 -380 {lab=VDD}
-C {lab_pin.sym} 40 -380 0 1 {name=l2 sig_type=std_logic lab=VDD}
 N 0 -640 0 -660 {lab=EN_REF}
 N 0 -660 -100 -660 {lab=EN_REF}
-N 0 -320 0 -260 {lab=EN_REF_B}
-N 0 -260 -100 -260 {lab=EN_REF_B}
 N 90 -480 420 -480 {lab=INP}
 N 420 -480 420 -240 {lab=INP}
 N 420 -240 420 0 {lab=INP}
@@ -109,26 +99,10 @@ model=nfet_g5v0d10v5
 spiceprefix=X
 }
 T {10/0.5 nf=2
-S_REF, under 700 Ohm with MPR
-at every corner to keep its
-noise small} 130 -650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -340 3 0 {name=MPR
-W=20
-L=0.5
-nf=4
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-T {20/0.5 nf=4
-S_REF, twice the NMOS
-width for hole mobility} 130 -350 0 0 0.2 0.2 {}
+S_REF, NMOS alone, 640 Ohm at
+ss_hot, 3.15 V and VREF 1.3 V;
+no PMOS drain diode for an
+unpowered VREF to forward-bias} 130 -650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 -140 1 0 {name=MNI
 W=5
 L=0.5
@@ -144,8 +118,8 @@ model=nfet_g5v0d10v5
 spiceprefix=X
 }
 T {5/0.5
-S_IN, half of S_REF
-for the test path} 130 -170 0 0 0.2 0.2 {}
+S_IN, half of S_REF's
+NMOS for the test path} 130 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 140 3 0 {name=MPI
 W=10
 L=0.5
