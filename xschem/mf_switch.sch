@@ -54,9 +54,6 @@ N 0 220 -100 220 {lab=EN_IN_B}
 N -240 0 -240 240 {lab=ATB}
 N -240 240 -240 480 {lab=ATB}
 N -240 480 -90 480 {lab=ATB}
-N -240 240 -400 240 {lab=ATB}
-N -400 300 -400 330 {lab=VSS}
-C {lab_pin.sym} -400 330 0 0 {name=l5 sig_type=std_logic lab=VSS}
 N -30 360 -90 360 {lab=ATB}
 N -90 360 -90 480 {lab=ATB}
 N -90 480 -90 600 {lab=ATB}
@@ -78,9 +75,6 @@ N 0 700 -100 700 {lab=EN_OUT_B}
 N 90 480 240 480 {lab=XO}
 N 240 480 370 480 {lab=XO}
 C {lab_pin.sym} 240 480 0 0 {name=l8 sig_type=std_logic lab=XO}
-N 240 480 240 510 {lab=XO}
-N 240 570 240 600 {lab=VSS}
-C {lab_pin.sym} 240 600 0 1 {name=l9 sig_type=std_logic lab=VSS}
 N 400 460 400 440 {lab=VSS}
 C {lab_pin.sym} 400 440 0 0 {name=l10 sig_type=std_logic lab=VSS}
 N 430 480 540 480 {lab=OUT}
@@ -181,18 +175,3 @@ spiceprefix=X
 T {8/0.5 nf=2
 S_OUT, twice the
 NMOS width} 110 640 0 0 0.2 0.2 {}
-C {capa.sym} 240 540 0 0 {name=CW1
-m=1
-value=5f
-footprint=1206
-device="wire load"}
-T {5 fF
-estimated wire load} 255 560 0 0 0.2 0.2 {}
-C {capa.sym} -400 270 0 0 {name=CW2
-m=1
-value=10f
-footprint=1206
-device="wire load"}
-T {10 fF
-estimated ATB load between
-S_IN and S_OUT} -415 290 0 1 0.2 0.2 {}

@@ -1,0 +1,211 @@
+units microns
+cellname rename (UNNAMED) mf_switch
+
+# SIZES
+set sref {w 5 l 0.5 nf 2}
+set sin_n {w 5 l 0.5 nf 1}
+set sin_p {w 5 l 0.5 nf 2}
+set sout_n {w 4 l 0.5 nf 1}
+set sout_p {w 4 l 0.5 nf 2}
+set riso_l 56.86
+
+# DRAWING PROCEDURES
+
+proc rect {layer x1 y1 x2 y2} {
+    box values $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+proc via {cut x1 y1 x2 y2} {
+    set metals [dict get {via1 {m1 m2} via2 {m2 m3} via3 {m3 m4}} $cut]
+    foreach layer $metals { rect $layer $x1 $y1 $x2 $y2 }
+    rect $cut [expr {$x1 + 0.06}] [expr {$y1 + 0.06}] [expr {$x2 - 0.06}] [expr {$y2 - 0.06}]
+}
+
+# Tap ring of 0.5 um bars around the inner box.
+proc ring {kind x1 y1 x2 y2} {
+    lassign [dict get {n {mvnsubdiff mvnsubdiffcont} p {mvpsubdiff mvpsubdiffcont} plv {psubdiff psubdiffcont}} $kind] diff cont
+    set bars [list \
+        [list [expr {$x1 - 0.5}] [expr {$y1 - 0.5}] [expr {$x2 + 0.5}] $y1 x] \
+        [list [expr {$x1 - 0.5}] $y2 [expr {$x2 + 0.5}] [expr {$y2 + 0.5}] x] \
+        [list [expr {$x1 - 0.5}] $y1 $x1 $y2 y] \
+        [list $x2 $y1 [expr {$x2 + 0.5}] $y2 y]]
+    foreach bar $bars {
+        lassign $bar a1 b1 a2 b2 along
+        rect $diff $a1 $b1 $a2 $b2
+        rect m1 $a1 $b1 $a2 $b2
+        foreach {layer end side} [list $cont 0.2 0.165 li 0.12 0.105 mcon 0.3 0.165] {
+            if {$along eq "x"} {
+                rect $layer [expr {$a1 + $end}] [expr {$b1 + $side}] [expr {$a2 - $end}] [expr {$b2 - $side}]
+            } else {
+                rect $layer [expr {$a1 + $side}] [expr {$b1 + $end}] [expr {$a2 - $side}] [expr {$b2 - $end}]
+            }
+        }
+    }
+}
+
+proc generate {type parameters} {
+    box values 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__$type scratch {*}$parameters
+    set def [instance list celldef scratch]
+    delete
+    return $def
+}
+
+proc place {def name x y} {
+    getcell $def child 0 0 parent $x $y
+    identify $name
+}
+
+# Source and drain strip k of a device centred on x.
+proc strip {x parameters k} {
+    set l [dict get $parameters l]
+    set nf [dict get $parameters nf]
+    return [expr {$x + ($k - $nf / 2.0) * ($l + 0.29)}]
+}
+
+# m1 to m2 on strip x, across a band centred on y.
+proc drop {x y height} {
+    via via1 [expr {$x - 0.25}] [expr {$y - $height / 2.0}] [expr {$x + 0.25}] [expr {$y + $height / 2.0}]
+}
+
+proc band {layer x1 x2 y height} {
+    rect $layer $x1 [expr {$y - $height / 2.0}] $x2 [expr {$y + $height / 2.0}]
+}
+
+# m1 bar over the gate contacts above (side 1) or below (side -1) the channel.
+proc gate_bar {x y parameters side} {
+    set w [dict get $parameters w]
+    set nf [dict get $parameters nf]
+    set near [expr {$y + $side * ($w / 2.0 + 0.16)}]
+    set far [expr {$y + $side * ($w / 2.0 + 0.6)}]
+    rect m1 [expr {[strip $x $parameters 0] + 0.2}] [expr {min($near, $far)}] \
+        [expr {[strip $x $parameters $nf] - 0.2}] [expr {max($near, $far)}]
+    return [list [expr {min($near, $far)}] [expr {max($near, $far)}]]
+}
+
+proc port_label {name layer x1 y1 x2 y2 {index ""}} {
+    box values $x1 $y1 $x2 $y2
+    label $name c $layer
+    if {$index ne ""} {
+        port make $index
+    }
+}
+
+# DEVICE CELLS
+set sref_cell [generate nfet_g5v0d10v5 [concat $sref {guard 0}]]
+set sin_n_cell [generate nfet_g5v0d10v5 [concat $sin_n {guard 0}]]
+set sin_p_cell [generate pfet_g5v0d10v5 [concat $sin_p {guard 0}]]
+set sout_n_cell [generate nfet_g5v0d10v5 [concat $sout_n {guard 0}]]
+set sout_p_cell [generate pfet_g5v0d10v5 [concat $sout_p {guard 0}]]
+set riso_cell [generate res_high_po_1p41 [list l $riso_l guard 0]]
+
+# NMOS ROW
+# S_REF, the NMOS of S_IN and the NMOS of S_OUT. Four m2 tracks cross the row and
+# each strip drops onto its own net's track.
+set yn 0.0
+set xr 0.0
+set xi 3.0
+set xo 6.0
+place $sref_cell sref $xr $yn
+place $sin_n_cell sin_n $xi $yn
+place $sout_n_cell sout_n $xo $yn
+set vref_y [expr {$yn + 1.5}]
+set inp_y [expr {$yn + 0.5}]
+set atb_y [expr {$yn - 0.5}]
+set xo_y [expr {$yn - 1.5}]
+foreach k {0 2} { drop [strip $xr $sref $k] $vref_y 0.5 }
+drop [strip $xr $sref 1] $inp_y 0.5
+drop [strip $xi $sin_n 1] $inp_y 0.5
+drop [strip $xi $sin_n 0] $atb_y 0.5
+drop [strip $xo $sout_n 0] $atb_y 0.5
+drop [strip $xo $sout_n 1] $xo_y 0.5
+
+set nmos_box {-1.935 -4.0 7.54 4.0}
+ring p {*}$nmos_box
+set bottom -6.0
+
+# NMOS gates to the bottom edge
+foreach x [list $xr $xi $xo] parameters [list $sref $sin_n $sout_n] name {EN_REF EN_IN EN_OUT} index {7 8 10} {
+    lassign [gate_bar $x $yn $parameters -1] low high
+    via via1 [expr {$x - 0.3}] $low [expr {$x + 0.3}] $high
+    rect m2 [expr {$x - 0.3}] $bottom [expr {$x + 0.3}] $high
+    port_label $name m2 [expr {$x - 0.3}] $bottom [expr {$x + 0.3}] [expr {$bottom + 0.5}] $index
+}
+
+# PMOS ROW
+# S_IN and S_OUT, each drain between two source strips on the ATB, in an n-well on VDD
+set yp 13.0
+set xpi 1.0
+set xpo 5.0
+place $sin_p_cell sin_p $xpi $yp
+place $sout_p_cell sout_p $xpo $yp
+set p_inp_y [expr {$yp + 1.5}]
+set p_atb_y [expr {$yp + 0.5}]
+set p_xo_y [expr {$yp - 0.5}]
+foreach k {0 2} {
+    drop [strip $xpi $sin_p $k] $p_atb_y 0.5
+    drop [strip $xpo $sout_p $k] $p_atb_y 0.5
+}
+drop [strip $xpi $sin_p 1] $p_inp_y 0.5
+drop [strip $xpo $sout_p 1] $p_xo_y 0.5
+
+set pmos_box {-1.2 9.0 7.0 17.0}
+ring n {*}$pmos_box
+lassign $pmos_box x1 y1 x2 y2
+rect nwell [expr {$x1 - 0.9}] [expr {$y1 - 0.9}] [expr {$x2 + 0.9}] [expr {$y2 + 0.9}]
+port_label VDD m1 [expr {$x1 - 0.5}] $y2 [expr {$x1 + 2.0}] [expr {$y2 + 0.5}] 1
+set top 19.5
+
+# PMOS gates to the top edge
+foreach x [list $xpi $xpo] parameters [list $sin_p $sout_p] name {EN_IN_B EN_OUT_B} index {9 11} {
+    lassign [gate_bar $x $yp $parameters 1] low high
+    via via1 [expr {$x - 0.3}] $low [expr {$x + 0.3}] $high
+    rect m2 [expr {$x - 0.3}] $low [expr {$x + 0.3}] $top
+    port_label $name m2 [expr {$x - 0.3}] [expr {$top - 0.5}] [expr {$x + 0.3}] $top $index
+}
+
+# ISOLATION RESISTOR
+# Its lower end meets XO beside the NMOS row and its upper end is OUT.
+set xres 14.0
+set riso_end [expr {$riso_l / 2.0 + 1.0}]
+set yres [expr {$xo_y + $riso_end}]
+place $riso_cell riso $xres $yres
+via via1 [expr {$xres - 0.3}] [expr {$xo_y - 0.5}] [expr {$xres + 0.3}] [expr {$xo_y + 0.5}]
+set out_y [expr {$yres + $riso_end}]
+via via1 [expr {$xres - 0.3}] [expr {$out_y - 0.5}] [expr {$xres + 0.3}] [expr {$out_y + 0.5}]
+set res_box [list [expr {$xres - 1.5}] [expr {$yres - $riso_l / 2.0 - 3.2}] [expr {$xres + 1.5}] [expr {$yres + $riso_l / 2.0 + 3.2}]]
+ring plv {*}$res_box
+set res_top [expr {[lindex $res_box 3] + 1.0}]
+rect m2 [expr {$xres - 0.3}] [expr {$out_y - 0.5}] [expr {$xres + 0.3}] $res_top
+port_label OUT m2 [expr {$xres - 0.3}] [expr {$res_top - 0.5}] [expr {$xres + 0.3}] $res_top 6
+
+# VSS
+# One strap joins the tap rings of the NMOS row and the resistor.
+lassign $nmos_box x1 y1 x2 y2
+rect m1 $x2 [expr {$y1 - 0.5}] [expr {[lindex $res_box 0] - 0.5}] $y1
+port_label VSS m1 [expr {$x1 - 0.5}] [expr {$y1 - 0.5}] [expr {$x1 + 2.0}] $y1 2
+
+# TRACKS
+set left -4.0
+band m2 $left [expr {[strip $xr $sref 2] + 0.25}] $vref_y 0.5
+port_label VREF m2 $left [expr {$vref_y - 0.25}] [expr {$left + 0.5}] [expr {$vref_y + 0.25}] 3
+band m2 $left [expr {[strip $xi $sin_n 1] + 0.25}] $inp_y 0.5
+port_label INP m2 $left [expr {$inp_y - 0.25}] [expr {$left + 0.5}] [expr {$inp_y + 0.25}] 5
+band m2 [expr {[strip $xi $sin_n 0] - 0.25}] [expr {[strip $xo $sout_n 0] + 0.25}] $atb_y 0.5
+band m2 [expr {[strip $xo $sout_n 1] - 0.25}] [expr {$xres + 0.3}] $xo_y 0.5
+band m2 -1.6 [expr {[strip $xpi $sin_p 1] + 0.25}] $p_inp_y 0.5
+band m2 $left [expr {[strip $xpo $sout_p 2] + 0.25}] $p_atb_y 0.5
+port_label ATB m2 $left [expr {$p_atb_y - 0.25}] [expr {$left + 0.5}] [expr {$p_atb_y + 0.25}] 4
+band m2 [expr {[strip $xpo $sout_p 1] - 0.25}] 9.3 $p_xo_y 0.5
+
+# ROWS JOINED ON M3
+foreach x {-1.3 3.2 9.0} low [list $inp_y $atb_y $xo_y] high [list $p_inp_y $p_atb_y $p_xo_y] {
+    via via2 [expr {$x - 0.3}] [expr {$low - 0.25}] [expr {$x + 0.3}] [expr {$low + 0.25}]
+    via via2 [expr {$x - 0.3}] [expr {$high - 0.25}] [expr {$x + 0.3}] [expr {$high + 0.25}]
+    rect m3 [expr {$x - 0.3}] [expr {$low - 0.25}] [expr {$x + 0.3}] [expr {$high + 0.25}]
+}
+
+select top cell
+gds write mf_switch.gds
+quit -noprompt
