@@ -7,7 +7,7 @@ set sin_n {w 5 l 0.5 nf 1}
 set sin_p {w 5 l 0.5 nf 2}
 set sout_n {w 4 l 0.5 nf 1}
 set sout_p {w 4 l 0.5 nf 2}
-set riso_l 56.86
+set riso_l 18.95                       ;# one of three segments in series
 
 # DRAWING PROCEDURES
 
@@ -166,19 +166,27 @@ foreach x [list $xpi $xpo] parameters [list $sin_p $sout_p] name {EN_IN_B EN_OUT
 }
 
 # ISOLATION RESISTOR
-# Its lower end meets XO beside the NMOS row and its upper end is OUT.
-set xres 14.0
+# Three segments in series, joined at alternate ends on m2: XO enters the first
+# at the bottom beside the NMOS row, and OUT leaves the third at the top.
 set riso_end [expr {$riso_l / 2.0 + 1.0}]
 set yres [expr {$xo_y + $riso_end}]
-place $riso_cell riso $xres $yres
-via via1 [expr {$xres - 0.3}] [expr {$xo_y - 0.5}] [expr {$xres + 0.3}] [expr {$xo_y + 0.5}]
-set out_y [expr {$yres + $riso_end}]
-via via1 [expr {$xres - 0.3}] [expr {$out_y - 0.5}] [expr {$xres + 0.3}] [expr {$out_y + 0.5}]
-set res_box [list [expr {$xres - 1.5}] [expr {$yres - $riso_l / 2.0 - 3.2}] [expr {$xres + 1.5}] [expr {$yres + $riso_l / 2.0 + 3.2}]]
+set res_low $xo_y
+set res_high [expr {$yres + $riso_end}]
+set segments {11.0 13.5 16.0}
+foreach x $segments index {0 1 2} {
+    place $riso_cell riso_$index $x $yres
+    foreach y [list $res_low $res_high] {
+        via via1 [expr {$x - 0.3}] [expr {$y - 0.5}] [expr {$x + 0.3}] [expr {$y + 0.5}]
+    }
+}
+lassign $segments xa xb xc
+rect m2 [expr {$xa - 0.3}] [expr {$res_high - 0.5}] [expr {$xb + 0.3}] [expr {$res_high + 0.5}]
+rect m2 [expr {$xb - 0.3}] [expr {$res_low - 0.5}] [expr {$xc + 0.3}] [expr {$res_low + 0.5}]
+set res_box [list [expr {$xa - 1.5}] [expr {$yres - $riso_l / 2.0 - 3.2}] [expr {$xc + 1.5}] [expr {$yres + $riso_l / 2.0 + 3.2}]]
 ring plv {*}$res_box
-set res_top [expr {[lindex $res_box 3] + 1.0}]
-rect m2 [expr {$xres - 0.3}] [expr {$out_y - 0.5}] [expr {$xres + 0.3}] $res_top
-port_label OUT m2 [expr {$xres - 0.3}] [expr {$res_top - 0.5}] [expr {$xres + 0.3}] $res_top 6
+set res_top [expr {max([lindex $res_box 3] + 1.0, $top)}]
+rect m2 [expr {$xc - 0.3}] [expr {$res_high - 0.5}] [expr {$xc + 0.3}] $res_top
+port_label OUT m2 [expr {$xc - 0.3}] [expr {$res_top - 0.5}] [expr {$xc + 0.3}] $res_top 6
 
 # VSS
 # One strap joins the tap rings of the NMOS row and the resistor.
@@ -193,7 +201,7 @@ port_label VREF m2 $left [expr {$vref_y - 0.25}] [expr {$left + 0.5}] [expr {$vr
 band m2 $left [expr {[strip $xi $sin_n 1] + 0.25}] $inp_y 0.5
 port_label INP m2 $left [expr {$inp_y - 0.25}] [expr {$left + 0.5}] [expr {$inp_y + 0.25}] 5
 band m2 [expr {[strip $xi $sin_n 0] - 0.25}] [expr {[strip $xo $sout_n 0] + 0.25}] $atb_y 0.5
-band m2 [expr {[strip $xo $sout_n 1] - 0.25}] [expr {$xres + 0.3}] $xo_y 0.5
+band m2 [expr {[strip $xo $sout_n 1] - 0.25}] [expr {$xa + 0.3}] $xo_y 0.5
 band m2 -1.6 [expr {[strip $xpi $sin_p 1] + 0.25}] $p_inp_y 0.5
 band m2 $left [expr {[strip $xpo $sout_p 2] + 0.25}] $p_atb_y 0.5
 port_label ATB m2 $left [expr {$p_atb_y - 0.25}] [expr {$left + 0.5}] [expr {$p_atb_y + 0.25}] 4
