@@ -14,7 +14,7 @@ LEAVES = sorted(path.stem for path in XSCHEM.glob("*.sch"))
 
 
 def test_the_leaves_are_there():
-    assert {"mf_bias", "mf_stage1", "mf_stage2", "mf_comp", "mf_switch", "mf_decoder", "mf_nand4"} <= set(LEAVES)
+    assert {"mf_bias", "mf_stage1", "mf_stage2", "mf_comp", "mf_switch", "mf_decoder", "mf_qualify"} <= set(LEAVES)
 
 
 # LEAVES AGAINST THEIR NETLISTS
@@ -36,7 +36,7 @@ GATES = [leaf for leaf in LEAVES if size_label(leaf)]
 
 
 def test_the_gates_are_there():
-    assert {"mf_inv_min", "mf_inv_drive", "mf_inv_late", "mf_nand2", "mf_nand3", "mf_nand4"} == set(GATES)
+    assert {"mf_inv_min", "mf_inv_drive", "mf_inv_late", "mf_nand2", "mf_nand3"} == set(GATES)
 
 
 @pytest.mark.parametrize("gate", GATES)
