@@ -33,16 +33,22 @@ xdut vdd 0 vref ibias tm1 tm0 out out atb matin_follower
 * kit's S_REF figure beside its own (sref_kit_nv, sref_4ktg_nv at 100 kHz).
 .param probe_ohms=1t
 rprobe_sref vref xdut.inp {probe_ohms}
-rprobe_sel2 xdut.xdecoder.xsel.s1 0 {probe_ohms}
+rprobe_sel10_2 xdut.xdecoder.xsel10.s1 0 {probe_ohms}
+rprobe_q10_reset xdut.xdecoder.xq10.x 0 {probe_ohms}
+rprobe_q10_out xdut.xdecoder.q10 0 {probe_ohms}
 rprobe_refb1 xdut.en_ref_b xdut.xdecoder.xrefb.s1 {probe_ohms}
 rprobe_refb2 xdut.xdecoder.xrefb.s1 0 {probe_ohms}
 rprobe_refoff xdut.xdecoder.ref_off 0 {probe_ohms}
-rprobe_inb3 xdut.xdecoder.xinb.s2 xdut.xdecoder.xinb.s1 {probe_ohms}
-rprobe_inb2 xdut.xdecoder.xinb.s3 xdut.xdecoder.xinb.s2 {probe_ohms}
+rprobe_inb2 xdut.xdecoder.xinb.s2 xdut.xdecoder.xinb.s1 {probe_ohms}
 rprobe_in xdut.en_in 0 {probe_ohms}
-rprobe_outb3 xdut.xdecoder.xoutb.s1 0 {probe_ohms}
-rprobe_outb1 xdut.en_out_b xdut.xdecoder.xoutb.s2 {probe_ohms}
+rprobe_sel01_1 xdut.xdecoder.sel01_b xdut.xdecoder.xsel01.s2 {probe_ohms}
+rprobe_sel01_3 xdut.xdecoder.xsel01.s1 0 {probe_ohms}
+rprobe_q01_reset xdut.xdecoder.xq01.x 0 {probe_ohms}
+rprobe_q01_out xdut.xdecoder.q01 0 {probe_ohms}
+rprobe_outb2 xdut.xdecoder.xoutb.s1 0 {probe_ohms}
 rprobe_out xdut.en_out 0 {probe_ohms}
+rprobe_q11_reset xdut.xdecoder.xq11.x 0 {probe_ohms}
+rprobe_q11_out xdut.xdecoder.q11 0 {probe_ohms}
 rprobe_pd xdut.pd 0 {probe_ohms}
 
 .control
@@ -59,26 +65,38 @@ let gds = @m.xdut.xswitch.xmnr.msky130_fd_pr__nfet_g5v0d10v5[gds]
 echo "switch sref m.xdut.xswitch.xmnr.msky130_fd_pr__nfet_g5v0d10v5 $&gds rprobe_sref" >> switch_op.txt
 let gds = @m.xdut.xswitch.xmpr.msky130_fd_pr__pfet_g5v0d10v5[gds]
 echo "switch sref m.xdut.xswitch.xmpr.msky130_fd_pr__pfet_g5v0d10v5 $&gds rprobe_sref" >> switch_op.txt
-let gds = @m.xdut.xdecoder.xsel.xmn2.msky130_fd_pr__nfet_g5v0d10v5[gds]
-echo "switch decoder m.xdut.xdecoder.xsel.xmn2.msky130_fd_pr__nfet_g5v0d10v5 $&gds rprobe_sel2" >> switch_op.txt
+let gds = @m.xdut.xdecoder.xsel10.xmn2.msky130_fd_pr__nfet_g5v0d10v5[gds]
+echo "switch decoder m.xdut.xdecoder.xsel10.xmn2.msky130_fd_pr__nfet_g5v0d10v5 $&gds rprobe_sel10_2" >> switch_op.txt
+let gds = @m.xdut.xdecoder.xq10.xmnr.msky130_fd_pr__nfet_g5v0d10v5[gds]
+echo "switch decoder m.xdut.xdecoder.xq10.xmnr.msky130_fd_pr__nfet_g5v0d10v5 $&gds rprobe_q10_reset" >> switch_op.txt
+let gds = @m.xdut.xdecoder.xq10.xmn2.msky130_fd_pr__nfet_g5v0d10v5[gds]
+echo "switch decoder m.xdut.xdecoder.xq10.xmn2.msky130_fd_pr__nfet_g5v0d10v5 $&gds rprobe_q10_out" >> switch_op.txt
 let gds = @m.xdut.xdecoder.xrefb.xmn1.msky130_fd_pr__nfet_g5v0d10v5[gds]
 echo "switch decoder m.xdut.xdecoder.xrefb.xmn1.msky130_fd_pr__nfet_g5v0d10v5 $&gds rprobe_refb1" >> switch_op.txt
 let gds = @m.xdut.xdecoder.xrefb.xmn2.msky130_fd_pr__nfet_g5v0d10v5[gds]
 echo "switch decoder m.xdut.xdecoder.xrefb.xmn2.msky130_fd_pr__nfet_g5v0d10v5 $&gds rprobe_refb2" >> switch_op.txt
 let gds = @m.xdut.xdecoder.xrefoff.xmn.msky130_fd_pr__nfet_g5v0d10v5[gds]
 echo "switch decoder m.xdut.xdecoder.xrefoff.xmn.msky130_fd_pr__nfet_g5v0d10v5 $&gds rprobe_refoff" >> switch_op.txt
-let gds = @m.xdut.xdecoder.xinb.xmn3.msky130_fd_pr__nfet_g5v0d10v5[gds]
-echo "switch decoder m.xdut.xdecoder.xinb.xmn3.msky130_fd_pr__nfet_g5v0d10v5 $&gds rprobe_inb3" >> switch_op.txt
 let gds = @m.xdut.xdecoder.xinb.xmn2.msky130_fd_pr__nfet_g5v0d10v5[gds]
 echo "switch decoder m.xdut.xdecoder.xinb.xmn2.msky130_fd_pr__nfet_g5v0d10v5 $&gds rprobe_inb2" >> switch_op.txt
 let gds = @m.xdut.xdecoder.xin.xmn.msky130_fd_pr__nfet_g5v0d10v5[gds]
 echo "switch decoder m.xdut.xdecoder.xin.xmn.msky130_fd_pr__nfet_g5v0d10v5 $&gds rprobe_in" >> switch_op.txt
-let gds = @m.xdut.xdecoder.xoutb.xmn3.msky130_fd_pr__nfet_g5v0d10v5[gds]
-echo "switch decoder m.xdut.xdecoder.xoutb.xmn3.msky130_fd_pr__nfet_g5v0d10v5 $&gds rprobe_outb3" >> switch_op.txt
-let gds = @m.xdut.xdecoder.xoutb.xmn1.msky130_fd_pr__nfet_g5v0d10v5[gds]
-echo "switch decoder m.xdut.xdecoder.xoutb.xmn1.msky130_fd_pr__nfet_g5v0d10v5 $&gds rprobe_outb1" >> switch_op.txt
+let gds = @m.xdut.xdecoder.xsel01.xmn1.msky130_fd_pr__nfet_g5v0d10v5[gds]
+echo "switch decoder m.xdut.xdecoder.xsel01.xmn1.msky130_fd_pr__nfet_g5v0d10v5 $&gds rprobe_sel01_1" >> switch_op.txt
+let gds = @m.xdut.xdecoder.xsel01.xmn3.msky130_fd_pr__nfet_g5v0d10v5[gds]
+echo "switch decoder m.xdut.xdecoder.xsel01.xmn3.msky130_fd_pr__nfet_g5v0d10v5 $&gds rprobe_sel01_3" >> switch_op.txt
+let gds = @m.xdut.xdecoder.xq01.xmnr.msky130_fd_pr__nfet_g5v0d10v5[gds]
+echo "switch decoder m.xdut.xdecoder.xq01.xmnr.msky130_fd_pr__nfet_g5v0d10v5 $&gds rprobe_q01_reset" >> switch_op.txt
+let gds = @m.xdut.xdecoder.xq01.xmn2.msky130_fd_pr__nfet_g5v0d10v5[gds]
+echo "switch decoder m.xdut.xdecoder.xq01.xmn2.msky130_fd_pr__nfet_g5v0d10v5 $&gds rprobe_q01_out" >> switch_op.txt
+let gds = @m.xdut.xdecoder.xoutb.xmn2.msky130_fd_pr__nfet_g5v0d10v5[gds]
+echo "switch decoder m.xdut.xdecoder.xoutb.xmn2.msky130_fd_pr__nfet_g5v0d10v5 $&gds rprobe_outb2" >> switch_op.txt
 let gds = @m.xdut.xdecoder.xout.xmn.msky130_fd_pr__nfet_g5v0d10v5[gds]
 echo "switch decoder m.xdut.xdecoder.xout.xmn.msky130_fd_pr__nfet_g5v0d10v5 $&gds rprobe_out" >> switch_op.txt
+let gds = @m.xdut.xdecoder.xq11.xmnr.msky130_fd_pr__nfet_g5v0d10v5[gds]
+echo "switch decoder m.xdut.xdecoder.xq11.xmnr.msky130_fd_pr__nfet_g5v0d10v5 $&gds rprobe_q11_reset" >> switch_op.txt
+let gds = @m.xdut.xdecoder.xq11.xmn2.msky130_fd_pr__nfet_g5v0d10v5[gds]
+echo "switch decoder m.xdut.xdecoder.xq11.xmn2.msky130_fd_pr__nfet_g5v0d10v5 $&gds rprobe_q11_out" >> switch_op.txt
 let gds = @m.xdut.xdecoder.xpd.xmn.msky130_fd_pr__nfet_g5v0d10v5[gds]
 echo "switch decoder m.xdut.xdecoder.xpd.xmn.msky130_fd_pr__nfet_g5v0d10v5 $&gds rprobe_pd" >> switch_op.txt
 
