@@ -3,7 +3,7 @@ Decoder logic view
 
 The product's test-mode decoder is the 3.3 V transistor cell mf_decoder, drawn in xschem from g5v0d10v5 gates with break-before-make between the switch enables. We keep its truth table once more as synthesisable SystemVerilog in rtl/mf_decoder.sv. The RTL is the reference that the transistor decode bench is checked against, and it goes through the kit's stock OpenROAD flow on sky130hd. The routed result is a 1.8 V digital view of the decode on sky130_fd_sc_hd cells. It is never placed in the buffer and says nothing about the transistor cell's own delays or its break-before-make.
 
-The RTL is four continuous assignments and their complements. It gives the settled levels of the modes table in the README (section Modes) and no ordering between edges.
+The RTL is four continuous assignments and their complements. It gives the settled levels of the modes table in the README (section Modes) and no ordering between edges, and it has no qualification time. Both live in the transistor cell alone (see Qualification in the transistor cell).
 
 .. list-table::
    :header-rows: 1
@@ -27,6 +27,19 @@ The RTL is four continuous assignments and their complements. It gives the settl
      - output
      - power-down (code 11), and its complement
 
+Qualification in the transistor cell
+------------------------------------
+
+PD, EN_IN and EN_OUT assert only after their code has stood on the pins for t_q, and they deassert at once. A pass through 11, 10 or 01 that is shorter than t_q then does nothing, so the pins may change in either order with up to 100 ns between them. The gate mf_qualify does this for each of the three codes. Its input is the active-low output of the code's NAND. While the code is present, two 0.5/20 um PMOS in series charge a 5/20 um PMOS gate capacitor (about 0.3 pF) with about 1 uA. An inverter reads that node, and a 0.5/1 um PMOS driven by the inverter's output pulls the node to VDD once the inverter starts to switch, which gives a clean edge from the slow ramp. When the code goes, a 2/0.5 um NMOS empties the node within a few nanoseconds. Every device is off in steady state, so the cell draws leakage only.
+
+The rest of the cell keeps the interlock of the first release, with the qualified signals in place of the raw codes:
+
+- S_REF opens (EN_REF falls) only once 10 is qualified. EN_IN rises once 10 is qualified, S_REF has opened and S_OUT is off. On leaving 10, EN_IN falls at once and S_REF closes only after S_IN has opened.
+- EN_OUT rises once 01 is qualified and S_IN is off, and S_IN waits for S_OUT in the same way.
+- The mode 01 timer starts only once PD has fallen at the cell's pin, because the core releases M7 when PD deasserts. On 11 to 01, EN_OUT therefore rises t_q after PD falls (en_out_after_pd_us in the decode bench).
+
+The delayed inverters (mf_inv_late) give the break-before-make in both directions. t_q is set by the charging current, the capacitor and the inverter's threshold. It is 0.50 us at ss_cold and ff_hot, 0.52 us at tt and 0.72 us at ss_hot, because the long PMOS carries least current hot and slow.
+
 Testbench
 ---------
 
@@ -45,7 +58,11 @@ Transistor decode bench
 
 benches/decode.sp drives TM through 1 kOhm sources with 2 ns edges on the whole buffer, as before. The expected outputs now come from the RTL. An XSPICE adc_bridge reads the two TM pins, rtl/mf_decoder_cosim.sv runs in Icarus through d_cosim (``simulation="ivlng"``), and a dac_bridge turns its outputs into bench nodes (want_en_ref and so on) at 0 or 1 V. The wrapper has one input vector and one output vector, because d_cosim can reorder scalar ports. The bridges only observe the pins and drive nodes of the bench, so no ideal element is added inside the IP. ``make rtl`` builds build/rtl/mf_decoder_cosim.vvp, and the deck finds it through $ROOT.
 
-Each of the eleven codes is read 50 ns before the next TM edge. An error is counted when the pins do not read the intended code, when the RTL bit is not exactly 0 or 1 (an unknown from Icarus), or when a transistor output is more than 10% of VDD away from the RTL level. A value that can't be read keeps a preset that fails.
+Each of the eleven codes lasts 2.5 us, longer than t_q at every corner, and is read 125 ns before the next TM edge. An error is counted when the pins do not read the intended code, when the RTL bit is not exactly 0 or 1 (an unknown from Icarus), or when a transistor output is more than 10% of VDD away from the RTL level. A value that can't be read keeps a preset that fails.
+
+The bench also prints t_q. For every entry to 01, 10 and 11 it takes the time from the pin edge to EN_OUT, EN_IN or PD crossing VDD/2, on the 2 ns grid of the comparison, and prints the shortest and the longest (tq_min_us, tq_max_us). Rows of the project configuration hold them between 0.3 and 1.5 us at every corner.
+
+benches/transit.sp holds the transit row. It changes between 01 and 10 in both directions with 100 ns between the pins, either pin first, while the ATB is held at the reference through 1 kOhm, and prints the largest move of OUT (disturbance_mv, at most 5 mV). The decode_skew record makes the same changes on one transient and prints the overlap and dead time of S_IN and S_OUT and the overlap of S_REF and S_IN.
 
 Flow
 ----
@@ -98,6 +115,14 @@ Figures from ``signoff sim signoff/matin_follower.toml rtl --out build/sim-rtl``
      - 0 errors
      - 0
      - decode
+   * - t_q, tt / ss_cold / ss_hot / ff_hot
+     - 0.3 to 1.5 us
+     - 0.515 to 0.517 / 0.499 to 0.501 / 0.715 to 0.717 / 0.499 to 0.501 us
+     - decode, each corner, schematic
+   * - Transit disturbance, worst of four cases, tt / ss_cold / ss_hot / ff_hot
+     - at most 5 mV
+     - 1.09 / 1.36 / 0.93 / 0.89 mV
+     - transit, each corner, schematic
 
 The 16 cells are six gates and ten port buffers that the flow inserts. The die also holds 30 tap cells and the fillers. The large slack only shows that the decode is easy on sky130hd. The routed view is not a timing model of the transistor cell.
 

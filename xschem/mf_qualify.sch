@@ -123,8 +123,8 @@ T {2/0.5
 empties X in about 1 ns
 and overrides MPK} 130 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 -80 0 0 {name=MCT
-W=10
-L=10
+W=5
+L=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -136,7 +136,7 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-T {10/10
+T {5/20
 timer capacitor, about
 0.3 pF while X is below
 VDD - 0.9 V} 530 -100 0 0 0.2 0.2 {}
