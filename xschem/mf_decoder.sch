@@ -279,58 +279,3 @@ N 2260 1200 2320 1200 {lab=PD_OFF}
 C {lab_pin.sym} 2200 1130 0 0 {name=l72 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2200 1270 0 0 {name=l73 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2320 1200 0 1 {name=l74 sig_type=std_logic lab=PD_OFF}
-
-C {capa.sym} 320 100 0 0 {name=CW1
-m=1
-value=5f
-footprint=1206
-device="wire load"}
-T {5 fF
-estimated wire load} 335 120 0 0 0.2 0.2 {}
-C {lab_pin.sym} 320 70 0 0 {name=l75 sig_type=std_logic lab=TM1_B}
-C {lab_pin.sym} 320 130 0 0 {name=l76 sig_type=std_logic lab=VSS}
-C {capa.sym} 320 500 0 0 {name=CW2
-m=1
-value=5f
-footprint=1206
-device="wire load"}
-T {5 fF
-estimated wire load} 335 520 0 0 0.2 0.2 {}
-C {lab_pin.sym} 320 470 0 0 {name=l77 sig_type=std_logic lab=TM0_B}
-C {lab_pin.sym} 320 530 0 0 {name=l78 sig_type=std_logic lab=VSS}
-C {capa.sym} 2720 100 0 0 {name=CW3
-m=1
-value=3f
-footprint=1206
-device="wire load"}
-T {3 fF
-estimated wire load} 2735 120 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2720 70 0 0 {name=l79 sig_type=std_logic lab=REF_OFF}
-C {lab_pin.sym} 2720 130 0 0 {name=l80 sig_type=std_logic lab=VSS}
-C {capa.sym} 2720 500 0 0 {name=CW4
-m=1
-value=5f
-footprint=1206
-device="wire load"}
-T {5 fF
-estimated wire load} 2735 520 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2720 470 0 0 {name=l81 sig_type=std_logic lab=IN_OFF}
-C {lab_pin.sym} 2720 530 0 0 {name=l82 sig_type=std_logic lab=VSS}
-C {capa.sym} 2720 900 0 0 {name=CW5
-m=1
-value=5f
-footprint=1206
-device="wire load"}
-T {5 fF
-estimated wire load} 2735 920 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2720 870 0 0 {name=l83 sig_type=std_logic lab=OUT_OFF}
-C {lab_pin.sym} 2720 930 0 0 {name=l84 sig_type=std_logic lab=VSS}
-C {capa.sym} 2320 1300 0 0 {name=CW6
-m=1
-value=5f
-footprint=1206
-device="wire load"}
-T {5 fF
-estimated wire load} 2335 1320 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2320 1270 0 0 {name=l85 sig_type=std_logic lab=PD_OFF}
-C {lab_pin.sym} 2320 1330 0 0 {name=l86 sig_type=std_logic lab=VSS}
