@@ -181,6 +181,7 @@ port_label ICORE m2 [expr {$x2 + 1.5}] [expr {$icore_y - 0.25}] [expr {$x2 + 2.0
 via via1 [expr {$x3 - 0.3}] $gate_bottom [expr {$x3 + 0.3}] $gate_top
 rect m2 [expr {$x3 - 0.3}] $gate_bottom [expr {$x3 + 0.3}] $top
 port_label PD m2 [expr {$x3 - 0.3}] [expr {$top - 0.5}] [expr {$x3 + 0.3}] $top 2
+# The PDB via sits at the left end of M4's gate bar, so its riser clears IBIAS's by 0.24 um.
 set pdb_x [expr {[strip $x4 $series 0] + 0.2}]
 via via1 $pdb_x $gate_bottom [expr {$pdb_x + 0.6}] $gate_top
 rect m2 $pdb_x $gate_bottom [expr {$pdb_x + 0.6}] $top

@@ -121,6 +121,8 @@ drop [strip $xi $sin_n 0] $atb_y 0.5
 drop [strip $xo $sout_n 0] $atb_y 0.5
 drop [strip $xo $sout_n 1] $xo_y 0.5
 
+# The ring is 1.145 um from the outer strips, where the thick-oxide regions of the
+# devices and of the tap merge; a little further out they break hvi.2a.
 set nmos_box {-1.935 -4.0 7.54 4.0}
 ring p {*}$nmos_box
 set bottom -6.0

@@ -93,7 +93,7 @@ model=nfet_g5v0d10v5
 spiceprefix=X
 }
 T {10/0.5 nf=2
-S_REF, NMOS alone, 640 Ohm at
+S_REF, NMOS alone, 650 Ohm at
 ss_hot, 3.15 V and VREF 1.3 V;
 no PMOS drain diode for an
 unpowered VREF to forward-bias} 130 -650 0 0 0.2 0.2 {}
