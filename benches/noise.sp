@@ -25,39 +25,25 @@ cload out 0 20p
 xdut vdd 0 vref ibias tm1 tm0 out out atb matin_follower
 
 * SWITCH TRANSFER PROBES
-* S_REF and the decoder NMOS that are on carry no current, and the kit's channel
-* thermal term of such an nfet_g5v0d10v5 is NaN, negative or far too small. A
-* 1 Tohm resistor across each channel makes 4kT/R of noise through the same
-* transfer as the channel. The post script scales it by gds R to 4kT gds at the
-* circuit temperature, uses that in place of the kit's terms, and prints the
-* kit's S_REF figure beside its own (sref_kit_nv, sref_4ktg_nv at 100 kHz).
+* S_REF carries no current, and the kit's channel thermal term of such an
+* nfet_g5v0d10v5 is NaN, negative or far too small. A 1 Tohm resistor across its
+* channel makes 4kT/R of noise through the same transfer as the channel. The post
+* script scales it by gds R to 4kT gds at the circuit temperature, uses that in place
+* of the kit's terms, and prints the kit's S_REF figure beside its own (sref_kit_nv,
+* sref_4ktg_nv at 100 kHz).
 .param probe_ohms=1t
 rprobe_sref vref xdut.inp {probe_ohms}
-rprobe_sel10_2 xdut.xdecoder.xsel10.s1 0 {probe_ohms}
-rprobe_q10_reset xdut.xdecoder.xq10.x 0 {probe_ohms}
-rprobe_q10_out xdut.xdecoder.q10 0 {probe_ohms}
-rprobe_refb1 xdut.en_ref_b xdut.xdecoder.xrefb.s1 {probe_ohms}
-rprobe_refb2 xdut.xdecoder.xrefb.s1 0 {probe_ohms}
-rprobe_refoff xdut.xdecoder.ref_off 0 {probe_ohms}
-rprobe_inb2 xdut.xdecoder.xinb.s2 xdut.xdecoder.xinb.s1 {probe_ohms}
-rprobe_in xdut.en_in 0 {probe_ohms}
-rprobe_sel01_1 xdut.xdecoder.sel01_b xdut.xdecoder.xsel01.s2 {probe_ohms}
-rprobe_sel01_3 xdut.xdecoder.xsel01.s1 0 {probe_ohms}
-rprobe_q01_reset xdut.xdecoder.xq01.x 0 {probe_ohms}
-rprobe_q01_out xdut.xdecoder.q01 0 {probe_ohms}
-rprobe_outb2 xdut.xdecoder.xoutb.s1 0 {probe_ohms}
-rprobe_out xdut.en_out 0 {probe_ohms}
-rprobe_q11_reset xdut.xdecoder.xq11.x 0 {probe_ohms}
-rprobe_q11_out xdut.xdecoder.q11 0 {probe_ohms}
-rprobe_pd xdut.pd 0 {probe_ohms}
 
 .control
 set num_threads=1
 set filetype=ascii
 
 * CONDUCTING SWITCHES
-* S_REF (both halves) and every decoder NMOS whose gate is high in mode 00. A
-* device left off this list that gives NaN stops the post script with its name.
+* S_REF (both halves). The decoder's NMOS that are on carry no current either and
+* get the same kit term, but their noise reaches OUT only through the switch gates,
+* 4.6e-5 nV/rtHz at tt when it was counted as 4kT gds, and their names change with
+* each extraction, so the post script leaves out the decoder's unusable terms
+* (--quiet). Any other device that gives NaN stops it with its name.
 op
 let ohms = @rprobe_sref[resistance]
 echo "probe_ohms $&ohms" > switch_op.txt
@@ -65,40 +51,6 @@ let gds = @m.xdut.xswitch.xmnr.msky130_fd_pr__nfet_g5v0d10v5[gds]
 echo "switch sref m.xdut.xswitch.xmnr.msky130_fd_pr__nfet_g5v0d10v5 $&gds rprobe_sref" >> switch_op.txt
 let gds = @m.xdut.xswitch.xmpr.msky130_fd_pr__pfet_g5v0d10v5[gds]
 echo "switch sref m.xdut.xswitch.xmpr.msky130_fd_pr__pfet_g5v0d10v5 $&gds rprobe_sref" >> switch_op.txt
-let gds = @m.xdut.xdecoder.xsel10.xmn2.msky130_fd_pr__nfet_g5v0d10v5[gds]
-echo "switch decoder m.xdut.xdecoder.xsel10.xmn2.msky130_fd_pr__nfet_g5v0d10v5 $&gds rprobe_sel10_2" >> switch_op.txt
-let gds = @m.xdut.xdecoder.xq10.xmnr.msky130_fd_pr__nfet_g5v0d10v5[gds]
-echo "switch decoder m.xdut.xdecoder.xq10.xmnr.msky130_fd_pr__nfet_g5v0d10v5 $&gds rprobe_q10_reset" >> switch_op.txt
-let gds = @m.xdut.xdecoder.xq10.xmn2.msky130_fd_pr__nfet_g5v0d10v5[gds]
-echo "switch decoder m.xdut.xdecoder.xq10.xmn2.msky130_fd_pr__nfet_g5v0d10v5 $&gds rprobe_q10_out" >> switch_op.txt
-let gds = @m.xdut.xdecoder.xrefb.xmn1.msky130_fd_pr__nfet_g5v0d10v5[gds]
-echo "switch decoder m.xdut.xdecoder.xrefb.xmn1.msky130_fd_pr__nfet_g5v0d10v5 $&gds rprobe_refb1" >> switch_op.txt
-let gds = @m.xdut.xdecoder.xrefb.xmn2.msky130_fd_pr__nfet_g5v0d10v5[gds]
-echo "switch decoder m.xdut.xdecoder.xrefb.xmn2.msky130_fd_pr__nfet_g5v0d10v5 $&gds rprobe_refb2" >> switch_op.txt
-let gds = @m.xdut.xdecoder.xrefoff.xmn.msky130_fd_pr__nfet_g5v0d10v5[gds]
-echo "switch decoder m.xdut.xdecoder.xrefoff.xmn.msky130_fd_pr__nfet_g5v0d10v5 $&gds rprobe_refoff" >> switch_op.txt
-let gds = @m.xdut.xdecoder.xinb.xmn2.msky130_fd_pr__nfet_g5v0d10v5[gds]
-echo "switch decoder m.xdut.xdecoder.xinb.xmn2.msky130_fd_pr__nfet_g5v0d10v5 $&gds rprobe_inb2" >> switch_op.txt
-let gds = @m.xdut.xdecoder.xin.xmn.msky130_fd_pr__nfet_g5v0d10v5[gds]
-echo "switch decoder m.xdut.xdecoder.xin.xmn.msky130_fd_pr__nfet_g5v0d10v5 $&gds rprobe_in" >> switch_op.txt
-let gds = @m.xdut.xdecoder.xsel01.xmn1.msky130_fd_pr__nfet_g5v0d10v5[gds]
-echo "switch decoder m.xdut.xdecoder.xsel01.xmn1.msky130_fd_pr__nfet_g5v0d10v5 $&gds rprobe_sel01_1" >> switch_op.txt
-let gds = @m.xdut.xdecoder.xsel01.xmn3.msky130_fd_pr__nfet_g5v0d10v5[gds]
-echo "switch decoder m.xdut.xdecoder.xsel01.xmn3.msky130_fd_pr__nfet_g5v0d10v5 $&gds rprobe_sel01_3" >> switch_op.txt
-let gds = @m.xdut.xdecoder.xq01.xmnr.msky130_fd_pr__nfet_g5v0d10v5[gds]
-echo "switch decoder m.xdut.xdecoder.xq01.xmnr.msky130_fd_pr__nfet_g5v0d10v5 $&gds rprobe_q01_reset" >> switch_op.txt
-let gds = @m.xdut.xdecoder.xq01.xmn2.msky130_fd_pr__nfet_g5v0d10v5[gds]
-echo "switch decoder m.xdut.xdecoder.xq01.xmn2.msky130_fd_pr__nfet_g5v0d10v5 $&gds rprobe_q01_out" >> switch_op.txt
-let gds = @m.xdut.xdecoder.xoutb.xmn2.msky130_fd_pr__nfet_g5v0d10v5[gds]
-echo "switch decoder m.xdut.xdecoder.xoutb.xmn2.msky130_fd_pr__nfet_g5v0d10v5 $&gds rprobe_outb2" >> switch_op.txt
-let gds = @m.xdut.xdecoder.xout.xmn.msky130_fd_pr__nfet_g5v0d10v5[gds]
-echo "switch decoder m.xdut.xdecoder.xout.xmn.msky130_fd_pr__nfet_g5v0d10v5 $&gds rprobe_out" >> switch_op.txt
-let gds = @m.xdut.xdecoder.xq11.xmnr.msky130_fd_pr__nfet_g5v0d10v5[gds]
-echo "switch decoder m.xdut.xdecoder.xq11.xmnr.msky130_fd_pr__nfet_g5v0d10v5 $&gds rprobe_q11_reset" >> switch_op.txt
-let gds = @m.xdut.xdecoder.xq11.xmn2.msky130_fd_pr__nfet_g5v0d10v5[gds]
-echo "switch decoder m.xdut.xdecoder.xq11.xmn2.msky130_fd_pr__nfet_g5v0d10v5 $&gds rprobe_q11_out" >> switch_op.txt
-let gds = @m.xdut.xdecoder.xpd.xmn.msky130_fd_pr__nfet_g5v0d10v5[gds]
-echo "switch decoder m.xdut.xdecoder.xpd.xmn.msky130_fd_pr__nfet_g5v0d10v5 $&gds rprobe_pd" >> switch_op.txt
 
 * NOISE BY DEVICE
 noise v(out) vref dec 50 10 1meg 1

@@ -159,9 +159,10 @@ def integrate_power(freq, power, start, stop):
     return total
 
 
-def output_power(noise_path, switch_path):
+def output_power(noise_path, switch_path, quiet=()):
     """Frequencies, output noise power with the switches as 4kT gds, each kept device's
-    output density, and each switch group's kit and own power at 100 kHz."""
+    output density, each switch group's kit and own power at 100 kHz, and the devices
+    under a quiet prefix that were left out."""
     scale, vectors = read_raw(noise_path)
     freq = vectors[scale]
     if any(b <= a for a, b in zip(freq, freq[1:])):
@@ -183,10 +184,15 @@ def output_power(noise_path, switch_path):
     kept = {device: values for device, values in totals.items() if device not in removed}
     if not kept:
         raise MeasureError(f"{noise_path} has no device noise besides the switches")
+    left_out = []
     for device, values in kept.items():
         bad = [value for value in values if not math.isfinite(value) or value < 0]
-        if bad:
+        if bad and any(device.startswith(prefix) for prefix in quiet):
+            left_out.append(device)
+        elif bad:
             raise MeasureError(f"noise of {device} is {bad[0]}, which only a listed switch may give")
+    for device in left_out:
+        del kept[device]
 
     # The device terms must add up to the simulator's own total wherever it is a number.
     reported = vectors.get(PREFIX + "_spectrum")
@@ -213,11 +219,11 @@ def output_power(noise_path, switch_path):
             interpolate_log(freq, kit, DENSITY_FREQUENCY) if all(map(math.isfinite, kit)) else math.nan,
             interpolate_log(freq, own, DENSITY_FREQUENCY),
         )
-    return freq, power, kept, switch_figures
+    return freq, power, kept, switch_figures, left_out
 
 
-def output_noise(noise_path, switch_path):
-    freq, power, kept, switch_figures = output_power(noise_path, switch_path)
+def output_noise(noise_path, switch_path, quiet=()):
+    freq, power, kept, switch_figures, left_out = output_power(noise_path, switch_path, quiet)
     density = math.sqrt(interpolate_log(freq, power, DENSITY_FREQUENCY))
     integrated = math.sqrt(integrate_power(freq, power, *BAND))
     ranking = sorted(
@@ -225,7 +231,7 @@ def output_noise(noise_path, switch_path):
          for device, values in kept.items()),
         reverse=True,
     )
-    return density, integrated, switch_figures, ranking
+    return density, integrated, switch_figures, ranking, left_out
 
 
 def main(argv=None):
@@ -235,14 +241,16 @@ def main(argv=None):
     parser.add_argument("--noise", default="noise_density.raw")
     parser.add_argument("--switches", default="switch_op.txt")
     parser.add_argument("--top", type=int, default=8, help="devices listed by their share at 100 kHz")
+    parser.add_argument("--quiet", action="append", default=[],
+                        help="prefix of a logic block's devices, left out where the kit gives them no usable noise")
     arguments = parser.parse_args(argv)
     if not arguments.dir:
         parser.error("no run folder: give --dir or set SIGNOFF_DIR")
 
     folder = arguments.dir
     try:
-        density, integrated, switches, ranking = output_noise(
-            os.path.join(folder, arguments.noise), os.path.join(folder, arguments.switches))
+        density, integrated, switches, ranking, left_out = output_noise(
+            os.path.join(folder, arguments.noise), os.path.join(folder, arguments.switches), arguments.quiet)
     except MeasureError as error:
         print(f"switch_noise: {error}", file=sys.stderr)
         return 1
@@ -255,6 +263,8 @@ def main(argv=None):
         else:
             print(f"note: the kit's noise of {group} at 100 kHz is not a number")
         print(f"{group}_4ktg_nv = {math.sqrt(own) * 1e9:.4g}")
+    if left_out:
+        print(f"note: {len(left_out)} logic devices with no usable noise term were left out, such as {left_out[0]}")
     for power, device in ranking[:arguments.top]:
         print(f"note: {device} gives {math.sqrt(power) * 1e9:.3f} nV/rtHz at 100 kHz")
     return 0

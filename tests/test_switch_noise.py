@@ -154,6 +154,34 @@ def test_ranking_order(tmp_path, capsys):
         assert notes[0].split()[1] == ("rb" if high > low else "rref")
 
 
+# A logic block's NMOS that is on with no current gets a NaN term from the kit, and a
+# quiet prefix leaves it out; the same device outside the prefix still fails.
+def test_quiet_prefix_leaves_out_a_logic_device(tmp_path, capsys):
+    gate = "m.xdut.xdecoder.x2.msky130_fd_pr__nfet_g5v0d10v5"
+    bare_switch(tmp_path, extra={f"onoise.{gate}": [math.nan] * 101, f"onoise.{gate}.id": [math.nan] * 101})
+    code, captured = run(tmp_path, capsys, "--quiet", "m.xdut.xdecoder.")
+    switch = FOUR_KT / SWITCH_OHMS * transfer_power(1e5)
+    assert code == 0
+    assert figures(captured.out)["density_nv"] == pytest.approx(math.sqrt(16e-18 + switch) * 1e9, rel=1e-3)
+    assert "1 logic devices" in captured.out
+    code, captured = run(tmp_path, capsys, "--quiet", "m.xdut.xbias.")
+    assert code == 1 and "xdecoder" in captured.err
+
+
+def test_quiet_prefix_keeps_a_finite_logic_device(tmp_path, capsys):
+    gate = "m.xdut.xdecoder.x3.msky130_fd_pr__pfet_g5v0d10v5"
+    freq = bare_switch(tmp_path, extra={f"onoise.{gate}": [3e-9] * 101})
+    raw = tmp_path / "noise_density.raw"
+    _, vectors = switch_noise.read_raw(raw)
+    vectors.pop("frequency")
+    vectors["onoise_spectrum"] = [math.sqrt(value ** 2 + 9e-18) for value in vectors["onoise_spectrum"]]
+    write_raw(raw, freq, vectors)
+    code, captured = run(tmp_path, capsys, "--quiet", "m.xdut.xdecoder.")
+    switch = FOUR_KT / SWITCH_OHMS * transfer_power(1e5)
+    assert code == 0 and "left out" not in captured.out
+    assert figures(captured.out)["density_nv"] == pytest.approx(math.sqrt(25e-18 + switch) * 1e9, rel=1e-3)
+
+
 # FAILURES
 
 def test_nan_outside_the_switches_fails(tmp_path, capsys):
