@@ -592,7 +592,8 @@ def fit(folder, header, netlist):
 
     run_deck(folder, "transistor_noise", transistor_noise_deck(transistor_includes),
              ["noise_density.raw", "switch_op.txt"])
-    noise_frequencies, noise_power, devices, _ = output_power(folder / "noise_density.raw", folder / "switch_op.txt")
+    noise_frequencies, noise_power, devices, *_ = output_power(
+        folder / "noise_density.raw", folder / "switch_op.txt", quiet=("m.xdut.xdecoder.",))
     if "rref" not in devices:
         raise FitError("the noise run has no term for its source resistor rref")
     source_power = np.array(devices["rref"]) ** 2
