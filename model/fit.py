@@ -325,10 +325,13 @@ def settle_error(model, transistor):
 
 # DECKS
 
-SUPPLIES = """\
-vdd vdd 0 {{vdd}}
-vbias_supply vbias 0 3.3
-ibias vbias ibias dc 5u
+BIAS_INCLUDE = ".include bias_source.sp"
+BIAS_SOURCE = ROOT / "benches" / "bias_source.sp"
+
+SUPPLIES = f"""\
+vdd vdd 0 {{{{vdd}}}}
+.include {BIAS_SOURCE}
+xbias_source ibias bias_source
 rtm1 tm1 0 1k
 rtm0 tm0 0 1k
 vatb atb_level 0 0.95
@@ -464,7 +467,9 @@ def transistor_noise_deck(includes):
     text = read_text(NOISE_BENCH)
     if text.count(BENCH_INCLUDE) != 1:
         raise FitError(f"{NOISE_BENCH} has no single line '{BENCH_INCLUDE}'")
-    return text.replace(BENCH_INCLUDE, includes)
+    if text.count(BIAS_INCLUDE) != 1:
+        raise FitError(f"{NOISE_BENCH} has no single line '{BIAS_INCLUDE}'")
+    return text.replace(BENCH_INCLUDE, includes).replace(BIAS_INCLUDE, f".include {BIAS_SOURCE}")
 
 
 def model_card(parameters):
