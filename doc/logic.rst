@@ -38,7 +38,25 @@ The rest of the cell keeps the interlock of the first release, with the qualifie
 - EN_OUT rises once 01 is qualified and S_IN is off, and S_IN waits for S_OUT in the same way.
 - The mode 01 timer starts only once PD has fallen at the cell's pin, because the core releases M7 when PD deasserts. On 11 to 01, EN_OUT therefore rises t_q after PD falls (en_out_after_pd_us in the decode bench).
 
-The delayed inverters (mf_inv_late) give the break-before-make in both directions. t_q is set by the charging current, the capacitor and the inverter's threshold. It is 0.50 us at ss_cold and ff_hot, 0.52 us at tt and 0.72 us at ss_hot, because the long PMOS carries least current hot and slow.
+The delayed inverters (mf_inv_late) give the break-before-make in both directions. t_q is set by the charging current, the capacitor and the inverter's threshold. On the extracted cell it is 0.53 us at ss_cold and ff_hot, 0.55 us at tt and 0.76 us at ss_hot, where the long PMOS carries least current.
+
+Layout
+------
+
+mf_decoder is drawn by layout/mf_decoder.tcl, which ``make layout`` runs into build/layout/mf_decoder.gds. Each gate is a Magic cell drawn once (mf_inv_min, mf_inv_drive, mf_inv_late, mf_nand2, mf_nand3 and mf_qualify, which places two mf_inv_min beside its timer), and the top cell places the 21 gates side by side in one row. The cell is 324.7 by 41.0 um.
+
+- Every gate cell is 16.5 um high. The VSS p-tap and rail are at the bottom and the NMOS diffusion starts 1.6 um up. A middle band holds the gate lines on metal1, the input pads on metal2 and the output line on metal2. The PMOS diffusion starts at 9.0 um in an n-well that runs the length of the row, and the VDD n-tap and rail are on top. Each cell has its own tap bars.
+- In mf_qualify the capacitor (5/20 um) and the two charging PMOS (0.5/20 um) lie in the PMOS row, followed by the 0.5/1 um feedback PMOS. The reset NMOS sits below the second charging device. The timer node X runs on metal2 below the NMOS gate contacts, from the capacitor's gate to the first inverter.
+- Every net between gates has one metal4 track above the row, and each pin climbs to it on metal3 from a via on its pad.
+- The signal ports are labelled on their metal4 tracks at the left edge, and VDD and VSS on the metal1 rails at the left end.
+
+The schematic has no estimated wire loads any more. The extraction gives 800 fF of wiring in all (``signoff run signoff/mf_decoder.toml``), and every bench of the project configuration simulates it.
+
+.. image:: img/mf_decoder_layout.png
+
+The picture is drawn by ``make layout-plot``.
+
+signoff/mf_decoder.toml holds DRC, LVS and the row decoder_block on the extraction. benches/decoder_block.sp drives the cell alone through the same sequence as the decode bench, with each output loaded by the kit devices whose gates it drives (S_REF, S_IN and S_OUT of the switch bank with their channels at 0.95 V, M8 and the bias shunt on PD, the VBP pull-up on PDB) and the top level's 10 fF of wiring, and counts each output that is more than 10% of VDD from the modes table.
 
 Testbench
 ---------
@@ -78,7 +96,7 @@ After the flow, flow/timing.tcl reads 6_final.odb and 6_final.spef in OpenROAD w
 Results
 -------
 
-Figures from ``signoff sim signoff/matin_follower.toml rtl --out build/sim-rtl`` (0.9 s), ``signoff sim signoff/matin_follower.toml flow --out build/sim-flow`` (41 s) and ``signoff sim signoff/matin_follower.toml decode --corner tt --out build/sim-decode -j 2`` (mf_decoder, mf_switch and mf_bias from their schematics, mf_core extracted).
+Figures from ``signoff sim signoff/matin_follower.toml rtl --out build/sim-rtl`` (0.9 s), ``signoff sim signoff/matin_follower.toml flow --out build/sim-flow`` (41 s) and ``signoff sim signoff/matin_follower.toml decode --corner tt --out build/sim-decode -j 2`` (mf_switch and mf_bias from their schematics, mf_core and mf_decoder extracted). The t_q and transit rows were run the same way at each corner, and the decoder_block row by ``signoff run signoff/mf_decoder.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -117,12 +135,16 @@ Figures from ``signoff sim signoff/matin_follower.toml rtl --out build/sim-rtl``
      - decode
    * - t_q, tt / ss_cold / ss_hot / ff_hot
      - 0.3 to 1.5 us
-     - 0.515 to 0.517 / 0.499 to 0.501 / 0.715 to 0.717 / 0.499 to 0.501 us
-     - decode, each corner, schematic
+     - 0.547 to 0.551 / 0.531 to 0.533 / 0.761 to 0.765 / 0.531 to 0.535 us
+     - decode, each corner, decoder extracted
    * - Transit disturbance, worst of four cases, tt / ss_cold / ss_hot / ff_hot
      - at most 5 mV
-     - 1.09 / 1.36 / 0.93 / 0.89 mV
-     - transit, each corner, schematic
+     - 1.19 / 1.67 / 1.18 / 0.98 mV
+     - transit, each corner, decoder extracted
+   * - Decoder alone against the modes table
+     - 0 errors
+     - 0 at every corner
+     - decoder_block, extracted
 
 The 16 cells are six gates and ten port buffers that the flow inserts. The die also holds 30 tap cells and the fillers. The large slack only shows that the decode is easy on sky130hd. The routed view is not a timing model of the transistor cell.
 
