@@ -96,7 +96,7 @@ After the flow, flow/timing.tcl reads 6_final.odb and 6_final.spef in OpenROAD w
 Results
 -------
 
-Figures from ``signoff sim signoff/matin_follower.toml rtl --out build/sim-rtl`` (0.9 s), ``signoff sim signoff/matin_follower.toml flow --out build/sim-flow`` (41 s) and ``signoff sim signoff/matin_follower.toml decode --corner tt --out build/sim-decode -j 2`` (mf_switch and mf_bias from their schematics, mf_core and mf_decoder extracted). The t_q and transit rows were run the same way at each corner, and the decoder_block row by ``signoff run signoff/mf_decoder.toml``.
+Figures from ``signoff sim signoff/matin_follower.toml rtl --out build/sim-rtl`` (0.9 s), ``signoff sim signoff/matin_follower.toml flow --out build/sim-flow`` (41 s) and ``signoff sim signoff/matin_follower.toml decode --corner tt --out build/sim-decode -j 2`` (every block extracted). The t_q and transit rows were run the same way at each corner, and the decoder_block row by ``signoff run signoff/mf_decoder.toml``. The transit row misses at ss_cold since S_REF became an NMOS switch (see the note Transit kick from the NMOS S_REF).
 
 .. list-table::
    :header-rows: 1
@@ -139,8 +139,8 @@ Figures from ``signoff sim signoff/matin_follower.toml rtl --out build/sim-rtl``
      - decode, each corner, decoder extracted
    * - Transit disturbance, worst of four cases, tt / ss_cold / ss_hot / ff_hot
      - at most 5 mV
-     - 1.19 / 1.67 / 1.18 / 0.98 mV
-     - transit, each corner, decoder extracted
+     - 4.20 / 6.79 / 4.36 / 3.85 mV (missed at ss_cold)
+     - transit, each corner, every block extracted, S_REF an NMOS switch
    * - Decoder alone against the modes table
      - 0 errors
      - 0 at every corner
