@@ -58,6 +58,11 @@ let q_exit_pc = exit_charge[length(time) - 1] * 1e12
 echo "q_entry_pc = $&q_entry_pc"
 echo "q_exit_pc = $&q_exit_pc"
 
+* The row takes the magnitude of the net exit charge, integrated from the exit edge
+* to the end of the run 10 us later, when the line has long settled.
+let exit_charge_pc = abs(q_exit_pc)
+echo "exit_charge_pc = $&exit_charge_pc"
+
 * PEAK DEVIATION
 * Signed, against the level that OUT settles to after each change.
 let entry_deviation = (v(out) - level_off) * entry_window
