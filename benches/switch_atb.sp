@@ -7,6 +7,7 @@ vdd vdd 0 {vdd}
 
 * MODE 01 AS THE DECODER DRIVES IT
 ren_ref vdd en_ref 1k
+ren_ref_b en_ref_b 0 1k
 ren_in en_in 0 1k
 ren_in_b vdd en_in_b 1k
 ren_out vdd en_out 1k
@@ -25,7 +26,7 @@ rout out_source out 10
 * TESTER LOAD
 catb atb 0 100p
 
-xswitch vdd 0 vref atb inp out en_ref en_in en_in_b en_out en_out_b mf_switch
+xswitch vdd 0 vref atb inp out en_ref en_ref_b en_in en_in_b en_out en_out_b mf_switch
 
 .control
 set num_threads=1

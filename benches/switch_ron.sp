@@ -6,34 +6,34 @@ von ON 0 {vdd}
 * S_REF, one NMOS: VREF side forced, INP side forced 10 mV higher
 vr06a RA06 0 0.6
 vr06b RB06 0 0.61
-xr06 VDD 0 RA06 NC1 RB06 NC2 ON 0 ON 0 ON mf_switch
+xr06 VDD 0 RA06 NC1 RB06 NC2 ON 0 0 ON 0 ON mf_switch
 vr13a RA13 0 1.3
 vr13b RB13 0 1.31
-xr13 VDD 0 RA13 NC3 RB13 NC4 ON 0 ON 0 ON mf_switch
+xr13 VDD 0 RA13 NC3 RB13 NC4 ON 0 0 ON 0 ON mf_switch
 
 * S_IN: ATB to INP
 vi06a IA06 0 0.6
 vi06b IB06 0 0.61
-xi06 VDD 0 NC5 IA06 IB06 NC6 0 ON 0 0 ON mf_switch
+xi06 VDD 0 NC5 IA06 IB06 NC6 0 ON ON 0 0 ON mf_switch
 vi13a IA13 0 1.3
 vi13b IB13 0 1.31
-xi13 VDD 0 NC7 IA13 IB13 NC8 0 ON 0 0 ON mf_switch
+xi13 VDD 0 NC7 IA13 IB13 NC8 0 ON ON 0 0 ON mf_switch
 
 * R_ISO plus S_OUT: OUT to ATB
 vo06a OA06 0 0.6
 vo06b OB06 0 0.61
-xo06 VDD 0 NC9 OA06 NC10 OB06 0 0 ON ON 0 mf_switch
+xo06 VDD 0 NC9 OA06 NC10 OB06 0 ON 0 ON ON 0 mf_switch
 vo13a OA13 0 1.3
 vo13b OB13 0 1.31
-xo13 VDD 0 NC11 OA13 NC12 OB13 0 0 ON ON 0 mf_switch
+xo13 VDD 0 NC11 OA13 NC12 OB13 0 ON 0 ON ON 0 mf_switch
 
 * R_ISO plus the NMOS half of S_OUT, PMOS held off
 vn06a NA06 0 0.6
 vn06b NB06 0 0.61
-xn06 VDD 0 NC13 NA06 NC14 NB06 0 0 ON ON ON mf_switch
+xn06 VDD 0 NC13 NA06 NC14 NB06 0 ON 0 ON ON ON mf_switch
 vn13a NA13 0 1.3
 vn13b NB13 0 1.31
-xn13 VDD 0 NC15 NA13 NC16 NB13 0 0 ON ON ON mf_switch
+xn13 VDD 0 NC15 NA13 NC16 NB13 0 ON 0 ON ON ON mf_switch
 
 .control
 set num_threads=1

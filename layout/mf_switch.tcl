@@ -3,6 +3,7 @@ cellname rename (UNNAMED) mf_switch
 
 # SIZES
 set sref {w 5 l 0.5 nf 2}
+set dummy {w 5 l 0.5 nf 1}
 set sin_n {w 5 l 0.5 nf 1}
 set sin_p {w 5 l 0.5 nf 2}
 set sout_n {w 4 l 0.5 nf 1}
@@ -94,6 +95,7 @@ proc port_label {name layer x1 y1 x2 y2 {index ""}} {
 
 # DEVICE CELLS
 set sref_cell [generate nfet_g5v0d10v5 [concat $sref {guard 0}]]
+set dummy_cell [generate nfet_g5v0d10v5 [concat $dummy {guard 0}]]
 set sin_n_cell [generate nfet_g5v0d10v5 [concat $sin_n {guard 0}]]
 set sin_p_cell [generate pfet_g5v0d10v5 [concat $sin_p {guard 0}]]
 set sout_n_cell [generate nfet_g5v0d10v5 [concat $sout_n {guard 0}]]
@@ -101,12 +103,14 @@ set sout_p_cell [generate pfet_g5v0d10v5 [concat $sout_p {guard 0}]]
 set riso_cell [generate res_high_po_1p41 [list l $riso_l guard 0]]
 
 # NMOS ROW
-# S_REF, the NMOS of S_IN and the NMOS of S_OUT. Four m2 tracks cross the row and
-# each strip drops onto its own net's track.
+# S_REF's dummy, S_REF, the NMOS of S_IN and the NMOS of S_OUT. Four m2 tracks cross
+# the row and each strip drops onto its own net's track.
 set yn 0.0
+set xd -3.0
 set xr 0.0
 set xi 3.0
 set xo 6.0
+place $dummy_cell dummy $xd $yn
 place $sref_cell sref $xr $yn
 place $sin_n_cell sin_n $xi $yn
 place $sout_n_cell sout_n $xo $yn
@@ -115,6 +119,7 @@ set inp_y [expr {$yn + 0.5}]
 set atb_y [expr {$yn - 0.5}]
 set xo_y [expr {$yn - 1.5}]
 foreach k {0 2} { drop [strip $xr $sref $k] $vref_y 0.5 }
+foreach k {0 1} { drop [strip $xd $dummy $k] $inp_y 0.5 }
 drop [strip $xr $sref 1] $inp_y 0.5
 drop [strip $xi $sin_n 1] $inp_y 0.5
 drop [strip $xi $sin_n 0] $atb_y 0.5
@@ -123,12 +128,12 @@ drop [strip $xo $sout_n 1] $xo_y 0.5
 
 # The ring is 1.145 um from the outer strips, where the thick-oxide regions of the
 # devices and of the tap merge; a little further out they break hvi.2a.
-set nmos_box {-1.935 -4.0 7.54 4.0}
+set nmos_box {-4.54 -4.0 7.54 4.0}
 ring p {*}$nmos_box
 set bottom -6.0
 
 # NMOS gates to the bottom edge
-foreach x [list $xr $xi $xo] parameters [list $sref $sin_n $sout_n] name {EN_REF EN_IN EN_OUT} index {7 8 10} {
+foreach x [list $xd $xr $xi $xo] parameters [list $dummy $sref $sin_n $sout_n] name {EN_REF_B EN_REF EN_IN EN_OUT} index {8 7 9 11} {
     lassign [gate_bar $x $yn $parameters -1] low high
     via via1 [expr {$x - 0.3}] $low [expr {$x + 0.3}] $high
     rect m2 [expr {$x - 0.3}] $bottom [expr {$x + 0.3}] $high
@@ -160,7 +165,7 @@ port_label VDD m1 [expr {$x1 - 0.5}] $y2 [expr {$x1 + 2.0}] [expr {$y2 + 0.5}] 1
 set top 19.5
 
 # PMOS gates to the top edge
-foreach x [list $xpi $xpo] parameters [list $sin_p $sout_p] name {EN_IN_B EN_OUT_B} index {9 11} {
+foreach x [list $xpi $xpo] parameters [list $sin_p $sout_p] name {EN_IN_B EN_OUT_B} index {10 12} {
     lassign [gate_bar $x $yp $parameters 1] low high
     via via1 [expr {$x - 0.3}] $low [expr {$x + 0.3}] $high
     rect m2 [expr {$x - 0.3}] $low [expr {$x + 0.3}] $top
@@ -197,7 +202,7 @@ rect m1 $x2 [expr {$y1 - 0.5}] [expr {[lindex $res_box 0] - 0.5}] $y1
 port_label VSS m1 [expr {$x1 - 0.5}] [expr {$y1 - 0.5}] [expr {$x1 + 2.0}] $y1 2
 
 # TRACKS
-set left -4.0
+set left -6.0
 band m2 $left [expr {[strip $xr $sref 2] + 0.25}] $vref_y 0.5
 port_label VREF m2 $left [expr {$vref_y - 0.25}] [expr {$left + 0.5}] [expr {$vref_y + 0.25}] 3
 band m2 $left [expr {[strip $xi $sin_n 1] + 0.25}] $inp_y 0.5

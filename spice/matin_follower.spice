@@ -6,7 +6,7 @@
 xdecoder VDD VSS TM1 TM0 EN_REF EN_REF_B EN_IN EN_IN_B EN_OUT EN_OUT_B PD PDB mf_decoder
 
 * INPUT AND TEST-BUS SWITCHES
-xswitch VDD VSS VREF ATB INP OUT EN_REF EN_IN EN_IN_B EN_OUT EN_OUT_B mf_switch
+xswitch VDD VSS VREF ATB INP OUT EN_REF EN_REF_B EN_IN EN_IN_B EN_OUT EN_OUT_B mf_switch
 
 * BIAS AND AMPLIFIER
 xbias IBIAS PD PDB ICORE VSS mf_bias

@@ -12,6 +12,7 @@ C {iopin.sym} -360 0 0 1 {name=p4 lab=ATB}
 C {iopin.sym} 540 -240 0 0 {name=p5 lab=INP}
 C {iopin.sym} 540 480 0 0 {name=p6 lab=OUT}
 C {ipin.sym} -100 -660 0 0 {name=p7 lab=EN_REF}
+C {ipin.sym} 220 -600 0 0 {name=p8 lab=EN_REF_B}
 C {ipin.sym} -100 -180 0 0 {name=p9 lab=EN_IN}
 C {ipin.sym} -100 220 0 0 {name=p10 lab=EN_IN_B}
 C {ipin.sym} -100 300 0 0 {name=p11 lab=EN_OUT}
@@ -26,7 +27,17 @@ N 0 -580 40 -580 {lab=VSS}
 C {lab_pin.sym} 40 -580 0 1 {name=l1 sig_type=std_logic lab=VSS}
 N 0 -640 0 -660 {lab=EN_REF}
 N 0 -660 -100 -660 {lab=EN_REF}
-N 90 -480 420 -480 {lab=INP}
+N 90 -480 240 -480 {lab=INP}
+N 240 -480 360 -480 {lab=INP}
+N 360 -480 420 -480 {lab=INP}
+N 240 -520 270 -520 {lab=INP}
+N 240 -520 240 -480 {lab=INP}
+N 330 -520 360 -520 {lab=INP}
+N 360 -520 360 -480 {lab=INP}
+N 300 -520 300 -500 {lab=VSS}
+C {lab_pin.sym} 300 -500 0 1 {name=l2 sig_type=std_logic lab=VSS}
+N 300 -560 300 -600 {lab=EN_REF_B}
+N 300 -600 220 -600 {lab=EN_REF_B}
 N 420 -480 420 -240 {lab=INP}
 N 420 -240 420 0 {lab=INP}
 N 420 -240 540 -240 {lab=INP}
@@ -97,6 +108,26 @@ S_REF, NMOS alone, 650 Ohm at
 ss_hot, 3.15 V and VREF 1.3 V;
 no PMOS drain diode for an
 unpowered VREF to forward-bias} 130 -650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 -540 1 0 {name=MND
+W=5
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+T {5/0.5
+S_REF's dummy, source and drain
+on INP: as EN_REF_B rises it takes
+back the charge that S_REF's gate
+and channel leave on INP, so half
+of S_REF's width at its length} 340 -650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 -140 1 0 {name=MNI
 W=5
 L=0.5

@@ -29,6 +29,9 @@ T {OUT} 75 104 0 1 0.2 0.2 {}
 B 5 -102.5 7.5 -97.5 12.5 {name=EN_REF dir=in}
 L 4 -100 10 -80 10 {}
 T {EN_REF} -75 4 0 0 0.2 0.2 {}
+B 5 -102.5 27.5 -97.5 32.5 {name=EN_REF_B dir=in}
+L 4 -100 30 -80 30 {}
+T {EN_REF_B} -75 24 0 0 0.2 0.2 {}
 B 5 -102.5 47.5 -97.5 52.5 {name=EN_IN dir=in}
 L 4 -100 50 -80 50 {}
 T {EN_IN} -75 44 0 0 0.2 0.2 {}
