@@ -127,7 +127,7 @@ S_REF's dummy, source and drain
 on INP: as EN_REF_B rises it takes
 back the charge that S_REF's gate
 and channel leave on INP, so half
-of S_REF's width at its length} 340 -650 0 0 0.2 0.2 {}
+of S_REF's width at its length} 440 -600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 -140 1 0 {name=MNI
 W=5
 L=0.5
