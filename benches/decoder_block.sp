@@ -16,13 +16,14 @@ xdut VDD 0 TM1 TM0 EN_REF EN_REF_B EN_IN EN_IN_B EN_OUT EN_OUT_B PD PDB mf_decod
 
 * LOADS
 * The gates that each output drives: the switch bank with its channels at the 0.95 V
-* signal level, M8 and the bias shunt on PD, and the VBP pull-up on PDB. Each line also
+* signal level (S_REF's charge-cancelling dummy on EN_REF_B), M8 and the bias mirror's
+* gate clamp on PD, and the VBP pull-up and the bias input switch on PDB. Each line also
 * carries the top level's 10 fF estimate of its wiring.
 vsignal SIGNAL 0 0.95
 xload_ref SIGNAL EN_REF SIGNAL 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=10 nf=2
 + ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0
-xload_ref_b SIGNAL EN_REF_B SIGNAL VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=20 nf=4
-+ ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0
+xload_ref_b SIGNAL EN_REF_B SIGNAL 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=5 nf=1
++ ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0
 xload_in SIGNAL EN_IN SIGNAL 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=5 nf=1
 + ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0
 xload_in_b SIGNAL EN_IN_B SIGNAL VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=2
@@ -37,6 +38,8 @@ xload_pd_bias 0 PD 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 xload_pdb VDD PDB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=1 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
+xload_pdb_bias SIGNAL PDB SIGNAL 0 sky130_fd_pr__nfet_g5v0d10v5 L=1 W=2 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 cw_en_ref EN_REF 0 10f
 cw_en_ref_b EN_REF_B 0 10f
 cw_en_in EN_IN 0 10f
