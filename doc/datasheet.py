@@ -36,6 +36,10 @@ COMMAND_SOURCES = {
 
 PD_CHARGE = ["q_entry_pc", "entry_dip_mv", "q_exit_pc", "exit_peak_mv", "n1_fall_us", "n1_rise_us"]
 WAKEUP = ["wakeup_peak_tm1_first_v", "wakeup_peak_tm0_first_v"]
+LOAD_RANGE = ["pm_deg", "gm_db", "ugf_mhz"]
+KICK = ["kick_draw_dip_v", "kick_draw_us", "kick_push_peak_v", "kick_push_us"]
+# Records that the template may ask for, with the figures each table gives.
+RECORDS = {"pd_charge": PD_CHARGE, "load_range": LOAD_RANGE, "kick": KICK}
 
 
 class DatasheetError(Exception):
@@ -241,6 +245,8 @@ def cells_text(cells, config):
 
 
 def core_text(cells):
+    if len(cells) > 1 and all(state == "extracted" for state in cells.values()):
+        return "every block extracted"
     return "extracted core" if cells.get("mf_core") == "extracted" else "schematic core"
 
 
@@ -448,12 +454,14 @@ def build(root, run, config_path, pending_path, template_path, records, command=
         "wakeup": run_table(run, "wakeup", config, WAKEUP),
         "wakeup_run": f"From `{command}` ({folder}), {core_text(cells)}.",
     }
-    tables["pd_charge"], places = record_table(records, "pd_charge", config, PD_CHARGE)
-    tables["pd_charge_run"] = record_text(records, "pd_charge", places, config_path, root)
     try:
         template = (root / template_path).read_text()
     except OSError as error:
         raise DatasheetError(f"cannot read {template_path}: {error.strerror}") from None
+    for bench, wanted in RECORDS.items():
+        if "{{" + bench + "}}" in template or "{{" + bench + "_run}}" in template:
+            tables[bench], places = record_table(records, bench, config, wanted)
+            tables[f"{bench}_run"] = record_text(records, bench, places, config_path, root)
     return render(template, tables)
 
 

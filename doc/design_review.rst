@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any design work by readers who had only the specification and the plan. DR1 to DR10 come from the first review and were folded into the plan before the circuit was drawn. DR11 and DR12 come from a second reading of the plan and the specification. DR13 to DR18 come from a review of the landed circuit, which read the netlists, benches and scripts and ran single benches at single corners in a copy of the project.
+The architecture was reviewed before any design work by readers who had only the specification and the plan. DR1 to DR10 come from the first review and were folded into the plan before the circuit was drawn. DR11 and DR12 come from a second reading of the plan and the specification. DR13 to DR18 come from a review of the landed circuit, which read the netlists, benches and scripts and ran single benches at single corners in a copy of the project. DR19 to DR24 and DR28 come from a review of the first release, rerun one bench at one corner in a copy with mf_core extracted, and of the plan for the second release.
 
 Every figure in the status column names the run that produced it and says whether mf_core was its schematic or its extraction:
 
@@ -128,6 +128,49 @@ Every figure in the status column names the run that produced it and says whethe
      - M8 is 1/3 um in place of 1/0.5 um, so N1 falls over 0.3 us. No small change softens the exit, which is stated in the README.
      - pd_charge record: OUT held at 0.95 V through 1 kOhm, 20 pF, entry and exit at ss_cold and ff_hot
      - Recorded. Entry takes 9.5 pC off the line at ss_cold and 7.0 pC at ff_hot, and dips OUT by 45 and 42 mV (105 and 75 mV before). Exit pushes 91.7 and 58.0 pC onto the line and lifts OUT by 205 and 198 mV (records, pd_charge). See doc/notes/mode-11-charge.rst.
+
+   * - DR19
+     - serious
+     - Leaving mode 11 with OUT floating, OUT peaks at 2.93 V at ss_cold (VREF 0.95 V), because M7 shares VBP with the tail and sources 180 uA before N1 reaches VGS6. Entering mode 11 drops an unheld 20 pF line from 1.30 to 0.98 V through Cc. A line held at 0.95 V takes 92 pC on exit. During a 10 us VDD ramp OUT sits at 1.83 V with VREF at 1.3 V. The wakeup and startup rows time settling only, so they pass.
+     - M7 on its own gate node, released after the first stage holds N1 and ramped over about 1 us, off while the pair has no headroom, and an entry to mode 11 that does not move N1.
+     - wakeup_overshoot, sleep_droop, pd_exit_charge and startup_overshoot rows, every corner
+     - Open. The four rows run on the landed core and miss: 956 mV, 322 mV, 91.6 pC and 305 mV at ss_cold against 20 mV, 20 mV, 5 pC and 100 mV (``signoff sim`` of the four benches at the four corners, every block extracted). A first cut of the repair met the droop (8.2 mV) and the exit charge (1.2 pC) but left 117 to 444 mV of wake-up overshoot and 122 to 511 mV at start-up, and it broke the noise row at ss_cold and the model's fit, so it is not in this release. See doc/notes/mode-change-repair-first-cut.rst.
+   * - DR20
+     - serious
+     - The datasheet advised a reservoir capacitor for SAR kicks, but the margin is 40 deg at 200 pF and 22 deg at 1 nF.
+     - The load is 5 to 50 pF, and the datasheet gives no reservoir advice. It states the margin at 100 and 200 pF and the recovery from a 2 pC kick on 20 pF.
+     - load_range and kick records at every corner; datasheet text
+     - Recorded. RECORD_LOAD_RANGE
+   * - DR21
+     - moderate
+     - Every legal path from 00 to 11 passes 01 or 10. Through 10 with the ATB parked at 3.3 V, OUT reached 2.49 V on entry and 3.09 V on exit (tt).
+     - PD, EN_IN and EN_OUT assert only after their code has been present for t_q and deassert at once, so the TM pins may change in either order within 100 ns. Break-before-make is kept.
+     - qualify_min and qualify_max rows (0.3 to 1.5 us) and transit_disturbance row (at most 5 mV), every corner; decode_skew record
+     - Met. t_q is 0.53 us at ss_cold and ff_hot, 0.55 us at tt and 0.76 us at ss_hot on the extracted decoder. The transit row gives 2.07 mV at ss_cold and 1.22 to 1.61 mV elsewhere (``signoff sim`` of transit, every block extracted). The lone NMOS S_REF of DR23 first gave 6.79 mV at ss_cold; a half-width dummy on INP driven by EN_REF_B cancels its charge (doc/notes/transit-kick-from-nmos-sref.rst).
+   * - DR22
+     - moderate
+     - In mode 11 mf_bias shunted IBIAS to VSS, so an on-chip bias source kept delivering 5 uA (5186 nA measured at tt), hidden because the power-down row excludes the bench bias.
+     - An NMOS in series with the IBIAS diode, gated by PDB, opens the path in mode 11. Every bench takes its bias from a cascoded PMOS mirror on its own 3.3 V node, so the pin has real compliance.
+     - ibias_powerdown row, every corner at 85 C
+     - Met. 0.021 nA worst (ff_hot), every block extracted (``signoff sim``). The bias_copy row of mf_bias alone gives 5.06 to 5.08 uA (``signoff sim signoff/mf_bias.toml``, extracted).
+   * - DR23
+     - moderate
+     - With VDD at 0 V and VREF driven to 1.3 V through 1 kOhm, 277 uA flowed through the drain diode of S_REF's PMOS to its n-well on VDD, and the VREF pin fell to 1.023 V.
+     - S_REF is an NMOS switch alone.
+     - vref_unpowered row, every corner
+     - Met. 0.073 nA worst (ff_hot), every block extracted (``signoff sim``).
+   * - DR24
+     - serious
+     - With only PD and EN_IN qualified, a wake-up through 01 with the ATB at VDD turns S_OUT on while N1 is at VSS and M6 cannot sink, and OUT rises about 0.98 V through R_ISO.
+     - EN_OUT is qualified too, and its timer starts only once PD has fallen at the decoder's pin.
+     - wakeup_overshoot row, pin orders through 01 with the ATB at VDD; en_out_after_pd_us of the decode bench
+     - Decoder part met. EN_OUT rises 0.53 to 0.76 us after PD falls on 11 to 01 (decode bench, each corner, decoder extracted). A pass through 01 of 100 ns does not turn S_OUT on. The wakeup_overshoot row still misses because of DR19.
+   * - DR28
+     - moderate
+     - An NMOS S_REF sized for 2 kOhm at ss_cold would be about 3.2 kOhm at ss_hot, because its mobility falls about 1.9 times while the body-lifted threshold drops only 0.12 V.
+     - S_REF is sized at ss_hot, 3.15 V and VREF 1.3 V: 10/0.5 um, nf=2.
+     - switch_ron record; noise rows, every corner
+     - Met. 703 ohm at ss_hot and 1.3 V on the extraction, 426 to 482 ohm at the other corners (switch_ron). The noise density is 22.2 nV/rtHz at worst (ss_hot, 1.3 V), S_REF's share 3.7 nV/rtHz.
 
 Records
 -------

@@ -273,3 +273,46 @@ def test_unit_from_suffix(name, unit):
                                          (-0.1477, "-0.1477"), (0, "0")])
 def test_number_format(value, text):
     assert datasheet.format_number(value) == text
+
+
+def test_every_block_extracted_is_named_so():
+    assert datasheet.core_text({"mf_bias": "extracted", "mf_core": "extracted"}) == "every block extracted"
+    assert datasheet.core_text({"mf_bias": "schematic", "mf_core": "extracted"}) == "extracted core"
+    assert datasheet.core_text({"mf_bias": "extracted", "mf_core": "schematic"}) == "schematic core"
+
+
+def kick_record(project, figures):
+    for corner, lines in figures.items():
+        folder = project / "records" / "kick" / "spec" / "kick" / corner
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text(lines)
+    shutil.copytree(project / "records" / "pd_charge" / "netlists", project / "records" / "kick" / "netlists")
+
+
+def test_record_asked_for_by_the_template_is_tabulated(project):
+    template = project / "doc" / "datasheet.md.in"
+    template.write_text(template.read_text() + "\n{{kick_run}}\n\n{{kick}}\n")
+    kick_record(project, {
+        "ff_hot": "kick_draw_dip_v = 0.86\nkick_draw_us = 0.15\nkick_push_peak_v = 1.03\nkick_push_us = 0.12\n",
+        "ss_cold": "kick_draw_dip_v = 0.84\nkick_draw_us = 0.31\nkick_push_peak_v = 1.05\nkick_push_us = 0.27\n",
+    })
+    status, page = generate(project)
+    assert status == 0
+    assert "| Figure | Unit | ss_cold | ff_hot |" in page
+    assert row_cells(page, "kick_draw_us") == ["`kick_draw_us`", "us", "0.31", "0.15"]
+    assert "signoff sim signoff/buffer.toml kick --corner ss_cold,ff_hot" in page
+
+
+def test_record_asked_for_but_not_run_fails(project):
+    template = project / "doc" / "datasheet.md.in"
+    template.write_text(template.read_text() + "\n{{load_range}}\n")
+    status, _ = generate(project)
+    assert status == 1
+
+
+def test_record_missing_a_figure_fails(project):
+    template = project / "doc" / "datasheet.md.in"
+    template.write_text(template.read_text() + "\n{{kick}}\n")
+    kick_record(project, {"ss_cold": "kick_draw_dip_v = 0.84\nkick_draw_us = 0.31\nkick_push_peak_v = 1.05\n"})
+    status, _ = generate(project)
+    assert status == 1
