@@ -1,6 +1,6 @@
 # MATIN-FOLLOWER
 
-MATIN-FOLLOWER is a low-noise unity-gain reference buffer for the SAR ADC and comparator bank of a mixed-signal microcontroller on SKY130. It copies an on-chip reference of 0.6 to 1.3 V onto a distributed load of 5 to 50 pF from a 3.15 to 3.45 V supply, over -40 to 85 C. Every transistor is a 5 V device (g5v0d10v5). A transmission-gate bank with its own static decoder connects the buffer to the analog test bus (ATB) for the production tester.
+MATIN-FOLLOWER is a low-noise unity-gain reference buffer for the SAR ADC and comparator bank of a mixed-signal microcontroller on SKY130. It copies an on-chip reference of 0.6 to 1.3 V onto a distributed load of 5 to 50 pF from a 3.15 to 3.45 V supply, over -40 to 85 C. Every transistor is a 5 V device (g5v0d10v5). A switch bank with its own static decoder connects the buffer to the analog test bus (ATB) for the production tester. The decoder qualifies every mode, so the test-mode pins may change in either order within 100 ns.
 
 The amplifier is a two-stage Miller design. A PMOS pair in its own n-well, with an NMOS mirror load, drives an NMOS common-source stage with a PMOS current-source load. The nulling resistor (res_high_po) is sized above 1/gm6 so that the compensation zero sits in the left half-plane at three times the GBW or more. That zero holds the phase margin over the 10:1 load range with one 8 pF MIM capacitor, drawn as nine units.
 
@@ -78,11 +78,28 @@ The routed decoder has 16 cells (six gates and ten port buffers) of 136.4 um2 in
 
 ## Layout
 
-mf_core is drawn by one Magic Tcl script, layout/mf_core.tcl, from the PDK's own device generators, with every wire placed by coordinates. The cell is 171 by 69 um. The first stage is on the left, with the input pair in one row of eight 60/1 um units in the order A B B A A B B A with a dummy at each end, in its own n-well on TAIL. The mirror row below it is dummy M3 M4 M4 M3 M3 M4 M4 M3 dummy, in 15/3 um units. M6, Rz and M8 sit beside the first stage's output so that N1 stays short (126 fF of wiring in all, 25 fF of it to OUT, in the extraction of ``signoff run signoff/mf_core.toml``), M7 is above M6, and Cc is a 3 by 3 array of 21 um MIM units on the right. N1 and MIR are labelled so that benches can probe them on the extraction. doc/layout.rst has the floorplan, the labels and the core's own results.
+Every leaf is drawn by its own Magic Tcl script in layout/ and extracted, and every bench simulates the four extractions with the top level's estimated wire loads between them. Each leaf also has its own configuration of kind analog, which holds DRC, LVS and one row on the block alone:
+
+| Cell | Size | Row on the block alone | Limit | Worst, extracted |
+|---|---|---|---|---|
+| mf_core | 171.0 by 68.9 um | Phase margin, 5 to 50 pF | at least 50 deg | CORE_PM |
+| mf_bias | 36.3 by 14.8 um | ICORE with 5 uA into IBIAS | 4.75 to 5.25 uA | BIAS_COPY |
+| mf_switch | 24.1 by 28.7 um | Mode 01 ATB settling, 100 pF | at most 20 us | SWITCH_ATB |
+| mf_decoder | 324.7 by 41.0 um | Outputs against the modes table | 0 errors | DECODER_BLOCK |
+
+The worst figures come from ``signoff run signoff/NAME.toml`` for each cell (CI run).
+
+mf_core is drawn by layout/mf_core.tcl, from the PDK's own device generators, with every wire placed by coordinates. The cell is 171 by 69 um. The first stage is on the left, with the input pair in one row of eight 60/1 um units in the order A B B A A B B A with a dummy at each end, in its own n-well on TAIL. The mirror row below it is dummy M3 M4 M4 M3 M3 M4 M4 M3 dummy, in 15/3 um units. M6, Rz and M8 sit beside the first stage's output so that N1 stays short (126 fF of wiring in all, 25 fF of it to OUT, in the extraction of ``signoff run signoff/mf_core.toml``), M7 is above M6, and Cc is a 3 by 3 array of 21 um MIM units on the right. N1 and MIR are labelled so that benches can probe them on the extraction. doc/layout.rst has the floorplan, the labels and the core's own results.
 
 ![mf_core layout](doc/img/mf_core_layout.png)
 
-The picture is drawn by `make layout-plot` (scripts/plot_layout.py, KLayout) from build/layout/mf_core.gds.
+mf_bias has its mirror row as dummy M1 M2 M2 M1 dummy in 2.5/4 um halves, with the power-down clamp and the IBIAS switch above it. mf_switch has S_REF, its charge-cancelling dummy and the NMOS halves of S_IN and S_OUT in one row, the PMOS halves in their own n-well, and R_ISO in three segments beside them. mf_decoder draws each gate once as a Magic cell and places its 21 gates in one row. The qualification timer and the decoder's own layout are described in doc/logic.rst.
+
+![mf_bias layout](doc/img/mf_bias_layout.png)
+![mf_switch layout](doc/img/mf_switch_layout.png)
+![mf_decoder layout](doc/img/mf_decoder_layout.png)
+
+The pictures are drawn by `make layout-plot` (scripts/plot_layout.py, KLayout) from the GDS files in build/layout.
 
 ## Ports
 
@@ -90,8 +107,8 @@ The picture is drawn by `make layout-plot` (scripts/plot_layout.py, KLayout) fro
 |---|---|---|---|
 | VDD | supply | 3.15 to 3.45 V | Analog supply |
 | VSS | ground | 0 V | Ground and substrate |
-| VREF | input | 0.6 to 1.3 V | Reference to be buffered |
-| IBIAS | input | 5 uA into the pin | Bias current, sunk by an NMOS diode |
+| VREF | input | 0.6 to 1.3 V | Reference to be buffered, through the NMOS switch S_REF. It draws no current with VDD at 0 V |
+| IBIAS | input | 5 uA into the pin | Bias current, sunk by an NMOS diode. The path is opened in mode 11, so the source that feeds it delivers no current |
 | TM1, TM0 | input | 0 or VDD | Static test-mode pins, always driven (no pull-downs) |
 | OUT | output | 0.6 to 1.3 V | Buffered reference, force side |
 | SENSE | input | 0.6 to 1.3 V | Feedback input. It must join OUT at the buffer's own pins, not at the far end of the load |
@@ -112,11 +129,13 @@ xschem/matin_follower.sym carries the pins of the port table. Add the project's 
 | 10 | Input taken from the ATB | off | on | off | 0 |
 | 11 | Power-down, OUT high-impedance | on | off | off | 1 |
 
-The decoder breaks S_IN before it makes S_OUT, and S_REF before S_IN, in both directions. The tester changes TM one bit at a time, through 00. A direct change between 01 and 10 passes through 11 for the pin skew, and the power-down pulse moves OUT by up to 140 mV for about 0.44 us (decode_skew record, ff_hot, extracted core).
+PD, EN_IN and EN_OUT assert only after their code has been present on the pins for t_q and deassert at once. t_q is TQ_RANGE over the corners (qualify_min and qualify_max rows, 0.3 to 1.5 us). A code held for less than t_q does not act, so the TM pins may change in either order with up to 100 ns between them, and a change between 01 and 10 may pass through 00 or 11. The decoder breaks S_IN before it makes S_OUT, and S_REF before S_IN, in both directions. On leaving mode 11 for 01, EN_OUT asserts t_q after PD has fallen.
+
+The bias may arrive up to 5 us after VDD, and VREF may be driven while VDD is at 0 V (vref_unpowered row).
 
 ### Entering and leaving mode 11
 
-Power-down pulls N1 to VSS through M8, so Cc carries a step onto OUT on entry, and on exit M7 drives the line until N1 has recovered. A second driver that holds the reference line while this buffer sleeps takes that charge. The pd_charge record holds OUT at 0.95 V through 1 kOhm with 20 pF on the line (``make records``, extracted core):
+Power-down pulls N1 to VSS through M8, so Cc carries a step onto OUT on entry, and on exit M7 drives the line until N1 has recovered. A second driver that holds the reference line while this buffer sleeps takes that charge. The rows sleep_droop, pd_exit_charge, wakeup_overshoot and startup_overshoot measure these cases and are not met in this release, because the repair of mf_core (design review, DR19) is not in it. doc/notes/mode-change-repair-first-cut.rst describes the first cut of the repair and why it was left out. The pd_charge record holds OUT at 0.95 V through 1 kOhm with 20 pF on the line (``make records``, every block extracted):
 
 | Corner | Entry charge | Entry dip | Exit charge | Exit peak |
 |---|---|---|---|---|
@@ -129,38 +148,38 @@ A positive charge is pushed onto the line by the buffer. With OUT left floating 
 
 ```
 make          # installs what is missing, netlists the schematics and characterises the buffer at tt
-make layout   # runs layout/mf_core.tcl in Magic and writes build/layout/mf_core.gds
+make layout   # runs each script in layout/ in Magic and writes build/layout/NAME.gds
 make rtl      # compiles the decoder RTL for the decode bench's d_cosim into build/rtl
 make flow     # runs flow/run.sh, the stock flow on the decoder RTL, in build/flow
 make model    # compiles model/matin_follower.va with OpenVAF into build/model
 make plots    # redraws the typical curves in doc/img from the runs at tt
-make datasheet  # rewrites doc/datasheet.md from build/signoff/matin_follower and the pd_charge record
-make test     # the whole check: pytest, then signoff run on both configurations in signoff/
+make datasheet  # rewrites doc/datasheet.md from build/signoff/matin_follower and the records
+make test     # the whole check: pytest, then signoff run on every configuration in signoff/
 ```
 
-There are two configurations. signoff/matin_follower.toml (kind models) holds every row of the specification on the whole buffer, with mf_core extracted. signoff/mf_core.toml (kind analog) lists mf_core alone and holds DRC, LVS and the core's phase margin on its extraction. The planted faults are in tests/faults:
+There are five configurations. signoff/matin_follower.toml (kind models) holds every row of the specification and the project's own rows on the whole buffer, with every leaf extracted. signoff/mf_core.toml, mf_bias.toml, mf_switch.toml and mf_decoder.toml (kind analog) each list one leaf alone and hold DRC, LVS and its one row on its extraction. The planted faults are in tests/faults:
 
 - Cc built as one column of its array (signoff/matin_follower.toml), which the phase margin row catches.
 - The tail built from two of its four units (signoff/matin_follower.toml), which the settling row catches. It also halves the model's fitted GBW and slew rates.
 - EN_IN and EN_OUT swapped in the decoder RTL (signoff/matin_follower.toml), which the logic bench catches.
 - A via left out of the mirror gate (signoff/mf_core.toml), which LVS catches.
 
-`make records` reruns the design-review records into build/records: switch on-resistance, mode changes with pin skew, mode 11 charge, settling at ss_hot, the crossings (records/crossings.toml), mismatch at ss_cold and ff_hot (records/mismatch.toml), and the loop with a short nulling resistor. Their figures are in the design review. `make model-records` fits the model at the four corners and runs it under a SAR kick train into build/model-records (doc/model.rst). `.ci/run` installs the Python packages it needs (pytest, NumPy, Matplotlib) and runs `make test`. ngspice (with its Icarus library for d_cosim), OpenVAF, Icarus, Yosys, OpenROAD with the stock flow under FLOW_HOME, xschem, Magic, Netgen, KLayout and the sky130A kit under PDK_ROOT come with the machine image.
+`make records` reruns the design-review records into build/records: switch on-resistance, mode changes with pin skew, mode 11 charge, settling at ss_hot, the phase margin at 100 and 200 pF and the recovery from a 2 pC kick (load_range and kick, every corner), the crossings (records/crossings.toml), mismatch at ss_cold and ff_hot (records/mismatch.toml), and the loop with a short nulling resistor. Their figures are in the design review. `make model-records` fits the model at the four corners and runs it under a SAR kick train into build/model-records (doc/model.rst). `.ci/run` installs the Python packages it needs (pytest, NumPy, Matplotlib) into a virtual environment in build/venv, because the system's python3 refuses pip, and runs `make test`. The venv sees the system's own packages, and the Makefile puts its bin folder first on PATH. ngspice (with its Icarus library for d_cosim), OpenVAF, Icarus, Yosys, OpenROAD with the stock flow under FLOW_HOME, xschem, Magic, Netgen, KLayout and the sky130A kit under PDK_ROOT come with the machine image.
 
-The project needs `signoff`, the sign-off tool installed on the machine. Only its last line SIGNOFF PASS is a sign-off. Both configurations end in SIGNOFF PASS in the CI run. CI also prints signoff/pending, the one list of what is not met or not built, which is empty.
+The project needs `signoff`, the sign-off tool installed on the machine. Only its last line SIGNOFF PASS is a sign-off. CI_VERDICTS CI also prints signoff/pending, the one list of what is not met or not built.
 
 ## Layout of the sources
 
 | Folder | Contents |
 |---|---|
-| xschem | The leaf cells as xschem schematics and symbols, kept by hand, with each device's size and the reason for it written beside the device. The decoder is drawn from six gate leaves (mf_inv_min, mf_inv_drive, mf_inv_late, mf_nand2, mf_nand3, mf_nand4) |
+| xschem | The leaf cells as xschem schematics and symbols, kept by hand, with each device's size and the reason for it written beside the device. The decoder is drawn from six gate leaves (mf_inv_min, mf_inv_drive, mf_inv_late, mf_nand2, mf_nand3, mf_qualify). xschem/matin_follower.sym is the symbol of the whole IP |
 | spice | mf_core and the top level, hand-written, with the wire loads between blocks |
-| layout | layout/mf_core.tcl, the Magic script that draws mf_core |
+| layout | One Magic script a drawn leaf (mf_core, mf_bias, mf_switch, mf_decoder) |
 | rtl | The decoder RTL, its Icarus testbench and the vector wrapper for d_cosim |
 | flow | The stock flow's design config, constraints and timing script for the decoder logic |
 | benches | One ngspice deck a bench |
 | scripts | Measurement scripts that benches call, the plot scripts and the make helpers |
-| signoff | The two sign-off configurations, their locked limits and the pending list |
+| signoff | The five sign-off configurations, their locked limits and the pending list |
 | records | Configurations for the records outside CI (crossings and mismatch) |
 | model | The Verilog-A model, its fit (the model bench) and the SAR kick train |
 | tests | pytest checks of the schematics, the measurement scripts and the model's fit; test inputs in tests/cases, planted faults in tests/faults |
