@@ -5,7 +5,7 @@ PYTHON_EXE ?= python3
 export PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/matin_follower.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-DRAWN := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
+DRAWN := $(filter-out draw,$(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl)))
 GDS := $(foreach cell,$(DRAWN),build/layout/$(cell).gds)
 LEAVES := mf_bias mf_stage1 mf_stage2 mf_comp mf_switch mf_decoder
 GATES := mf_inv_min mf_inv_drive mf_inv_late mf_nand2 mf_nand3 mf_qualify
@@ -51,9 +51,10 @@ netlists: $(CELLS) $(NETLISTS) build/netlist/matin_follower.spice
 
 # LAYOUT
 # Magic reads each block's script and quits; a script error leaves no GDS, which fails the rule.
+# layout/draw.tcl holds the drawing procedures that the scripts share.
 layout: $(GDS)
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p build/layout
 	rm -f $@
 	cd build/layout && $(MAGIC) ../../layout/$*.tcl </dev/null >$*.magic.log 2>&1

@@ -17,16 +17,10 @@ set track_pitch 1.0
 
 # DRAWING PROCEDURES
 
-proc rect {layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    paint $layer
-}
+source [file join [file dirname [info script]] draw.tcl]
 
-proc via {cut x1 y1 x2 y2} {
-    set metals [dict get {via1 {m1 m2} via2 {m2 m3} via3 {m3 m4}} $cut]
-    foreach layer $metals { rect $layer $x1 $y1 $x2 $y2 }
-    rect $cut [expr {$x1 + 0.06}] [expr {$y1 + 0.06}] [expr {$x2 - 0.06}] [expr {$y2 - 0.06}]
-}
+# The row cells take their own strip and port_label, defined below in place of the
+# shared ones.
 
 proc pad {cut x y half} {
     via $cut [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
@@ -40,19 +34,6 @@ proc tap_bar {kind x1 x2 y1 y2} {
     rect $cont [expr {$x1 + 0.2}] [expr {$y1 + 0.165}] [expr {$x2 - 0.2}] [expr {$y2 - 0.165}]
     rect li [expr {$x1 + 0.12}] [expr {$y1 + 0.105}] [expr {$x2 - 0.12}] [expr {$y2 - 0.105}]
     rect mcon [expr {$x1 + 0.3}] [expr {$y1 + 0.165}] [expr {$x2 - 0.3}] [expr {$y2 - 0.165}]
-}
-
-proc generate {type parameters} {
-    box values 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__$type scratch {*}$parameters
-    set def [instance list celldef scratch]
-    delete
-    return $def
-}
-
-proc place {def name x y} {
-    getcell $def child 0 0 parent $x $y
-    identify $name
 }
 
 # Source and drain strips of a one-finger device centred on x (side -1 left, 1 right).
