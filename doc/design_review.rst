@@ -140,7 +140,7 @@ Every figure in the status column names the run that produced it and says whethe
      - The datasheet advised a reservoir capacitor for SAR kicks, but the margin is 40 deg at 200 pF and 22 deg at 1 nF.
      - The load is 5 to 50 pF, and the datasheet gives no reservoir advice. It states the margin at 100 and 200 pF and the recovery from a 2 pC kick on 20 pF.
      - load_range and kick records at every corner; datasheet text
-     - Recorded. RECORD_LOAD_RANGE
+     - Recorded. The phase margin at 100 pF is 59.5 deg at tt and 53.4 deg at ff_hot, and at 200 pF 45.2 and 40.2 deg (68.1 and 52.7 deg at ss_cold). After a 2 pC kick on 20 pF OUT dips by about 90 mV and is back within 0.5 mV in 0.17 to 0.23 us, slowest at ss_hot (records, load_range and kick, every block extracted). The datasheet gives both tables and no reservoir advice.
    * - DR21
      - moderate
      - Every legal path from 00 to 11 passes 01 or 10. Through 10 with the ATB parked at 3.3 V, OUT reached 2.49 V on entry and 3.09 V on exit (tt).
@@ -176,6 +176,8 @@ Records
 -------
 
 The records run outside CI with ``make records`` and are kept in build/records. Every figure below is on the extracted core unless it says schematic.
+
+The crossing and mismatch tables below are from the first release, with mf_core extracted and the other leaves from their schematics. They were not rerun after mf_bias, mf_switch and mf_decoder were drawn and the bench bias became a mirror, because the whole record set no longer fits one session with every block extracted (decode_skew alone took over 30 minutes). mf_core itself is unchanged. The load_range, kick, switch_ron, decode_skew and pd_charge records were rerun with every block extracted, and their figures are in DR20, DR21, DR28 and the README.
 
 Crossings of the specification's ranges beyond the four locked corners (records, crossings, from records/crossings.toml). Noise is the worst over vbase 0.6, 0.95 and 1.3 V, and settling the worse of the two vbase steps at 20 pF. The supply current is taken at the corner's own supply and temperature, at vbase 0.6 V and 1.3 V. Every row of the specification that these benches hold was met at every crossing.
 

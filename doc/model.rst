@@ -310,7 +310,7 @@ The transistors (mf_core extracted, the other cells from their schematics) run t
      - 5.9 uV
      - +10.43 mV
 
-The figures come from ``make model-records`` (logs in build/model-records). The worst error is at the MSB decision at every corner and is positive, an overshoot while the loop recovers from the 100 mV dip. The model reads 9 to 16 % below the transistors there (ss_cold is the widest gap), so the model's figures are not a bound. These errors are far above a 12-bit LSB (244 uV at 1.0 V). A SAR converter on this buffer needs a conversion timing that leaves each decision its recovery time. The load must stay within 5 to 50 pF, because the phase margin falls fast above it (about 45 deg at 200 pF, load_range record), so a larger capacitor on OUT is not a remedy.
+The figures come from ``make model-records`` (logs in build/model-records). The worst error is at the MSB decision at every corner and is positive, an overshoot while the loop recovers from the 100 mV dip. The model reads 9 to 16 % below the transistors there (ss_cold is the widest gap), so the model's figures are not a bound. These errors are far above a 12-bit LSB (244 uV at 1.0 V). A SAR converter on this buffer needs a conversion timing that leaves each decision its recovery time. The load must stay within 5 to 50 pF, because the phase margin falls fast above it (40.2 deg at ff_hot and 200 pF, load_range record of ``make records``, every block extracted), so a larger capacitor on OUT is not a remedy.
 
 What the model leaves out
 -------------------------

@@ -21,43 +21,52 @@ The amplifier is a two-stage Miller design. A PMOS pair in its own n-well, with 
 
 The datasheet (doc/datasheet.md) gives every row with its typical value and its minimum and maximum over the corners, the typical curves, the model's fitted parameters at each corner and the rules for changing modes. Its tables are written by doc/datasheet.py from the CI run.
 
-The amplifier core mf_core is drawn and extracted (see Layout below). mf_bias, mf_switch and mf_decoder are simulated from their schematics with their wire loads. Each figure names its run:
+All four leaves are drawn and extracted (see Layout below), and every bench simulates the four extractions with wire resistance and capacitance (mf_decoder with capacitance) and the top level's estimated wire loads between them. Each figure names its run:
 
-- Schematic: ``signoff sim signoff/matin_follower.toml BENCHES --corner C --schematic`` at each of the four corners, with every cell from its schematic. The worst of the four is given.
-- Extracted, tt: the same benches at tt with mf_core extracted, as ``make`` runs them.
-- Extracted, worst: ``signoff run signoff/matin_follower.toml``, the CI run, at tt, ss_cold, ss_hot and ff_hot with mf_core extracted (wire resistance and capacitance).
+- Extracted, tt and Extracted, worst: ``signoff run signoff/matin_follower.toml``, the CI run, at tt, ss_cold, ss_hot and ff_hot.
+- Schematic, worst: ``signoff sim signoff/matin_follower.toml BENCH --corner tt,ss_cold,ss_hot,ff_hot --schematic`` with every cell from its schematic, for the four rows that the specification asks on the schematic. SCHEMATIC_NOTE
 
-The typical corner is tt at 3.3 V and 27 C, except where a row sets its own temperature. signoff words each row as "met on the schematic" while any cell is a schematic; its closing line names the cells that were. The model agreement row compares the Verilog-A model with the transistors; the model's own figures are in doc/model.rst.
+The typical corner is tt at 3.3 V and 27 C, except where a row sets its own temperature. The model agreement row compares the Verilog-A model with the transistors; the model's own figures are in doc/model.rst.
 
-| Row | Limit | Schematic, worst | Extracted, tt | Extracted, worst |
+| Row | Limit | Extracted, tt | Extracted, worst | Schematic, worst |
 |---|---|---|---|---|
-| Tracking error after 0.6 to 1.3 V steps | at most 5000 uV | 163 uV (ff_hot) | 53 uV | 173 uV (ff_hot) |
-| Phase margin, 5 / 20 / 50 pF | at least 50 deg | 66.9 deg (ff_hot, 50 pF) | 93.2 / 85.9 / 73.4 deg | 67.1 deg (ff_hot, 50 pF) |
-| Settling to 0.5 mV into 20 pF, vbase 0.6 / 1.2 V | at most 500 ns | 301 ns (ss_hot, 1.2 V) | 227 / 231 ns | 313 ns (ss_hot, 1.2 V) |
-| Noise density at 100 kHz, vbase 0.6 / 0.95 / 1.3 V | at most 40 nV/rtHz | 22.2 nV/rtHz (ss_hot, 1.3 V) | 18.9 / 19.0 / 19.2 nV/rtHz | 22.2 nV/rtHz (ss_hot, 1.3 V) |
-| Output error span, 0.6 to 1.3 V | at most 1000 uV | 28 uV (ff_hot) | 12 uV | 32 uV (ss_hot) |
-| Offset sigma, 30 mismatch samples | at most 2.5 mV | 1.29 mV (tt) | 1.65 mV | typical only |
-| Systematic offset, no mismatch | -0.5 to 0.5 mV | -0.139 mV (ff_hot) | -0.050 mV | -0.148 mV (ff_hot) |
-| Supply current at 3.3 V and 27 C, vbase 0.6 / 1.3 V | at most 260 uA | 227.6 uA (ss models, 0.6 V) | 212.8 / 208.5 uA | 225.7 uA (ss models, 0.6 V) |
-| Power-down current at 85 C, TM pins included | at most 1000 nA | 2.04 nA (ff_hot) | 0.96 nA | 2.17 nA (ff_hot) |
-| Start-up, VDD ramped in 10 us, after the ramp | at most 10 us | 0 us | 0 us | 0 us |
-| Wake-up from mode 11, worse pin order | at most 10 us | 1.09 us (ss_cold) | 0.95 us | 1.43 us (ss_cold) |
-| Mode 01 ATB settling, 100 pF tester load | at most 20 us | 9.15 us (ss_hot, 50 pF, 1.2 V) | 7.69 us | 9.15 us (ss_hot, 50 pF, 1.2 V) |
-| Mode 10 settling from the ATB | at most 20 us | 0.61 us (ss_hot) | 0.59 us | 0.61 us (ss_hot) |
-| Mode 10 step error | at most 1000 uV | 7.1 uV (ss_hot) | 0.7 uV | 6.9 uV (ss_hot) |
-| Mode 11 output leakage at 85 C | at most 100 nA | 2.33 nA (ff_hot) | 1.39 nA | 2.30 nA (ff_hot) |
-| Decoder outputs against the truth table | 0 errors | 0 | 0 | 0 |
-| Model settling time against the transistors, 20 pF (model) | at most 15 % | not run | 1.90 % | 2.37 % (ff_hot) |
-| Phase margin with 500 ohm of distributed line, SENSE at the pins | at least 50 deg | 69.8 deg (ff_hot, 50 pF) | 75.7 deg (50 pF) | 69.8 deg (ff_hot, 50 pF) |
-| Integrated noise, 10 Hz to 1 MHz (stretch, estimate from .noise) | at most 40 uVrms | 21.7 uVrms (ss_hot) | 18.7 uVrms | 21.8 uVrms (ss_hot) |
-| PSRR at 100 kHz (stretch) | at least 40 dB | 71.4 dB (ss_hot) | 82.1 dB | 71.1 dB (ss_hot) |
+| Tracking error after 0.6 to 1.3 V steps | at most 5000 uV | 54 uV | 176 uV (ff_hot) | |
+| Phase margin, 5 / 20 / 50 pF | at least 50 deg | 93.3 / 86.0 / 73.4 deg | 67.1 deg (ff_hot, 50 pF) | |
+| Settling to 0.5 mV into 20 pF, vbase 0.6 / 1.2 V | at most 500 ns | 226 / 229 ns | 312 ns (ss_hot, 1.2 V) | |
+| Noise density at 100 kHz, vbase 0.6 / 0.95 / 1.3 V | at most 40 nV/rtHz | 18.9 / 19.0 / 19.2 nV/rtHz | 22.2 nV/rtHz (ss_hot, 1.3 V) | |
+| Output error span, 0.6 to 1.3 V | at most 1000 uV | 12 uV | 34 uV (ss_hot) | SCH_LINEARITY |
+| Offset sigma, 30 mismatch samples | at most 2.5 mV | 1.23 mV | typical only | SCH_OFFSET |
+| Systematic offset, no mismatch | -0.5 to 0.5 mV | -0.051 mV | -0.148 mV (ff_hot) | |
+| Supply current at 3.3 V and 27 C, vbase 0.6 / 1.3 V | at most 260 uA | 214.5 / 210.1 uA | 227.3 uA (ss models, 0.6 V) | SCH_SUPPLY |
+| Power-down current at 85 C, TM pins included | at most 1000 nA | 1.49 nA | 3.51 nA (ff_hot) | SCH_POWERDOWN |
+| Start-up, VDD ramped in 10 us, after the ramp | at most 10 us | 0 us | 0 us | |
+| Wake-up from mode 11, worse pin order | at most 10 us | 0.93 us | 1.40 us (ss_cold) | |
+| Mode 01 ATB settling, 100 pF tester load | at most 20 us | 8.03 us | 9.53 us (ss_hot, 50 pF, 1.2 V) | |
+| Mode 10 settling from the ATB | at most 20 us | 0.58 us | 0.61 us (ss_hot) | |
+| Mode 10 step error | at most 1000 uV | 0.7 uV | 7.6 uV (ss_hot) | |
+| Mode 11 output leakage at 85 C | at most 100 nA | 1.40 nA | 2.32 nA (ff_hot) | |
+| Decoder outputs against the truth table | 0 errors | 0 | 0 | |
+| Model settling time against the transistors, 20 pF (model) | at most 15 % | 1.92 % | 2.42 % (ff_hot) | |
+| Phase margin with 500 ohm of distributed line, SENSE at the pins | at least 50 deg | 75.8 deg (50 pF) | 69.8 deg (ff_hot, 50 pF) | |
+| Current into IBIAS in mode 11 at 85 C | at most 10 nA | 0.014 nA | 0.021 nA (ff_hot) | |
+| Current from VREF at 1.3 V with VDD at 0 V | at most 1000 nA | 0.0038 nA | 0.074 nA (ff_hot) | |
+| Qualification time t_q, shortest and longest | 0.3 to 1.5 us | 0.547 to 0.551 us | 0.531 us (ss_cold) and 0.765 us (ss_hot) | |
+| OUT moved by 01 to 10 and back, pins 100 ns apart | at most 5 mV | 1.61 mV | 2.07 mV (ss_cold) | |
+| Wake-up overshoot, OUT floating in mode 11 (not met) | at most 20 mV | 865 mV | 956 mV (ss_cold, VREF 1.3 V) | |
+| OUT moved in the first 5 us of mode 11, unheld line (not met) | at most 20 mV | 278 mV | 322 mV (ss_cold, VREF 0.6 V) | |
+| Charge pushed on exit into a held line (not met) | at most 5 pC | 71.7 pC | 91.6 pC (ss_cold) | |
+| OUT above VREF during a 10 us VDD ramp (not met) | at most 100 mV | 197 mV | 305 mV (ss_cold, VREF 0.6 V) | |
+| Integrated noise, 10 Hz to 1 MHz (stretch, estimate from .noise) | at most 40 uVrms | 18.8 uVrms | 21.9 uVrms (ss_hot) | |
+| PSRR at 100 kHz (stretch) | at least 40 dB | 81.2 dB | 70.7 dB (ss_hot) | |
 
-OUT is already within 0.5 mV of its final value when VDD reaches its end value, 5.7 to 7.6 us into the 10 us ramp, so the start-up figure is zero at every corner. On the way it rises to 1.8 V at ss_cold while the pair has no headroom (startup bench, CI run, extracted core).
+The four rows marked not met are the mode-change rows of the design review's DR19. They stand in signoff/pending, so the CI run of signoff/matin_follower.toml ends SIGNOFF OPEN. The repair of mf_core that they need is not in this release (doc/notes/mode-change-repair-first-cut.rst).
+
+OUT is already within 0.5 mV of its final value when VDD reaches its end value, 5.7 to 7.6 us into the 10 us ramp, so the start-up figure is zero at every corner. On the way it rises above VREF while the pair has no headroom (startup_overshoot row above).
 
 ![Loop gain at tt](doc/img/loop_gain.png)
 ![Settling at tt](doc/img/settle.png)
 
-Both plots are drawn by `make plots` (scripts/plot_curves.py) from the runs at tt with mf_core extracted that `make` leaves in build/characterise.
+Both plots are drawn by `make plots` (scripts/plot_curves.py) from the runs at tt that `make` leaves in build/characterise. PLOTS_NOTE
 
 The model row compares the 0.5 mV settling time of the Verilog-A model, fitted at each corner by the model bench, with that of the transistors in the same bench (doc/model.rst).
 
@@ -72,7 +81,7 @@ The truth table of the decoder is also kept as SystemVerilog (rtl/mf_decoder.sv)
 | Setup slack, worse of slow and fast, 5% derate | at least 0 ns | 4.558 ns (slow) | CI run |
 | Hold slack, worse of slow and fast, 5% derate | at least 0 ns | 4.354 ns (fast) | CI run |
 | Routing DRC and antenna violations | 0 | 0 | CI run |
-| Transistor decoder against the RTL | 0 errors | 0 at every corner | CI run, extracted core |
+| Transistor decoder against the RTL | 0 errors | 0 at every corner | CI run, every block extracted |
 
 The routed decoder has 16 cells (six gates and ten port buffers) of 136.4 um2 in a 60 by 60 um die.
 
@@ -82,10 +91,10 @@ Every leaf is drawn by its own Magic Tcl script in layout/ and extracted, and ev
 
 | Cell | Size | Row on the block alone | Limit | Worst, extracted |
 |---|---|---|---|---|
-| mf_core | 171.0 by 68.9 um | Phase margin, 5 to 50 pF | at least 50 deg | CORE_PM |
-| mf_bias | 36.3 by 14.8 um | ICORE with 5 uA into IBIAS | 4.75 to 5.25 uA | BIAS_COPY |
-| mf_switch | 24.1 by 28.7 um | Mode 01 ATB settling, 100 pF | at most 20 us | SWITCH_ATB |
-| mf_decoder | 324.7 by 41.0 um | Outputs against the modes table | 0 errors | DECODER_BLOCK |
+| mf_core | 171.0 by 68.9 um | Phase margin, 5 to 50 pF | at least 50 deg | 67.1 deg (ff_hot, 50 pF) |
+| mf_bias | 36.3 by 14.8 um | ICORE with 5 uA into IBIAS | 4.75 to 5.25 uA | 5.06 to 5.08 uA |
+| mf_switch | 24.1 by 28.7 um | Mode 01 ATB settling, 100 pF | at most 20 us | 9.47 us (ss_hot, 1.2 V) |
+| mf_decoder | 324.7 by 41.0 um | Outputs against the modes table | 0 errors | 0 at every corner |
 
 The worst figures come from ``signoff run signoff/NAME.toml`` for each cell (CI run).
 
@@ -129,7 +138,7 @@ xschem/matin_follower.sym carries the pins of the port table. Add the project's 
 | 10 | Input taken from the ATB | off | on | off | 0 |
 | 11 | Power-down, OUT high-impedance | on | off | off | 1 |
 
-PD, EN_IN and EN_OUT assert only after their code has been present on the pins for t_q and deassert at once. t_q is TQ_RANGE over the corners (qualify_min and qualify_max rows, 0.3 to 1.5 us). A code held for less than t_q does not act, so the TM pins may change in either order with up to 100 ns between them, and a change between 01 and 10 may pass through 00 or 11. The decoder breaks S_IN before it makes S_OUT, and S_REF before S_IN, in both directions. On leaving mode 11 for 01, EN_OUT asserts t_q after PD has fallen.
+PD, EN_IN and EN_OUT assert only after their code has been present on the pins for t_q and deassert at once. t_q is 0.53 to 0.77 us over the corners, longest at ss_hot where the timer's long PMOS carries least current (qualify_min and qualify_max rows, 0.3 to 1.5 us). A code held for less than t_q does not act, so the TM pins may change in either order with up to 100 ns between them, and a change between 01 and 10 may pass through 00 or 11. The decoder breaks S_IN before it makes S_OUT, and S_REF before S_IN, in both directions. On leaving mode 11 for 01, EN_OUT asserts t_q after PD has fallen.
 
 The bias may arrive up to 5 us after VDD, and VREF may be driven while VDD is at 0 V (vref_unpowered row).
 
@@ -139,10 +148,10 @@ Power-down pulls N1 to VSS through M8, so Cc carries a step onto OUT on entry, a
 
 | Corner | Entry charge | Entry dip | Exit charge | Exit peak |
 |---|---|---|---|---|
-| ss_cold | -9.5 pC | -45 mV | +91.7 pC | +205 mV |
-| ff_hot | -7.0 pC | -42 mV | +58.0 pC | +198 mV |
+| ss_cold | -9.6 pC | -45 mV | +91.6 pC | +206 mV |
+| ff_hot | -7.1 pC | -43 mV | +57.8 pC | +200 mV |
 
-A positive charge is pushed onto the line by the buffer. With OUT left floating in mode 11, it rests where leakage puts it (0 to 2 V over the corners), and on wake-up it first rises by about 0.9 V above that level before it settles. The wakeup row's bench reaches 2.9 V at ss_cold with 20 pF (CI run, extracted core). The reference is not valid until the wake-up time in the results table has passed.
+A positive charge is pushed onto the line by the buffer. With OUT left floating in mode 11, it rests where leakage puts it (0 to 2 V over the corners), and on wake-up it first rises by up to 0.96 V above that level before it settles (wakeup_overshoot row, CI run). The reference is not valid until the wake-up time in the results table has passed.
 
 ## Building and checking
 
@@ -166,7 +175,7 @@ There are five configurations. signoff/matin_follower.toml (kind models) holds e
 
 `make records` reruns the design-review records into build/records: switch on-resistance, mode changes with pin skew, mode 11 charge, settling at ss_hot, the phase margin at 100 and 200 pF and the recovery from a 2 pC kick (load_range and kick, every corner), the crossings (records/crossings.toml), mismatch at ss_cold and ff_hot (records/mismatch.toml), and the loop with a short nulling resistor. Their figures are in the design review. `make model-records` fits the model at the four corners and runs it under a SAR kick train into build/model-records (doc/model.rst). `.ci/run` installs the Python packages it needs (pytest, NumPy, Matplotlib) into a virtual environment in build/venv, because the system's python3 refuses pip, and runs `make test`. The venv sees the system's own packages, and the Makefile puts its bin folder first on PATH. ngspice (with its Icarus library for d_cosim), OpenVAF, Icarus, Yosys, OpenROAD with the stock flow under FLOW_HOME, xschem, Magic, Netgen, KLayout and the sky130A kit under PDK_ROOT come with the machine image.
 
-The project needs `signoff`, the sign-off tool installed on the machine. Only its last line SIGNOFF PASS is a sign-off. CI_VERDICTS CI also prints signoff/pending, the one list of what is not met or not built.
+The project needs `signoff`, the sign-off tool installed on the machine. Only its last line SIGNOFF PASS is a sign-off. In the CI run signoff/matin_follower.toml ends SIGNOFF OPEN, with only the rows and parts of signoff/pending open, and the four configurations of the leaves end SIGNOFF PASS. CI also prints signoff/pending, the one list of what is not met or not built.
 
 ## Layout of the sources
 
