@@ -321,9 +321,22 @@ def corners_table(config):
     return table(["Corner", "Process", "VDD (V)", "Temperature (C)", "Resistors and capacitors"], lines)
 
 
+def corner_and_rest(place, order):
+    """The configuration's corner that a run folder's name starts with, and what follows it."""
+    for name in sorted(order, key=len, reverse=True):
+        if place == name or place.startswith(name + "_"):
+            return name, place[len(name) + 1:]
+    return None, place
+
+
 def ordered_places(figures, config):
     order = [corner["name"] for corner in config["corners"]]
-    return sorted(figures, key=lambda place: (order.index(place) if place in order else len(order), place))
+
+    def key(place):
+        corner, rest = corner_and_rest(place, order)
+        return (order.index(corner) if corner else len(order), rest)
+
+    return sorted(figures, key=key)
 
 
 def figures_table(figures, config, wanted=None):
@@ -382,9 +395,34 @@ def record_table(records, bench, config, wanted):
     return figures_table(figures, config, wanted), ordered_places(figures, config)
 
 
-def record_text(records, bench, places, config_path, root):
+def record_command(config_path, bench, places, config):
+    """The signoff sim line that gives these run folders: corners, and one parameter swept by --at."""
+    order = [corner["name"] for corner in config["corners"]]
+    corners, values, names = [], [], set()
+    for place in places:
+        corner, rest = corner_and_rest(place, order)
+        if corner is None:
+            raise DatasheetError(f"run folder {place} starts with no corner of the configuration")
+        if corner not in corners:
+            corners.append(corner)
+        if rest:
+            name, separator, value = rest.rpartition("_")
+            if not separator or not name or not value:
+                raise DatasheetError(f"run folder {place} has no NAME_VALUE after its corner")
+            names.add(name)
+            if value not in values:
+                values.append(value)
+    if len(names) > 1:
+        raise DatasheetError(f"the runs of {bench} sweep more than one parameter: {', '.join(sorted(names))}")
+    command = f"signoff sim {config_path} {bench} --corner {','.join(corners)}"
+    if names:
+        command += f" --at {names.pop()}={','.join(values)}"
+    return command
+
+
+def record_text(records, bench, places, config_path, root, config):
     folder = records / bench
-    command = f"signoff sim {config_path} {bench} --corner {','.join(places)}"
+    command = record_command(config_path, bench, places, config)
     return (f"From `{command}` ({display(folder, root)}), which `make records` runs, "
             f"{core_text(read_cells(folder))}.")
 
@@ -461,7 +499,7 @@ def build(root, run, config_path, pending_path, template_path, records, command=
     for bench, wanted in RECORDS.items():
         if "{{" + bench + "}}" in template or "{{" + bench + "_run}}" in template:
             tables[bench], places = record_table(records, bench, config, wanted)
-            tables[f"{bench}_run"] = record_text(records, bench, places, config_path, root)
+            tables[f"{bench}_run"] = record_text(records, bench, places, config_path, root, config)
     return render(template, tables)
 
 

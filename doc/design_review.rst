@@ -134,7 +134,7 @@ Every figure in the status column names the run that produced it and says whethe
      - Leaving mode 11 with OUT floating, OUT peaks at 2.93 V at ss_cold (VREF 0.95 V), because M7 shares VBP with the tail and sources 180 uA before N1 reaches VGS6. Entering mode 11 drops an unheld 20 pF line from 1.30 to 0.98 V through Cc. A line held at 0.95 V takes 92 pC on exit. During a 10 us VDD ramp OUT sits at 1.83 V with VREF at 1.3 V. The wakeup and startup rows time settling only, so they pass.
      - M7 on its own gate node, released after the first stage holds N1 and ramped over about 1 us, off while the pair has no headroom, and an entry to mode 11 that does not move N1.
      - wakeup_overshoot, sleep_droop, pd_exit_charge and startup_overshoot rows, every corner
-     - Open. The four rows run on the landed core and miss: 956 mV, 322 mV, 91.6 pC and 305 mV at ss_cold against 20 mV, 20 mV, 5 pC and 100 mV (``signoff sim`` of the four benches at the four corners, every block extracted). A first cut of the repair met the droop (8.2 mV) and the exit charge (1.2 pC) but left 117 to 444 mV of wake-up overshoot and 122 to 511 mV at start-up, and it broke the noise row at ss_cold and the model's fit, so it is not in this release. See doc/notes/mode-change-repair-first-cut.rst.
+     - Open. The four rows run on the landed core and miss: 956 mV, 322 mV, 91.6 pC and 305 mV at ss_cold against 20 mV, 20 mV, 5 pC and 100 mV (CI run, every block extracted). A first cut of the repair met the droop (8.2 mV) and the exit charge (1.2 pC) but left 117 to 444 mV of wake-up overshoot and 122 to 511 mV at start-up, and it broke the noise row at ss_cold and the model's fit, so it is not in this release. See doc/notes/mode-change-repair-first-cut.rst.
    * - DR20
      - serious
      - The datasheet advised a reservoir capacitor for SAR kicks, but the margin is 40 deg at 200 pF and 22 deg at 1 nF.
@@ -146,19 +146,19 @@ Every figure in the status column names the run that produced it and says whethe
      - Every legal path from 00 to 11 passes 01 or 10. Through 10 with the ATB parked at 3.3 V, OUT reached 2.49 V on entry and 3.09 V on exit (tt).
      - PD, EN_IN and EN_OUT assert only after their code has been present for t_q and deassert at once, so the TM pins may change in either order within 100 ns. Break-before-make is kept.
      - qualify_min and qualify_max rows (0.3 to 1.5 us) and transit_disturbance row (at most 5 mV), every corner; decode_skew record
-     - Met. t_q is 0.53 us at ss_cold and ff_hot, 0.55 us at tt and 0.76 us at ss_hot on the extracted decoder. The transit row gives 2.07 mV at ss_cold and 1.22 to 1.61 mV elsewhere (``signoff sim`` of transit, every block extracted). The lone NMOS S_REF of DR23 first gave 6.79 mV at ss_cold; a half-width dummy on INP driven by EN_REF_B cancels its charge (doc/notes/transit-kick-from-nmos-sref.rst).
+     - Met. t_q is 0.53 us at ss_cold and ff_hot, 0.55 us at tt and 0.76 us at ss_hot on the extracted decoder. The transit row gives 2.07 mV at ss_cold and at most 1.61 mV at the other corners (CI run, every block extracted). The lone NMOS S_REF of DR23 first gave 6.79 mV at ss_cold; a half-width dummy on INP driven by EN_REF_B cancels its charge (doc/notes/transit-kick-from-nmos-sref.rst).
    * - DR22
      - moderate
      - In mode 11 mf_bias shunted IBIAS to VSS, so an on-chip bias source kept delivering 5 uA (5186 nA measured at tt), hidden because the power-down row excludes the bench bias.
      - An NMOS in series with the IBIAS diode, gated by PDB, opens the path in mode 11. Every bench takes its bias from a cascoded PMOS mirror on its own 3.3 V node, so the pin has real compliance.
      - ibias_powerdown row, every corner at 85 C
-     - Met. 0.021 nA worst (ff_hot), every block extracted (``signoff sim``). The bias_copy row of mf_bias alone gives 5.06 to 5.08 uA (``signoff sim signoff/mf_bias.toml``, extracted).
+     - Met. 0.021 nA worst (ff_hot), every block extracted (CI run). The bias_copy row of mf_bias alone gives 5.06 to 5.08 uA (``signoff sim signoff/mf_bias.toml``, extracted).
    * - DR23
      - moderate
      - With VDD at 0 V and VREF driven to 1.3 V through 1 kOhm, 277 uA flowed through the drain diode of S_REF's PMOS to its n-well on VDD, and the VREF pin fell to 1.023 V.
      - S_REF is an NMOS switch alone.
      - vref_unpowered row, every corner
-     - Met. 0.073 nA worst (ff_hot), every block extracted (``signoff sim``).
+     - Met. 0.074 nA worst (ff_hot), every block extracted (CI run).
    * - DR24
      - serious
      - With only PD and EN_IN qualified, a wake-up through 01 with the ATB at VDD turns S_OUT on while N1 is at VSS and M6 cannot sink, and OUT rises about 0.98 V through R_ISO.

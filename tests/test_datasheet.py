@@ -316,3 +316,25 @@ def test_record_missing_a_figure_fails(project):
     kick_record(project, {"ss_cold": "kick_draw_dip_v = 0.84\nkick_draw_us = 0.31\nkick_push_peak_v = 1.05\n"})
     status, _ = generate(project)
     assert status == 1
+
+
+CORNERS = {"corners": [{"name": "tt"}, {"name": "ss_cold"}, {"name": "ff_hot"}]}
+
+
+def test_swept_record_names_its_corners_and_parameter():
+    places = ["ff_hot_cload_200p", "tt_cload_100p", "ss_cold_cload_100p", "tt_cload_200p"]
+    ordered = datasheet.ordered_places(dict.fromkeys(places, {}), CORNERS)
+    assert ordered == ["tt_cload_100p", "tt_cload_200p", "ss_cold_cload_100p", "ff_hot_cload_200p"]
+    command = datasheet.record_command("signoff/buffer.toml", "load_range", ordered, CORNERS)
+    assert command == "signoff sim signoff/buffer.toml load_range --corner tt,ss_cold,ff_hot --at cload=100p,200p"
+
+
+def test_record_of_plain_corners_has_no_sweep():
+    command = datasheet.record_command("signoff/buffer.toml", "kick", ["tt", "ff_hot"], CORNERS)
+    assert command == "signoff sim signoff/buffer.toml kick --corner tt,ff_hot"
+
+
+@pytest.mark.parametrize("places", [["nowhere_cload_5p"], ["tt_cload"], ["tt_cload_5p", "tt_vref_1.3"]])
+def test_record_folder_that_names_no_run_fails(places):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.record_command("signoff/buffer.toml", "load_range", places, CORNERS)

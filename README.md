@@ -24,7 +24,7 @@ The datasheet (doc/datasheet.md) gives every row with its typical value and its 
 All four leaves are drawn and extracted (see Layout below), and every bench simulates the four extractions with wire resistance and capacitance (mf_decoder with capacitance) and the top level's estimated wire loads between them. Each figure names its run:
 
 - Extracted, tt and Extracted, worst: ``signoff run signoff/matin_follower.toml``, the CI run, at tt, ss_cold, ss_hot and ff_hot.
-- Schematic, worst: ``signoff sim signoff/matin_follower.toml BENCH --corner tt,ss_cold,ss_hot,ff_hot --schematic`` with every cell from its schematic, for the four rows that the specification asks on the schematic. SCHEMATIC_NOTE
+- Schematic, worst: ``signoff sim signoff/matin_follower.toml BENCH --corner tt,ss_cold,ss_hot,ff_hot --schematic`` with every cell from its schematic, for the four rows that the specification asks on the schematic. The offset sigma there is drawn with 30 fixed seeds at each corner.
 
 The typical corner is tt at 3.3 V and 27 C, except where a row sets its own temperature. The model agreement row compares the Verilog-A model with the transistors; the model's own figures are in doc/model.rst.
 
@@ -34,11 +34,11 @@ The typical corner is tt at 3.3 V and 27 C, except where a row sets its own temp
 | Phase margin, 5 / 20 / 50 pF | at least 50 deg | 93.3 / 86.0 / 73.4 deg | 67.1 deg (ff_hot, 50 pF) | |
 | Settling to 0.5 mV into 20 pF, vbase 0.6 / 1.2 V | at most 500 ns | 226 / 229 ns | 312 ns (ss_hot, 1.2 V) | |
 | Noise density at 100 kHz, vbase 0.6 / 0.95 / 1.3 V | at most 40 nV/rtHz | 18.9 / 19.0 / 19.2 nV/rtHz | 22.2 nV/rtHz (ss_hot, 1.3 V) | |
-| Output error span, 0.6 to 1.3 V | at most 1000 uV | 12 uV | 34 uV (ss_hot) | SCH_LINEARITY |
-| Offset sigma, 30 mismatch samples | at most 2.5 mV | 1.23 mV | typical only | SCH_OFFSET |
+| Output error span, 0.6 to 1.3 V | at most 1000 uV | 12 uV | 34 uV (ss_hot) | 33 uV (ss_hot) |
+| Offset sigma, 30 mismatch samples | at most 2.5 mV | 1.23 mV | typical only | 1.16 mV (ss_cold; 1.16 mV at tt) |
 | Systematic offset, no mismatch | -0.5 to 0.5 mV | -0.051 mV | -0.148 mV (ff_hot) | |
-| Supply current at 3.3 V and 27 C, vbase 0.6 / 1.3 V | at most 260 uA | 214.5 / 210.1 uA | 227.3 uA (ss models, 0.6 V) | SCH_SUPPLY |
-| Power-down current at 85 C, TM pins included | at most 1000 nA | 1.49 nA | 3.51 nA (ff_hot) | SCH_POWERDOWN |
+| Supply current at 3.3 V and 27 C, vbase 0.6 / 1.3 V | at most 260 uA | 214.5 / 210.1 uA | 227.3 uA (ss models, 0.6 V) | 227.6 uA (ss models, 0.6 V) |
+| Power-down current at 85 C, TM pins included | at most 1000 nA | 1.49 nA | 3.51 nA (ff_hot) | 3.36 nA (ff_hot) |
 | Start-up, VDD ramped in 10 us, after the ramp | at most 10 us | 0 us | 0 us | |
 | Wake-up from mode 11, worse pin order | at most 10 us | 0.93 us | 1.40 us (ss_cold) | |
 | Mode 01 ATB settling, 100 pF tester load | at most 20 us | 8.03 us | 9.53 us (ss_hot, 50 pF, 1.2 V) | |

@@ -11,6 +11,8 @@ MATIN-FOLLOWER is a low-noise unity-gain reference buffer for SKY130. It copies 
 - Sub-microsecond settling to 0.5 mV after a 100 mV reference step.
 - A separate SENSE input, so the loop regulates at the buffer's pins while the load is spread along its wire.
 - Test modes on the ATB: the output drives the bus, the input is taken from the bus, or the buffer powers down with its output high-impedance and leakage only from the supply.
+- Qualified test-mode decode, so the TM pins may change in either order with up to 100 ns between them.
+- A bias input that draws no current in power-down, and a reference input that draws none while VDD is off.
 - No trim.
 
 ## Block diagram
@@ -28,7 +30,7 @@ MATIN-FOLLOWER is a low-noise unity-gain reference buffer for SKY130. It copies 
   TM1, TM0 --> mf_decoder --> EN_REF, EN_IN, EN_OUT, PD (and complements)
 ```
 
-The amplifier is a two-stage Miller design. A PMOS pair in its own n-well, with an NMOS current-mirror load, drives an NMOS common-source stage with a PMOS current-source load. Rz (res_high_po) and Cc (cap_mim_m3_1, 8 pF as nine units) sit between the first-stage output N1 and OUT. The bias mirror takes the 5 uA bench current on IBIAS and sinks ICORE from the core, which turns it into the PMOS bias with its own diode. The tail carries 4 times ICORE and the second stage 36 times.
+The amplifier is a two-stage Miller design. A PMOS pair in its own n-well, with an NMOS current-mirror load, drives an NMOS common-source stage with a PMOS current-source load. Rz (res_high_po) and Cc (cap_mim_m3_1, 8 pF as nine units) sit between the first-stage output N1 and OUT. The bias mirror takes the 5 uA bench current on IBIAS through a switch that opens in power-down, and sinks ICORE from the core, which turns it into the PMOS bias with its own diode. The tail carries 4 times ICORE and the second stage 36 times.
 
 ## Pins
 
@@ -36,8 +38,8 @@ The amplifier is a two-stage Miller design. A PMOS pair in its own n-well, with 
 |---|---|---|---|
 | VDD | supply | 3.15 to 3.45 V | Analog supply |
 | VSS | ground | 0 V | Ground and substrate |
-| VREF | input | 0.6 to 1.3 V | Reference to be buffered |
-| IBIAS | input | 5 uA into the pin | Bias current, sunk by an NMOS diode |
+| VREF | input | 0.6 to 1.3 V | Reference to be buffered, through the NMOS switch S_REF. It draws no current with VDD at 0 V |
+| IBIAS | input | 5 uA into the pin | Bias current, sunk by an NMOS diode. The path is open in mode 11 |
 | TM1, TM0 | input | 0 or VDD | Static test-mode pins. They have no pull-downs and must always be driven |
 | OUT | output | 0.6 to 1.3 V | Buffered reference, force side |
 | SENSE | input | 0.6 to 1.3 V | Feedback input, joined to OUT at the buffer's pins |
@@ -52,32 +54,56 @@ The amplifier is a two-stage Miller design. A PMOS pair in its own n-well, with 
 | 10 | Input taken from the ATB | off | on | off | on |
 | 11 | Power-down, OUT high-impedance | on | off | off | off |
 
-In mode 01 the ATB reading follows OUT through R_ISO and S_OUT (10 to 20 kOhm), so a 100 pF tester load sits behind a pole far below the loop's crossover. S_REF stays on in mode 11 so that the amplifier input never floats. In power-down N1 is pulled to VSS, the PMOS bias is pulled to VDD and IBIAS is shunted to VSS, so the bench current never flows from VDD.
+In mode 01 the ATB reading follows OUT through R_ISO and S_OUT (10 to 20 kOhm), so a 100 pF tester load sits behind a pole far below the loop's crossover. S_REF stays on in mode 11 so that the amplifier input never floats. In power-down N1 is pulled to VSS, the PMOS bias is pulled to VDD and the IBIAS path is opened, so a source that feeds IBIAS delivers no current and rises toward its own supply. It returns on wake-up within the wake-up time.
 
 ### Changing modes
 
-- TM is changed one bit at a time, through 00. The decoder breaks S_IN before it makes S_OUT, and S_REF before S_IN, in both directions. A direct change between 01 and 10 passes through 11 for the pin skew, and the power-down pulse then moves OUT by up to about 140 mV for about half a microsecond (design review, DR8).
+- PD, EN_IN and EN_OUT assert only after their code has been present on the TM pins for t_q, and deassert at once. t_q is 0.53 to 0.76 us over the corners (rows `qualify_min` and `qualify_max`, 0.3 to 1.5 us). A code held for less than t_q does not act, so the TM pins may change in either order with up to 100 ns between them, and a change between 01 and 10 may pass through 00 or 11 (row `transit_disturbance`).
+- The decoder breaks S_IN before it makes S_OUT, and S_REF before S_IN, in both directions. On leaving mode 11 for 01, EN_OUT asserts t_q after PD has fallen.
 - SENSE must be joined to OUT at the buffer's own pins. Tying it at the far end of the load wire puts the wire's resistance inside the loop, which is not a supported connection. The project row `phase_margin_line` below holds the margin with the load spread along 500 ohm of line and SENSE at the pins.
-- Entering mode 11 pulls N1 to VSS, and Cc carries part of that step onto OUT. On exit M7 sources current into the line until N1 has recovered. A second driver that holds the reference line while this buffer sleeps must absorb that charge (first table below, where a positive charge is pushed onto the line by the buffer).
-- After exit from mode 11 the output is valid once the wake-up time in the project rows has passed. With OUT left floating in mode 11 it rests where leakage puts it, and at some corners it first rises well above its final value of 0.95 V on wake-up before it settles (second table below).
+- Entering mode 11 pulls N1 to VSS, and Cc carries part of that step onto OUT. On exit M7 sources current into the line until N1 has recovered. A second driver that holds the reference line while this buffer sleeps must absorb that charge (first table below, where a positive charge is pushed onto the line by the buffer). The rows `sleep_droop` and `pd_exit_charge` hold these to 20 mV and 5 pC, and they are not met in this release.
+- After exit from mode 11 the output is valid once the wake-up time in the project rows has passed. With OUT left floating in mode 11 it rests where leakage puts it, and at some corners it first rises well above its final value of 0.95 V on wake-up before it settles (second table below). The row `wakeup_overshoot` holds that to 20 mV and is not met in this release, so a device on the reference line must tolerate up to VDD during a wake-up.
 
-Mode 11 entry and exit with OUT held at 0.95 V through 1 kOhm and 20 pF on the line (pd_charge bench). From `signoff sim signoff/matin_follower.toml pd_charge --corner ss_cold,ff_hot` (build/records/pd_charge), which `make records` runs, extracted core.
+### Power sequencing
+
+VDD may ramp in 10 us or more with VREF present, and the bias may arrive up to 5 us after VDD. OUT is valid once VDD has reached its final value (row `startup`). During the ramp OUT rises above VREF while the input pair has no headroom. The row `startup_overshoot` holds that to 100 mV and is not met in this release. With VDD at 0 V, VREF may be driven by another supply domain, because S_REF is an NMOS switch and the VREF pin draws no current (row `vref_unpowered`).
+
+Mode 11 entry and exit with OUT held at 0.95 V through 1 kOhm and 20 pF on the line (pd_charge bench). From `signoff sim signoff/matin_follower.toml pd_charge --corner ss_cold,ff_hot` (build/records/pd_charge), which `make records` runs, every block extracted.
 
 | Figure | Unit | ss_cold | ff_hot |
 |---|---|---|---|
-| `q_entry_pc` | pC | -9.549 | -7.005 |
-| `entry_dip_mv` | mV | -44.96 | -42.33 |
-| `q_exit_pc` | pC | 91.73 | 57.98 |
-| `exit_peak_mv` | mV | 204.5 | 198 |
-| `n1_fall_us` | us | 0.3009 | 0.287 |
-| `n1_rise_us` | us | 0.5762 | 0.424 |
+| `q_entry_pc` | pC | -9.569 | -7.119 |
+| `entry_dip_mv` | mV | -45.1 | -42.72 |
+| `q_exit_pc` | pC | 91.64 | 57.79 |
+| `exit_peak_mv` | mV | 205.5 | 199.8 |
+| `n1_fall_us` | us | 0.8294 | 0.8158 |
+| `n1_rise_us` | us | 0.5396 | 0.3914 |
 
-Peak of OUT after TM goes from 11 to 00 with the pins 10 ns apart, each pin first, OUT floating in mode 11 with 20 pF (wakeup bench). From `signoff run signoff/matin_follower.toml` (build/signoff/matin_follower), extracted core.
+Peak of OUT after TM goes from 11 to 00 with the pins 10 ns apart, each pin first, OUT floating in mode 11 with 20 pF (wakeup bench). From `signoff run signoff/matin_follower.toml` (build/signoff/matin_follower), every block extracted.
 
 | Figure | Unit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| `wakeup_peak_tm1_first_v` | V | 2.137 | 2.923 | 0.9501 | 0.9499 |
-| `wakeup_peak_tm0_first_v` | V | 2.139 | 2.928 | 0.9501 | 0.9499 |
+| `wakeup_peak_tm1_first_v` | V | 2.172 | 2.946 | 0.9502 | 0.95 |
+| `wakeup_peak_tm0_first_v` | V | 2.172 | 2.946 | 0.9502 | 0.95 |
+
+## Load range
+
+The loop is specified for 5 to 50 pF. Above that the second pole gm6/C_L moves toward the crossover and the margin falls, so a larger capacitor on OUT is not a remedy for a SAR's charge kicks. Phase margin at 100 and 200 pF from the stability bench. From `signoff sim signoff/matin_follower.toml load_range --corner tt,ss_cold,ss_hot,ff_hot --at cload=100p,200p` (build/records/load_range), which `make records` runs, every block extracted.
+
+| Figure | Unit | tt_cload_100p | tt_cload_200p | ss_cold_cload_100p | ss_cold_cload_200p | ss_hot_cload_100p | ss_hot_cload_200p | ff_hot_cload_100p | ff_hot_cload_200p |
+|---|---|---|---|---|---|---|---|---|---|
+| `pm_deg` | deg | 59.47 | 45.2 | 68.08 | 52.67 | 63.28 | 48.72 | 53.4 | 40.16 |
+| `gm_db` |  | 39.83 | 44.77 | 36.57 | 41.77 | 40.91 | 45.95 | 40 | 43.74 |
+| `ugf_mhz` | MHz | 2.955 | 2.377 | 3.374 | 2.75 | 2.322 | 1.901 | 2.751 | 2.19 |
+
+Recovery to 0.5 mV after a 2 pC charge kick on 20 pF (1 mA for an effective 2 ns, drawn from OUT and then pushed into it, VREF 0.95 V through 1 kOhm). The dip and the peak are OUT's extreme values. From `signoff sim signoff/matin_follower.toml kick --corner tt,ss_cold,ss_hot,ff_hot` (build/records/kick), which `make records` runs, every block extracted.
+
+| Figure | Unit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| `kick_draw_dip_v` | V | 0.8603 | 0.8614 | 0.8596 | 0.8598 |
+| `kick_draw_us` | us | 0.1796 | 0.1727 | 0.2256 | 0.1772 |
+| `kick_push_peak_v` | V | 1.037 | 1.036 | 1.039 | 1.038 |
+| `kick_push_us` | us | 0.1463 | 0.1282 | 0.1879 | 0.1524 |
 
 ## Electrical characteristics
 
@@ -92,31 +118,31 @@ Conditions are those of each row's own bench. Every bench drives VREF through 1 
 | ss_hot | ss | 3.15 | 85 | high |
 | ff_hot | ff | 3.45 | 85 | low |
 
-Cells in this run: mf_core extracted with wire R and C, and mf_bias, mf_decoder and mf_switch from their schematics, as the run's netlists folder shows. Every bench instantiates the whole buffer, so a figure marked "extracted core" comes from the extracted mf_core with mf_bias, mf_switch and mf_decoder as schematics with their estimated wire loads. The specification asks for linearity, offset sigma, supply current and power-down current on the schematic. In this configuration they are run with the extracted core like every other row.
+Cells in this run: mf_bias extracted with wire R and C, and mf_core extracted with wire R and C, and mf_decoder extracted with its parasitics, and mf_switch extracted with wire R and C, as the run's netlists folder shows. Every bench instantiates the whole buffer, so a figure marked "every block extracted" comes from the four extracted leaves with the top level's estimated wire loads between them. The specification asks for linearity, offset sigma, supply current and power-down current on the schematic. In this configuration they are run on the extractions like every other row.
 
-The last column is the netlist column of values.csv, exactly as signoff wrote it. In a run with mf_core extracted and the other cells from their schematics, signoff writes "schematic" on every line, so that column does not tell the extracted core apart.
+The last column is the netlist column of values.csv, exactly as signoff wrote it. It says how signoff judged the row's netlists, which the cells line above gives block by block.
 
-The run ended SIGNOFF PASS.
+The run ended SIGNOFF OPEN.
 
 ### Specification rows
 
 | Row | Condition | Limit | tt | Minimum | Maximum | Unit | Source | values.csv netlist |
 |---|---|---|---|---|---|---|---|---|
-| `function_tt` | Whole buffer in mode 00 tracks 0.6 V to 1.3 V reference steps, error at each plateau end (typical) | at most 5000 | 52.68 | 52.68 (tt) | 52.68 (tt) | uV | extracted core | schematic |
-| `function` | Whole buffer in mode 00 tracks 0.6 V to 1.3 V reference steps, error at each plateau end | at most 5000 | 52.68 | 47.26 (ss_cold) | 172.9 (ff_hot) | uV | extracted core | schematic |
-| `phase_margin` | Phase margin from a Tian loop-break bench, loads of 5 to 50 pF | at least 50 | 73.39 to 93.23 | 67.08 (ff_hot cload=50p) | 99.93 (ss_cold cload=5p) | deg | extracted core | schematic |
-| `settling` | Settling to 0.5 mV into 20 pF after a 100 mV step through 1 kOhm with 2 ns edges, from the step midpoint, rising and falling | at most 500 | 226.9 to 230.6 | 200.6 (ff_hot vbase=0.6) | 313.3 (ss_hot vbase=1.2) | ns | extracted core | schematic |
-| `noise_density` | Output noise density at 100 kHz, unity gain, 20 pF, driven through 1 kOhm, from .noise | at most 40 | 18.92 to 19.16 | 15.87 (ss_cold vbase=0.6) | 22.2 (ss_hot vbase=1.3) | nV/rtHz | extracted core | schematic |
-| `linearity` | Output error for inputs from 0.6 to 1.3 V, against its value at 0.95 V | at most 1000 | 11.8 | 11.8 (tt) | 31.83 (ss_hot) | uV | extracted core | schematic |
-| `offset` | Input offset sigma over 30 fixed-seed mismatch samples | at most 2.5 | 1.65 | 1.65 (tt, sigma of 30 samples) | 1.65 (tt, sigma of 30 samples) | mV | extracted core | schematic |
-| `supply_current` | Supply current in mode 00 at 3.3 V and 27 C, excluding the bench bias, at both ends of the reference range | at most 260 | 208.5 to 212.8 | 208.5 (tt temp=27 vbase=1.3 vdd=3.3) | 225.7 (ss_cold temp=27 vbase=0.6 vdd=3.3) | uA | extracted core | schematic |
-| `powerdown_current` | Supply current in mode 11 at 85 C with TM driven from VDD, excluding the bench bias and including the TM pin currents | at most 1000 | 0.9644 | 0.4969 (ss_cold temp=85) | 2.173 (ff_hot temp=85) | nA | extracted core | schematic |
-| `atb_drive` | Mode 01: ATB reading within 0.5 mV of the output after a 100 mV step, 100 pF tester load, steps at both ends of the range | at most 20 | 7.517 to 7.69 | 6.752 (ff_hot cload=5p vbase=0.6) | 9.15 (ss_hot cload=50p vbase=1.2) | us | extracted core | schematic |
-| `atb_input_settling` | Mode 10: output settled to 0.5 mV after a 100 mV step driven onto the ATB | at most 20 | 0.5851 | 0.5827 (ff_hot) | 0.6141 (ss_hot) | us | extracted core | schematic |
-| `atb_input_tracking` | Mode 10: output step against the ATB step, with the reference input held elsewhere | at most 1000 | 0.7 | 0.7 (tt) | 6.9 (ss_hot) | uV | extracted core | schematic |
-| `high_impedance` | Mode 11: output current with the output forced from 0.6 to 1.3 V, at 85 C | at most 100 | 1.388 | 0.8365 (ss_cold temp=85) | 2.303 (ff_hot temp=85) | nA | extracted core | schematic |
-| `decoder` | Transistor decoder outputs against the truth table for every TM[1:0] code | at most 0 | 0 | 0 (all 4 points) | 0 (all 4 points) | count | extracted core | schematic |
-| `model_agreement` | Verilog-A model 0.5 mV settling time against the transistors, fitted at the same corner | at most 15 | 1.898 | 1.044 (ss_hot) | 2.371 (ff_hot) | % | Verilog-A model, against the extracted core | schematic |
+| `function_tt` | Whole buffer in mode 00 tracks 0.6 V to 1.3 V reference steps, error at each plateau end (typical) | at most 5000 | 53.54 | 53.54 (tt) | 53.54 (tt) | uV | every block extracted | configured |
+| `function` | Whole buffer in mode 00 tracks 0.6 V to 1.3 V reference steps, error at each plateau end | at most 5000 | 53.54 | 46.46 (ss_cold) | 176 (ff_hot) | uV | every block extracted | configured |
+| `phase_margin` | Phase margin from a Tian loop-break bench, loads of 5 to 50 pF | at least 50 | 73.44 to 93.32 | 67.11 (ff_hot cload=50p) | 100 (ss_cold cload=5p) | deg | every block extracted | configured |
+| `settling` | Settling to 0.5 mV into 20 pF after a 100 mV step through 1 kOhm with 2 ns edges, from the step midpoint, rising and falling | at most 500 | 225.6 to 229.3 | 199.1 (ff_hot vbase=0.6) | 311.6 (ss_hot vbase=1.2) | ns | every block extracted | configured |
+| `noise_density` | Output noise density at 100 kHz, unity gain, 20 pF, driven through 1 kOhm, from .noise | at most 40 | 18.91 to 19.15 | 15.88 (ss_cold vbase=0.6) | 22.2 (ss_hot vbase=1.3) | nV/rtHz | every block extracted | configured |
+| `linearity` | Output error for inputs from 0.6 to 1.3 V, against its value at 0.95 V | at most 1000 | 11.88 | 11.88 (tt) | 33.59 (ss_hot) | uV | every block extracted | configured |
+| `offset` | Input offset sigma over 30 fixed-seed mismatch samples | at most 2.5 | 1.234 | 1.234 (tt, sigma of 30 samples) | 1.234 (tt, sigma of 30 samples) | mV | every block extracted | configured |
+| `supply_current` | Supply current in mode 00 at 3.3 V and 27 C, excluding the bench bias, at both ends of the reference range | at most 260 | 210.1 to 214.5 | 210.1 (tt temp=27 vbase=1.3 vdd=3.3) | 227.3 (ss_cold temp=27 vbase=0.6 vdd=3.3) | uA | every block extracted | configured |
+| `powerdown_current` | Supply current in mode 11 at 85 C with TM driven from VDD, excluding the bench bias and including the TM pin currents | at most 1000 | 1.49 | 0.725 (ss_cold temp=85) | 3.508 (ff_hot temp=85) | nA | every block extracted | configured |
+| `atb_drive` | Mode 01: ATB reading within 0.5 mV of the output after a 100 mV step, 100 pF tester load, steps at both ends of the range | at most 20 | 7.857 to 8.03 | 7.057 (ff_hot cload=5p vbase=0.6) | 9.526 (ss_hot cload=50p vbase=1.2) | us | every block extracted | configured |
+| `atb_input_settling` | Mode 10: output settled to 0.5 mV after a 100 mV step driven onto the ATB | at most 20 | 0.5846 | 0.5822 (ff_hot) | 0.6135 (ss_hot) | us | every block extracted | configured |
+| `atb_input_tracking` | Mode 10: output step against the ATB step, with the reference input held elsewhere | at most 1000 | 0.7 | 0.7 (tt) | 7.6 (ss_hot) | uV | every block extracted | configured |
+| `high_impedance` | Mode 11: output current with the output forced from 0.6 to 1.3 V, at 85 C | at most 100 | 1.4 | 0.8479 (ss_cold temp=85) | 2.316 (ff_hot temp=85) | nA | every block extracted | configured |
+| `decoder` | Transistor decoder outputs against the truth table for every TM[1:0] code | at most 0 | 0 | 0 (all 4 points) | 0 (all 4 points) | count | every block extracted | configured |
+| `model_agreement` | Verilog-A model 0.5 mV settling time against the transistors, fitted at the same corner | at most 15 | 1.919 | 1.06 (ss_hot) | 2.416 (ff_hot) | % | Verilog-A model, against the every block extracted | configured |
 | `logic_bench` | Self-checking bench of the decoder logic | at most 0 | 0 | 0 (tt) | 0 (tt) | count | decoder RTL in Icarus | configured |
 | `logic_unknowns` | Unknown outputs in the reset and start-up test in Icarus | at most 0 | 0 | 0 (tt) | 0 (tt) | count | decoder RTL in Icarus | configured |
 | `flow_setup_slack` | Worst setup slack of the routed decoder logic at the slow and fast corners with 5% derate | at least 0 | 4.558 | 4.558 (tt) | 4.558 (tt) | ns | routed flow view of the decode, sky130hd | configured |
@@ -129,10 +155,19 @@ The offset row is the sigma of 30 fixed-seed mismatch samples at tt. The supply 
 
 | Row | Condition | Limit | tt | Minimum | Maximum | Unit | Source | values.csv netlist |
 |---|---|---|---|---|---|---|---|---|
-| `phase_margin_line` | Phase margin from a Tian probe, load spread along 500 ohm of distributed RC line, SENSE at the buffer's pins | at least 50 | 75.74 to 93.23 | 69.76 (ff_hot cload=50p) | 99.92 (ss_cold cload=5p) | deg | extracted core | schematic |
-| `systematic_offset` | Output minus reference at 0.95 V with no mismatch, the systematic input offset | -0.5 to 0.5 | -0.0504 | -0.1477 (ff_hot) | 0.0504 (ss_hot) | mV | extracted core | schematic |
-| `startup` | Mode 00, VDD ramped from 0 V in 10 us with VREF present: time from VDD at its final value to OUT within 0.5 mV of its final value, 20 pF | at most 10 | 0 | 0 (all 4 points) | 0 (all 4 points) | us | extracted core | schematic |
-| `wakeup` | TM from 11 to 00 with the pins 10 ns apart, in both orders: time from the first pin edge to OUT within 0.5 mV of its final value, the worse order, 20 pF | at most 10 | 0.9516 | 0.4268 (ff_hot) | 1.43 (ss_cold) | us | extracted core | schematic |
+| `phase_margin_line` | Phase margin from a Tian probe, load spread along 500 ohm of distributed RC line, SENSE at the buffer's pins | at least 50 | 75.81 to 93.32 | 69.83 (ff_hot cload=50p) | 100 (ss_cold cload=5p) | deg | every block extracted | configured |
+| `systematic_offset` | Output minus reference at 0.95 V with no mismatch, the systematic input offset | -0.5 to 0.5 | -0.0507 | -0.1482 (ff_hot) | 0.0501 (ss_hot) | mV | every block extracted | configured |
+| `ibias_powerdown` | Current into IBIAS in mode 11 at 85 C, from the PMOS mirror bench source on its own 3.3 V node | at most 10 | 0.01369 | 0.009323 (ss_cold temp=85) | 0.0214 (ff_hot temp=85) | nA | every block extracted | configured |
+| `vref_unpowered` | Current drawn from VREF driven to 1.3 V through 1 kOhm with VDD at 0 V, TM at 0 V and the bias source off | at most 1000 | 0.003765 | 0.002604 (ss_cold) | 0.07366 (ff_hot) | nA | every block extracted | configured |
+| `startup` | Mode 00, VDD ramped from 0 V in 10 us with VREF present: time from VDD at its final value to OUT within 0.5 mV of its final value, 20 pF | at most 10 | 0 | 0 (all 4 points) | 0 (all 4 points) | us | every block extracted | configured |
+| `wakeup` | TM from 11 to 00 with the pins 10 ns apart, in both orders: time from the first pin edge to OUT within 0.5 mV of its final value, the worse order, 20 pF | at most 10 | 0.9298 | 0.3638 (ss_hot) | 1.4 (ss_cold) | us | every block extracted | configured |
+| `qualify_min` | Shortest time from a TM pin edge to PD, EN_IN or EN_OUT crossing VDD/2 on entry to its code | at least 0.3 | 0.547 | 0.531 (ss_cold) | 0.761 (ss_hot) | us | every block extracted | configured |
+| `qualify_max` | Longest time from a TM pin edge to PD, EN_IN or EN_OUT crossing VDD/2 on entry to its code | at most 1.5 | 0.551 | 0.533 (ss_cold) | 0.765 (ss_hot) | us | every block extracted | configured |
+| `transit_disturbance` | Largest move of OUT for 01 to 10 and 10 to 01 with 100 ns between the TM pins, either pin first, ATB held at the reference through 1 kOhm, VREF 0.95 V, 20 pF | at most 5 | 0.9786 to 1.612 | 0.6065 (ff_hot start_code=1 tm1_first=1) | 2.066 (ss_cold start_code=2 tm1_first=1) | mV | every block extracted | configured |
+| `wakeup_overshoot` | TM from 11 to 00 from the mode 11 operating point, pins 100 ns apart in either order, OUT floating with 20 pF, ATB parked at 0 V or VDD through 1 kOhm: OUT's peak above the higher of its final and resting levels | at most 20 | 827.2 to 864.8 | 0 (ss_hot atb_high=0 tm0_delay=100n vref=1.3) | 956.2 (ss_cold atb_high=0 tm0_delay=-100n vref=1.3) | mV | every block extracted (pending: unmet on the landed core, 956 mV at ss_cold (VREF 1.3 V, ATB at 0 V, TM0 first), because M7 shares VBP with the tail; the repair of mf_core is not in this release (note "Mode-change repair of mf_core: first cut, not in this release", three attempts, best 117 to 444 mV)) | configured |
+| `sleep_droop` | TM from 00 to 11, pins 100 ns apart in either order, unheld 20 pF line, ATB at 0 V or VDD: OUT's largest move either way in the first 5 us of mode 11 | at most 20 | 276.6 to 278.4 | 245.4 (ff_hot atb_high=1 tm0_delay=-100n vref=1.3) | 322.3 (ss_cold atb_high=0 tm0_delay=100n vref=0.6) | mV | every block extracted (pending: unmet on the landed core, 322 mV at ss_cold (VREF 0.6 V), because M8 pulls N1 to VSS and Cc carries the step; the first cut of the repair gave 8.2 mV but is not in this release) | configured |
+| `pd_exit_charge` | Magnitude of the net charge pushed into a line held at 0.95 V through 1 kOhm with 20 pF, from the 11 to 00 edge until the line has settled | at most 5 | 71.74 | 57.79 (ff_hot) | 91.64 (ss_cold) | pC | every block extracted (pending: unmet on the landed core, 91.6 pC at ss_cold; the first cut of the repair gave 1.2 pC but is not in this release) | configured |
+| `startup_overshoot` | Mode 00, VDD ramped from 0 V in 10 us, 20 pF, ATB parked at 0 V: the most that OUT rises above VREF, with the bench bias there from the start or switched on 5 us into the ramp | at most 100 | 49.9 to 197.1 | 3.176 (ss_cold bias_delay=5u vref=1.3) | 304.6 (ss_cold bias_delay=0 vref=0.6) | mV | every block extracted (pending: unmet on the landed core, 305 mV at ss_cold (VREF 0.6 V); the repair of mf_core is not in this release (three attempts, best 122 to 511 mV)) | configured |
 
 ### Stretch rows
 
@@ -140,40 +175,40 @@ These rows are printed and gate nothing. The integrated noise is an estimate fro
 
 | Row | Condition | Limit | tt | Minimum | Maximum | Unit | Source | values.csv netlist |
 |---|---|---|---|---|---|---|---|---|
-| `noise_integrated` | Integrated output noise from 10 Hz to 1 MHz, an estimate from .noise | at most 40 | 18.74 | 15.65 (ss_cold) | 21.76 (ss_hot) | uVrms | extracted core | schematic |
-| `psrr` | Supply rejection at 100 kHz | at least 40 | 82.07 | 71.12 (ss_hot) | 82.07 (tt) | dB | extracted core | schematic |
+| `noise_integrated` | Integrated output noise from 10 Hz to 1 MHz, an estimate from .noise | at most 40 | 18.8 | 15.7 (ss_cold) | 21.9 (ss_hot) | uVrms | every block extracted | configured |
+| `psrr` | Supply rejection at 100 kHz | at least 40 | 81.23 | 70.71 (ss_hot) | 81.23 (tt) | dB | every block extracted | configured |
 
 ## Typical curves
 
-Every curve is drawn by `make plots` (scripts/plot_curves.py) from the runs at tt, 3.3 V and 27 C that `make characterise` leaves in build/characterise: `signoff sim signoff/matin_follower.toml BENCHES --corner tt --out build/characterise`, with mf_core extracted and the other cells from their schematics.
+Every curve is drawn by `make plots` (scripts/plot_curves.py) from the runs at tt, 3.3 V and 27 C that `make characterise` leaves in build/characterise: `signoff sim signoff/matin_follower.toml BENCHES --corner tt --out build/characterise`, with every block extracted.
 
 ![Loop gain](img/loop_gain.png)
 
-Loop gain from the Tian probe between OUT and SENSE, at 5, 20 and 50 pF (stability bench, `make characterise` at tt, extracted core).
+Loop gain from the Tian probe between OUT and SENSE, at 5, 20 and 50 pF (stability bench, `make characterise` at tt, every block extracted).
 
 ![Step response](img/settle.png)
 
-100 mV reference step at 0.6 V through 1 kOhm, at 20 and 5 pF (settle bench, `make characterise` at tt, extracted core).
+100 mV reference step at 0.6 V through 1 kOhm, at 20 and 5 pF (settle bench, `make characterise` at tt, every block extracted).
 
 ![Noise spectrum](img/noise.png)
 
-Output noise density at 0.95 V and 20 pF (noise bench, `make characterise` at tt, extracted core, from .noise). Every conducting switch's channel noise is taken as 4kT gds moved to the output by its own transfer, because the kit's thermal term of a fully-on nfet_g5v0d10v5 is NaN or far too small.
+Output noise density at 0.95 V and 20 pF (noise bench, `make characterise` at tt, every block extracted, from .noise). Every conducting switch's channel noise is taken as 4kT gds moved to the output by its own transfer, because the kit's thermal term of a fully-on nfet_g5v0d10v5 is NaN or far too small.
 
 ![Output error](img/output_error.png)
 
-Output error against its value at VREF of 0.95 V, DC sweep from 0.6 to 1.3 V (linearity bench, `make characterise` at tt, extracted core). Below about 10 uV the steps are the DC solver's default tolerance, not the buffer. With tight tolerances the same sweep is smooth, with a span of 2.3 uV (note "Linearity at the DC solver's resolution").
+Output error against its value at VREF of 0.95 V, DC sweep from 0.6 to 1.3 V (linearity bench, `make characterise` at tt, every block extracted). Below about 10 uV the steps are the DC solver's default tolerance, not the buffer. With tight tolerances the same sweep is smooth, with a span of 2.3 uV (note "Linearity at the DC solver's resolution").
 
 ![PSRR](img/psrr.png)
 
-Supply rejection at 0.95 V and 20 pF (psrr bench, `make characterise` at tt, extracted core).
+Supply rejection at 0.95 V and 20 pF (psrr bench, `make characterise` at tt, every block extracted).
 
 ![ATB settling](img/atb_drive.png)
 
-Mode 01, 100 mV reference step at 1.2 V with 50 pF on OUT and 100 pF on the ATB (atb_drive bench, `make characterise` at tt, extracted core). The lower trace is the ATB reading against OUT.
+Mode 01, 100 mV reference step at 1.2 V with 50 pF on OUT and 100 pF on the ATB (atb_drive bench, `make characterise` at tt, every block extracted). The lower trace is the ATB reading against OUT.
 
 ![Mode 11 entry and exit](img/mode_11.png)
 
-Mode 11 entered at 2 us and left at 12 us, with OUT held at 0.95 V through 1 kOhm and 20 pF on the line (pd_charge bench, `make characterise` at tt, extracted core). The lowest trace is the current from OUT into the holding source.
+Mode 11 entered at 2 us and left at 12 us, with OUT held at 0.95 V through 1 kOhm and 20 pF on the line (pd_charge bench, `make characterise` at tt, every block extracted). The lowest trace is the current from OUT into the holding source.
 
 ## Layout
 
@@ -181,11 +216,25 @@ Mode 11 entered at 2 us and left at 12 us, with OUT held at 0.95 V through 1 kOh
 
 mf_core is 171 by 69 um. It is drawn by a Magic Tcl script from the PDK's device generators. The input pair is one common-centroid row of eight 60/1 um units with a dummy at each end, in its own n-well on the tail. The mirror row below it is common-centroid in 15/3 um units with dummies. M6, Rz and the N1 clamp sit beside the first stage's output so that N1 stays short, and Cc is a 3 by 3 array of 21 um MIM units on the right. The picture is drawn by `make layout-plot` from build/layout/mf_core.gds. The floorplan, the labels and the core's own results are in the document "Amplifier core layout".
 
+![mf_bias layout](img/mf_bias_layout.png)
+
+mf_bias is 36.3 by 14.8 um. Its mirror row is dummy M1 M2 M2 M1 dummy in 2.5/4 um halves, with the power-down clamp and the IBIAS switch above it in the same tap ring.
+
+![mf_switch layout](img/mf_switch_layout.png)
+
+mf_switch is 24.1 by 28.7 um. The NMOS row holds S_REF, its charge-cancelling dummy and the NMOS halves of S_IN and S_OUT, the PMOS halves sit in their own n-well on VDD, and R_ISO is three res_high_po segments in series beside them.
+
+![mf_decoder layout](img/mf_decoder_layout.png)
+
+mf_decoder is 324.7 by 41.0 um. Each gate, the qualification timer among them, is drawn once as a Magic cell, and the top cell places its 21 gates in one row under the routing tracks.
+
+Each block is drawn by its own Magic Tcl script in layout/, which `make layout` runs into build/layout, and has its own sign-off configuration in signoff/ with DRC, LVS and one row on the block alone. The pictures are drawn by `make layout-plot` (scripts/plot_layout.py).
+
 ## Model
 
 The Verilog-A macromodel (model/matin_follower.va) covers mode 00 with SENSE tied to OUT. It has an input offset, a pair current that saturates at separate rising and falling limits, the mirror pole, N1 with Rz and Cc to OUT (so the two poles and the left-half-plane zero come from the circuit equations), the output stage's source and sink limits, and white and flicker input noise. It leaves out modes 01, 10 and 11, the IBIAS pin, supply rejection and any dependence on VDD or temperature. A card holds for its own corner only.
 
-OpenVAF compiles it with `make model` into build/model/matin_follower.osdi, which ngspice loads before it reads the netlist (an `osdi` line in .spiceinit, or the osdi list of [spice] in a sign-off configuration). The model bench (model/fit.py) simulates the whole buffer in mode 00 at the corner being run, with mf_core extracted, and fits the parameters from the open loop, the impedance at N1, a 0.6 to 1.3 V step, the operating points and .noise. It leaves a card model_card.spice in its run folder. An OSDI instance name starts with N:
+OpenVAF compiles it with `make model` into build/model/matin_follower.osdi, which ngspice loads before it reads the netlist (an `osdi` line in .spiceinit, or the osdi list of [spice] in a sign-off configuration). The model bench (model/fit.py) simulates the whole buffer in mode 00 at the corner being run, with every block extracted, and fits the parameters from the open loop, the impedance at N1, a 0.6 to 1.3 V step, the operating points and .noise. It leaves a card model_card.spice in its run folder. An OSDI instance name starts with N:
 
 ```
 .include model_card.spice
@@ -198,47 +247,47 @@ Fitted parameters at each corner, as the model bench printed them. From `signoff
 
 | Figure | Unit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| `settle_error_pct` | % | 1.898 | 1.182 | 1.044 | 2.371 |
-| `settle_model_ns` | ns | 228.3 | 243.1 | 307.7 | 202.6 |
-| `settle_transistor_ns` | ns | 226.9 | 243.4 | 308 | 200.6 |
-| `settle_model_rise_ns` | ns | 228.3 | 243.1 | 307.7 | 202.6 |
-| `settle_model_fall_ns` | ns | 227.3 | 241.8 | 306.6 | 201.7 |
-| `settle_transistor_rise_ns` | ns | 226.9 | 243.4 | 308 | 200.6 |
-| `settle_transistor_fall_ns` | ns | 223.1 | 239 | 303.4 | 197 |
-| `offset_mv` | mV | -0.04216 | 0.0289 | 0.05043 | -0.142 |
-| `gbw_mhz` | MHz | 3.634 | 3.932 | 2.785 | 3.534 |
-| `dc_gain_db` | dB | 86.45 | 85.17 | 79.42 | 83.46 |
-| `pole1_hz` | Hz | 171.3 | 214.5 | 293.2 | 234.7 |
-| `pole2_mhz` | MHz | 23.61 | 46.95 | 21.48 | 18.12 |
-| `pole3_mhz` | MHz | 78.51 | 46.95 | 66.36 | 98.26 |
-| `zero_mhz` | MHz | 16.06 | 12 | 12.34 | 22.52 |
-| `mirror_pole_mhz` | MHz | 18.91 | 22.65 | 16.39 | 16.55 |
-| `unity_gain_mhz` | MHz | 3.597 | 4.028 | 2.757 | 3.42 |
-| `phase_margin_deg` | deg | 86 | 93.91 | 88.16 | 80.18 |
-| `gm1_us` | uS | 194.2 | 235.1 | 166.4 | 167.8 |
-| `r1_mohm` | MOhm | 0.6386 | 0.6516 | 0.6578 | 0.6024 |
+| `settle_error_pct` | % | 1.919 | 1.194 | 1.06 | 2.416 |
+| `settle_model_ns` | ns | 227.1 | 242.2 | 306.1 | 201.2 |
+| `settle_transistor_ns` | ns | 225.6 | 242.5 | 306.4 | 199.1 |
+| `settle_model_rise_ns` | ns | 227.1 | 242.2 | 306.1 | 201.2 |
+| `settle_model_fall_ns` | ns | 226.1 | 241 | 305 | 200.3 |
+| `settle_transistor_rise_ns` | ns | 225.6 | 242.5 | 306.4 | 199.1 |
+| `settle_transistor_fall_ns` | ns | 221.8 | 238.2 | 301.8 | 195.5 |
+| `offset_mv` | mV | -0.04477 | 0.02875 | 0.0542 | -0.1482 |
+| `gbw_mhz` | MHz | 3.66 | 3.95 | 2.804 | 3.567 |
+| `dc_gain_db` | dB | 86.45 | 85.17 | 79.41 | 83.45 |
+| `pole1_hz` | Hz | 172.7 | 215.6 | 295.4 | 237.2 |
+| `pole2_mhz` | MHz | 23.81 | 47.05 | 21.65 | 18.3 |
+| `pole3_mhz` | MHz | 78.36 | 47.05 | 66.23 | 98.15 |
+| `zero_mhz` | MHz | 16.04 | 12 | 12.33 | 22.45 |
+| `mirror_pole_mhz` | MHz | 19.03 | 22.76 | 16.48 | 16.68 |
+| `unity_gain_mhz` | MHz | 3.625 | 4.049 | 2.776 | 3.453 |
+| `phase_margin_deg` | deg | 86.09 | 93.99 | 88.25 | 80.26 |
+| `gm1_us` | uS | 195.7 | 236.2 | 167.5 | 169.4 |
+| `r1_mohm` | MOhm | 0.634 | 0.6486 | 0.6535 | 0.5967 |
 | `c1_pf` | pF | 1.233 | 1.232 | 1.222 | 1.232 |
-| `rz_kohm` | kOhm | 1.53 | 1.676 | 1.773 | 1.363 |
-| `cc_pf` | pF | 8.508 | 9.514 | 9.51 | 7.558 |
-| `gm2_ms` | mS | 2.737 | 3.553 | 2.401 | 2.337 |
-| `r2_kohm` | kOhm | 61.93 | 33.33 | 35.6 | 63.07 |
-| `slew_rise_v_us` | V/us | 2.135 | 1.879 | 1.887 | 2.398 |
-| `slew_fall_v_us` | V/us | 2.298 | 2.032 | 2.042 | 2.59 |
-| `rise_current_ua` | uA | 18.51 | 18.16 | 18.55 | 18.59 |
-| `fall_current_ua` | uA | 19.98 | 19.68 | 20.19 | 20.17 |
-| `source_current_ua` | uA | 182.3 | 184.3 | 185.7 | 184.1 |
-| `sink_current_ma` | mA | 18.19 | 24.76 | 14.01 | 13.99 |
-| `n1_low_v` | V | 0.8557 | 0.9673 | 0.8244 | 0.7542 |
+| `rz_kohm` | kOhm | 1.529 | 1.675 | 1.772 | 1.363 |
+| `cc_pf` | pF | 8.509 | 9.515 | 9.51 | 7.559 |
+| `gm2_ms` | mS | 2.754 | 3.566 | 2.414 | 2.356 |
+| `r2_kohm` | kOhm | 61.51 | 33.18 | 35.37 | 62.49 |
+| `slew_rise_v_us` | V/us | 2.151 | 1.888 | 1.9 | 2.423 |
+| `slew_fall_v_us` | V/us | 2.316 | 2.042 | 2.056 | 2.616 |
+| `rise_current_ua` | uA | 18.65 | 18.26 | 18.68 | 18.78 |
+| `fall_current_ua` | uA | 20.14 | 19.78 | 20.33 | 20.38 |
+| `source_current_ua` | uA | 183.7 | 185.2 | 187 | 185.9 |
+| `sink_current_ma` | mA | 18.19 | 24.76 | 14.01 | 14 |
+| `n1_low_v` | V | 0.8561 | 0.9675 | 0.8249 | 0.7549 |
 | `n1_high_v` | V | 1.078 | 1.145 | 1.035 | 1.016 |
-| `bias_current_ua` | uA | 28.42 | 30.62 | 30.75 | 28.71 |
-| `noise_white_nv` | nV/rtHz | 16.04 | 13.04 | 18.99 | 18.71 |
-| `noise_corner_hz` | Hz | 30214 | 38995 | 24658 | 25496 |
+| `bias_current_ua` | uA | 28.64 | 30.77 | 30.96 | 29 |
+| `noise_white_nv` | nV/rtHz | 16.03 | 13.06 | 18.98 | 18.68 |
+| `noise_corner_hz` | Hz | 30157 | 38811 | 24617 | 25506 |
 | `noise_exponent` |  | 0.89 | 0.89 | 0.89 | 0.89 |
-| `noise_model_nv` | nV/rtHz | 19.03 | 16.13 | 21.91 | 21.68 |
-| `noise_transistor_nv` | nV/rtHz | 19.02 | 16 | 21.98 | 21.74 |
-| `impedance_fit_error_pct` | % | 0.4299 | 0.4388 | 0.4615 | 0.4257 |
-| `loop_fit_error_pct` | % | 1.151 | 0.916 | 1.439 | 1.403 |
-| `noise_fit_error_pct` | % | 0.1887 | 0.1891 | 0.1822 | 0.1891 |
+| `noise_model_nv` | nV/rtHz | 19.02 | 16.14 | 21.9 | 21.65 |
+| `noise_transistor_nv` | nV/rtHz | 19.01 | 16.01 | 21.97 | 21.71 |
+| `impedance_fit_error_pct` | % | 0.4345 | 0.4448 | 0.4662 | 0.4293 |
+| `loop_fit_error_pct` | % | 1.142 | 0.9123 | 1.428 | 1.386 |
+| `noise_fit_error_pct` | % | 0.1881 | 0.1886 | 0.1807 | 0.1885 |
 
 In these figures gbw_mhz, the poles, the zero and phase_margin_deg are the fitted model's at 20 pF, and cc_pf lumps the gate-drain capacitance of M6 and the wiring from N1 to OUT with the drawn 8.05 pF. The settle_transistor figures and noise_transistor_nv are the transistors', run by the same bench.
 
@@ -253,7 +302,7 @@ Model figures from `make model-records` (build/model-records), with each corner'
 | ss_hot | +7.23 mV | 8.0 uV | +8.05 mV |
 | ff_hot | +9.52 mV | 5.9 uV | +10.43 mV |
 
-The worst error is at the MSB decision at every corner, an overshoot while the loop recovers from the dip of about 100 mV. The model reads 9 to 16 % below the transistors there, so its figures are not a bound. With 20 pF as the only charge reservoir the error is far above a 12-bit LSB (244 uV at 1.0 V), so a SAR converter on this buffer needs a reservoir capacitor on its reference or a conversion timing that leaves the MSB its own settling time.
+The worst error is at the MSB decision at every corner, an overshoot while the loop recovers from the dip of about 100 mV. The model reads 9 to 16 % below the transistors there, so its figures are not a bound. The error is far above a 12-bit LSB (244 uV at 1.0 V), so a SAR converter on this buffer needs a conversion timing that leaves each decision its own recovery time (see the load-range figures below). A larger capacitor on OUT is not a remedy, because the load must stay within 5 to 50 pF for the loop's phase margin.
 
 ## Decoder logic
 
@@ -261,21 +310,21 @@ The product's decoder is the 3.3 V static CMOS transistor decoder (mf_decoder, g
 
 ## What was verified
 
-- Every specification and project row that has a figure above, at the corners that the row names, in the sign-off run named above with mf_core extracted.
+- Every specification and project row that has a figure above, at the corners that the row names, in the sign-off run named above with every block extracted.
 - Mismatch. The offset row draws 30 fixed seeds at tt. Outside CI the same 30 seeds were drawn for offset and tracking at ss_cold and ff_hot, and for the phase margin at ff_hot and 50 pF (design review, Records).
 - Crossings of the specification's ranges beyond the four corners: fast and hot at low supply, slow and cold at high supply, typical at both temperature ends, and the passives against the transistors. Every row that those benches hold was met (design review, Records).
 - Planted faults. Three are planted in the sign-off run named above (table below). Cc built as one column of its array, in the schematic and the layout alike, must fail the phase margin row. The tail built from two of its four units, again in both, must fail the settling row, and it halves the model's fitted GBW and slew rates (document "Verilog-A model", Planted fault). EN_IN and EN_OUT swapped in the decoder RTL must fail the logic bench. A via left out of the mirror gate is planted in the configuration of mf_core alone (`signoff run signoff/mf_core.toml`), whose LVS must catch it. That run is not read by this page.
-- DRC and LVS of mf_core, in its own configuration (design review, DR12).
+- DRC, LVS and one row on the block alone for each of mf_core, mf_bias, mf_switch and mf_decoder, each in its own configuration (`signoff run signoff/NAME.toml`). Those runs are not read by this page.
 
 | Fault | Status | signoff's account |
 |---|---|---|
 | `fault_logic` | pass | caught by spec:logic_bench: 56 count (at most 0) at tt |
-| `circuit_cc_one_column` | pass | caught by spec:phase_margin: 33.814 deg (at least 50) at ff_hot cload=50p; 12 values from 33.814 to 82.861, 5 outside |
-| `fault_circuit_model` | pass | caught by spec:settling: 608.454 ns (at most 500) at ss_hot vbase=1.2; 8 values from 429.21 to 608.45, 2 outside |
+| `circuit_cc_one_column` | pass | caught by spec:phase_margin: 33.79 deg (at least 50) at ff_hot cload=50p; 12 values from 33.79 to 82.875, 5 outside |
+| `fault_circuit_model` | pass | caught by spec:settling: 604.622 ns (at most 500) at ss_hot vbase=1.2; 8 values from 425.22 to 604.62, 2 outside |
 
 Not verified:
 
-- mf_bias, mf_switch and mf_decoder are not drawn. They are simulated from their schematics with estimated wire loads.
+- The repair of the mode changes in mf_core (design review, DR19) is not in this release, so the rows `wakeup_overshoot`, `sleep_droop`, `pd_exit_charge` and `startup_overshoot` are measured and not met.
 - Resistors and capacitors were never set apart (resistors low with capacitors high), because signoff sets them together.
 - The integrated noise is an estimate from .noise. The kit's noise of a conducting switch is replaced by 4kT gds in every noise figure.
 - SENSE tied at the far end of the load is printed by the stability_line bench but is not held by any row.
