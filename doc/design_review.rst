@@ -65,9 +65,9 @@ Every figure in the status column names the run that produced it and says whethe
    * - DR8
      - minor
      - A direct change from 01 to 10 with TM1 10 ns ahead reads 11 and pulses PD, which drags OUT through Cc.
-     - TM changes one bit at a time, through 00, and the datasheet says so. The decoder breaks S_IN and S_OUT, and S_REF and S_IN, before it makes the other.
-     - records, decode_skew at tt, ss_cold and ff_hot, 10 ns of skew in both directions
-     - Recorded. S_IN and S_OUT never both have 0.5 V of gate drive. Through 11, OUT moves 79 to 140 mV and is back within 0.5 mV after 0.42 to 0.44 us. Through 00, or with both pins moving together, it moves at most 1.3 mV (records, decode_skew at tt, ss_cold and ff_hot). The slower N1 clamp of DR18 halved the move at ss_cold (181 to 94 mV).
+     - Now covered by the qualification of DR21. A change between 01 and 10 may pass through 00 or 11 for up to 100 ns, which is shorter than t_q, so PD never pulses. The decoder breaks S_IN and S_OUT, and S_REF and S_IN, before it makes the other.
+     - records, decode_skew at tt, ss_cold and ff_hot, 100 ns of skew in both directions; transit_disturbance row
+     - Recorded. S_IN and S_OUT never overlap, nor do S_REF and S_IN (0 ns at every corner and in every case). OUT moves at most 2.8 mV (records, decode_skew, every block extracted), against 79 to 140 mV through 11 before the qualification.
    * - DR9
      - minor
      - The mirror-pole estimate left out 2 pi and the pair drain, about 2 deg at ff_hot and 50 pF.
