@@ -16,7 +16,7 @@ import tian_margin  # noqa: E402
 from waveform import WaveformError, read_columns  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCE = "tt, extracted mf_core"
+SOURCE = "tt, every block extracted"
 
 # 600 x 400 pixels
 SIZE = (7.5, 5)

@@ -66,7 +66,7 @@ OUT is already within 0.5 mV of its final value when VDD reaches its end value, 
 ![Loop gain at tt](doc/img/loop_gain.png)
 ![Settling at tt](doc/img/settle.png)
 
-Both plots are drawn by `make plots` (scripts/plot_curves.py) from the runs at tt that `make` leaves in build/characterise. PLOTS_NOTE
+Both plots are drawn by `make plots` (scripts/plot_curves.py) from the runs at tt that `make` leaves in build/characterise. They were redrawn from the runs with every block extracted (``make plots``).
 
 The model row compares the 0.5 mV settling time of the Verilog-A model, fitted at each corner by the model bench, with that of the transistors in the same bench (doc/model.rst).
 
