@@ -2,7 +2,7 @@
 
 _This page is written by doc/datasheet.py from the hand-written template doc/datasheet.md.in (`make datasheet`). The corner table, the electrical characteristics and the tables of mode 11, wake-up and model figures are generated from the runs named above each of them. Edit the template, not this page._
 
-MATIN-FOLLOWER is a low-noise unity-gain reference buffer for SKY130. It copies an on-chip reference of 0.6 to 1.3 V onto a distributed load of 5 to 50 pF, for the SAR ADC and comparator bank of a mixed-signal microcontroller. It runs from 3.15 to 3.45 V over -40 to 85 C, and every transistor is a 5 V device (g5v0d10v5). A transmission-gate bank with its own 3.3 V decoder connects the buffer to the analog test bus (ATB) for the production tester.
+MATIN-FOLLOWER is a low-noise unity-gain reference buffer for SKY130. It copies an on-chip reference of 0.6 to 1.3 V onto a distributed load of 5 to 50 pF, for the SAR ADC and comparator bank of a mixed-signal microcontroller. It runs from 3.15 to 3.45 V over -40 to 85 C, and every transistor is a 5 V device (g5v0d10v5). A switch bank with its own 3.3 V decoder connects the buffer to the analog test bus (ATB) for the production tester.
 
 ## Features
 
