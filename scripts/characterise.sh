@@ -4,7 +4,7 @@ set -euo pipefail
 config=${1:-signoff/matin_follower.toml}
 out=build/characterise
 
-# pd_charge has no row; the mode 11 plot reads its waveform.
+# The mode 11 plot reads pd_charge's waveform.
 benches=(track stability stability_line settle noise linearity offset supply powerdown
          atb_drive atb_input hiz decode psrr startup wakeup pd_charge model)
 # signoff sim exits non-zero when a row is missed. A row that signoff/pending lists as open

@@ -205,6 +205,11 @@ def integrate_power(freq, power, start, stop):
     return total
 
 
+# The decoder's devices, whose kit terms are NaN or negative and whose noise reaches OUT
+# only through the switch gates.
+DECODER_DEVICES = "m.xdut.xdecoder."
+
+
 def cells_file(switch_path):
     """The cell netlists of a run: cells.spice beside the switch list, which signoff writes
     for a deck, or $SIGNOFF_NETLIST for a command bench."""
