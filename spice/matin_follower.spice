@@ -3,14 +3,14 @@
 .subckt matin_follower VDD VSS VREF IBIAS TM1 TM0 OUT SENSE ATB
 
 * MODE DECODE
-xdecoder VDD VSS TM1 TM0 EN_REF EN_REF_B EN_IN EN_IN_B EN_OUT EN_OUT_B PD PDB mf_decoder
+xdecoder VDD VSS TM1 TM0 HEAD EN_REF EN_REF_B EN_IN EN_IN_B EN_OUT EN_OUT_B PD PDB W WB mf_decoder
 
 * INPUT AND TEST-BUS SWITCHES
 xswitch VDD VSS VREF ATB INP OUT EN_REF EN_REF_B EN_IN EN_IN_B EN_OUT EN_OUT_B mf_switch
 
 * BIAS AND AMPLIFIER
 xbias IBIAS PD PDB ICORE VSS mf_bias
-xcore VDD VSS INP SENSE OUT ICORE PD PDB mf_core
+xcore VDD VSS INP SENSE OUT ICORE PD PDB HEAD W WB mf_core
 
 * WIRE LOADS
 * Estimates for about 100 um of routing between blocks; OUT and SENSE load is the user's.
@@ -24,5 +24,8 @@ cw_en_in EN_IN VSS 10f
 cw_en_in_b EN_IN_B VSS 10f
 cw_en_out EN_OUT VSS 10f
 cw_en_out_b EN_OUT_B VSS 10f
+cw_head HEAD VSS 10f
+cw_w W VSS 10f
+cw_wb WB VSS 10f
 
 .ends matin_follower

@@ -1,9 +1,10 @@
-* mf_core: two-stage Miller amplifier with its VBP diode
+* mf_core: two-stage Miller amplifier with its VBP diode and wake circuit
 
-.subckt mf_core VDD VSS INP INN OUT ICORE PD PDB
+.subckt mf_core VDD VSS INP INN OUT ICORE PD PDB HEAD W WB
 
 * VBP DIODE
-* One unit of M5 and M7; ICORE from mf_bias sets every PMOS current source.
+* One unit of M5; ICORE from mf_bias sets every PMOS current source but M7,
+* which mf_wake feeds from its own diode.
 xmd ICORE ICORE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=2 W=5 nf=1
 + ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0
 
@@ -12,8 +13,11 @@ xmpu ICORE PDB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=1 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
 
 * STAGES AND COMPENSATION
-x1 VDD VSS ICORE INP INN N1 MIR mf_stage1
-x2 VDD VSS ICORE N1 PD OUT mf_stage2
-x3 N1 OUT VSS mf_comp
+x1 VDD VSS ICORE INP INN N1 MIR TAIL mf_stage1
+x2 VDD VSS G7 N1 OUT mf_stage2
+x3 N1 NX CP OUT VSS WB mf_comp
+
+* WAKE WINDOW
+x4 VDD VSS ICORE G7 INP N1 CP OUT TAIL PD PDB HEAD W WB mf_wake
 
 .ends mf_core

@@ -12,6 +12,7 @@ C {ipin.sym} 1400 0 0 1 {name=p4 lab=INP}
 C {ipin.sym} -1400 0 0 0 {name=p5 lab=INN}
 C {opin.sym} 1400 100 0 0 {name=p6 lab=N1}
 C {opin.sym} -1400 100 0 1 {name=p7 lab=MIR}
+C {iopin.sym} -1260 -80 0 1 {name=p8 lab=TAIL}
 N -200 -320 20 -320 {lab=VDD}
 N -200 -220 -40 -220 {lab=VBP}
 N 0 -250 0 -320 {lab=VDD}

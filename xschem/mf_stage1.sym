@@ -29,5 +29,8 @@ T {N1} 75 44 0 1 0.2 0.2 {}
 B 5 97.5 67.5 102.5 72.5 {name=MIR dir=out}
 L 4 80 70 100 70 {}
 T {MIR} 75 64 0 1 0.2 0.2 {}
+B 5 -102.5 67.5 -97.5 72.5 {name=TAIL dir=inout}
+L 4 -100 70 -80 70 {}
+T {TAIL} -75 64 0 0 0.2 0.2 {}
 T {@symname} 0 105 0 0 0.25 0.25 {hcenter=true}
 T {@name} 0 -30 0 0 0.25 0.25 {hcenter=true}

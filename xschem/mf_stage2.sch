@@ -4,16 +4,15 @@ K {}
 V {}
 S {}
 E {}
-T {mf_stage2: NMOS common source, PMOS load, power-down clamp} -400 -320 0 0 0.4 0.4 {}
+T {mf_stage2: NMOS common source and PMOS load} -400 -320 0 0 0.4 0.4 {}
 C {iopin.sym} -400 -200 0 1 {name=p1 lab=VDD}
 C {iopin.sym} -400 340 0 1 {name=p2 lab=VSS}
-C {ipin.sym} -160 -100 0 0 {name=p3 lab=VBP}
+C {ipin.sym} -160 -100 0 0 {name=p3 lab=G7}
 C {ipin.sym} -400 100 0 0 {name=p4 lab=N1}
-C {ipin.sym} -400 240 0 0 {name=p5 lab=PD}
 C {opin.sym} 260 0 0 0 {name=p6 lab=OUT}
 N -400 -200 40 -200 {lab=VDD}
 N -400 340 40 340 {lab=VSS}
-N -160 -100 -20 -100 {lab=VBP}
+N -160 -100 -20 -100 {lab=G7}
 N 20 -130 20 -200 {lab=VDD}
 N 20 -100 40 -100 {lab=VDD}
 N 40 -100 40 -200 {lab=VDD}
@@ -25,11 +24,6 @@ N -200 100 -20 100 {lab=N1}
 N 20 130 20 340 {lab=VSS}
 N 20 100 40 100 {lab=VSS}
 N 40 100 40 340 {lab=VSS}
-N -200 210 -200 100 {lab=N1}
-N -400 240 -240 240 {lab=PD}
-N -200 270 -200 340 {lab=VSS}
-N -200 240 -180 240 {lab=VSS}
-N -180 240 -180 340 {lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 100 0 0 {name=M6
 W=400
 L=1
@@ -63,23 +57,6 @@ model=pfet_g5v0d10v5
 spiceprefix=X
 }
 T {180/2 nf=36
-36 units of the VBP
-diode, 180 uA} 55 -65 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} -220 240 0 0 {name=M8
-W=1
-L=3
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-T {1/3
-holds N1 low in power-down,
-long so N1 falls over 0.3 us
-and OUT dips half as far} -165 275 0 0 0.2 0.2 {}
+36 units of M7's own
+diode in mf_wake, 180 uA} 55 -65 0 0 0.2 0.2 {}
+

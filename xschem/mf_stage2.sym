@@ -14,15 +14,12 @@ T {VDD} 75 4 0 1 0.2 0.2 {}
 B 5 97.5 27.5 102.5 32.5 {name=VSS dir=inout}
 L 4 80 30 100 30 {}
 T {VSS} 75 24 0 1 0.2 0.2 {}
-B 5 -102.5 7.5 -97.5 12.5 {name=VBP dir=in}
+B 5 -102.5 7.5 -97.5 12.5 {name=G7 dir=in}
 L 4 -100 10 -80 10 {}
-T {VBP} -75 4 0 0 0.2 0.2 {}
+T {G7} -75 4 0 0 0.2 0.2 {}
 B 5 -102.5 27.5 -97.5 32.5 {name=N1 dir=in}
 L 4 -100 30 -80 30 {}
 T {N1} -75 24 0 0 0.2 0.2 {}
-B 5 -102.5 47.5 -97.5 52.5 {name=PD dir=in}
-L 4 -100 50 -80 50 {}
-T {PD} -75 44 0 0 0.2 0.2 {}
 B 5 97.5 47.5 102.5 52.5 {name=OUT dir=out}
 L 4 80 50 100 50 {}
 T {OUT} 75 44 0 1 0.2 0.2 {}
