@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DRAWN := $(filter-out draw,$(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl)))
 GDS := $(foreach cell,$(DRAWN),build/layout/$(cell).gds)
 LEAVES := mf_bias mf_stage1 mf_stage2 mf_comp mf_switch mf_decoder
-GATES := mf_inv_min mf_inv_drive mf_inv_late mf_nand2 mf_nand3 mf_qualify
+GATES := mf_inv_min mf_inv_drive mf_inv_late mf_nand2 mf_nand3 mf_qualify mf_hold
 NETLISTS := $(foreach leaf,$(LEAVES) $(GATES),build/xschem/$(leaf).spice)
 CELLS := build/netlist/mf_bias.spice build/netlist/mf_core.spice \
 	build/netlist/mf_switch.spice build/netlist/mf_decoder.spice
