@@ -5,9 +5,10 @@ V {}
 S {}
 E {}
 T {mf_decoder: qualified TM decode with break-before-make interlock} 0 -280 0 0 0.4 0.4 {}
-T {PD, EN_IN and EN_OUT assert only after their code has stood for t_q (mf_qualify) and fall at once.
-S_REF opens only once mode 10 is qualified. The mode 01 timer is held until PD has fallen,
-because the core releases M7 only then.} 0 1440 0 0 0.25 0.25 {}
+T {PD, EN_IN and EN_OUT assert only after their code has stood for t_q and release only after another
+code has stood for about as long (mf_hold). S_REF opens only once mode 10 is qualified. W opens when PD
+asserts or HEAD falls and closes two mf_qualify times after PD has fallen with HEAD high. The mode 01
+timer is held until W has closed, because the core holds N1 on its replica until then.} 0 2040 0 0 0.25 0.25 {}
 C {ipin.sym} 40 0 0 0 {name=p3 lab=TM1}
 C {ipin.sym} 40 400 0 0 {name=p4 lab=TM0}
 C {iopin.sym} 40 -160 0 1 {name=p1 lab=VDD}
@@ -20,6 +21,9 @@ C {opin.sym} 2500 740 0 0 {name=p10 lab=EN_OUT_B}
 C {opin.sym} 2900 700 0 0 {name=p9 lab=EN_OUT}
 C {opin.sym} 1700 1140 0 0 {name=p12 lab=PDB}
 C {opin.sym} 2100 1140 0 0 {name=p11 lab=PD}
+C {ipin.sym} 40 1600 0 0 {name=p13 lab=HEAD}
+C {opin.sym} 2100 1540 0 0 {name=p14 lab=W}
+C {opin.sym} 2100 1840 0 0 {name=p15 lab=WB}
 
 C {mf_inv_min.sym} 200 0 0 0 {name=XTM1}
 T {complement of TM1} 210 -110 0 0 0.2 0.2 {}
@@ -44,7 +48,7 @@ C {lab_pin.sym} 600 -70 0 0 {name=l6 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 600 70 0 0 {name=l7 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 720 0 0 1 {name=l8 sig_type=std_logic lab=SEL10_B}
 
-C {mf_qualify.sym} 1000 0 0 0 {name=XQ10}
+C {mf_hold.sym} 1000 0 0 0 {name=XQ10}
 T {10 qualified} 1010 -110 0 0 0.2 0.2 {}
 N 920 0 940 0 {lab=SEL10_B}
 N 1000 -40 1000 -70 {lab=VDD}
@@ -157,21 +161,21 @@ C {lab_pin.sym} 2720 400 0 1 {name=l38 sig_type=std_logic lab=IN_OFF}
 
 C {mf_nand3.sym} 600 800 0 0 {name=XSEL01}
 T {low in code 01
-once PD is low} 610 670 0 0 0.2 0.2 {}
+once W has closed} 610 670 0 0 0.2 0.2 {}
 N 520 780 540 780 {lab=TM1_B}
 N 520 800 540 800 {lab=TM0}
-N 520 820 540 820 {lab=PD_OFF}
+N 520 820 540 820 {lab=READY}
 N 600 750 600 730 {lab=VDD}
 N 600 850 600 870 {lab=VSS}
 N 660 800 720 800 {lab=SEL01_B}
 C {lab_pin.sym} 520 780 0 0 {name=l39 sig_type=std_logic lab=TM1_B}
 C {lab_pin.sym} 520 800 0 0 {name=l40 sig_type=std_logic lab=TM0}
-C {lab_pin.sym} 520 820 0 0 {name=l41 sig_type=std_logic lab=PD_OFF}
+C {lab_pin.sym} 520 820 0 0 {name=l41 sig_type=std_logic lab=READY}
 C {lab_pin.sym} 600 730 0 0 {name=l42 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 600 870 0 0 {name=l43 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 720 800 0 1 {name=l44 sig_type=std_logic lab=SEL01_B}
 
-C {mf_qualify.sym} 1000 800 0 0 {name=XQ01}
+C {mf_hold.sym} 1000 800 0 0 {name=XQ01}
 T {01 qualified} 1010 690 0 0 0.2 0.2 {}
 N 920 800 940 800 {lab=SEL01_B}
 N 1000 760 1000 730 {lab=VDD}
@@ -233,7 +237,7 @@ C {lab_pin.sym} 600 1130 0 0 {name=l60 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 600 1270 0 0 {name=l61 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 720 1200 0 1 {name=l62 sig_type=std_logic lab=SEL11_B}
 
-C {mf_qualify.sym} 1000 1200 0 0 {name=XQ11}
+C {mf_hold.sym} 1000 1200 0 0 {name=XQ11}
 T {11 qualified} 1010 1090 0 0 0.2 0.2 {}
 N 920 1200 940 1200 {lab=SEL11_B}
 N 1000 1160 1000 1130 {lab=VDD}
@@ -279,3 +283,91 @@ N 2260 1200 2320 1200 {lab=PD_OFF}
 C {lab_pin.sym} 2200 1130 0 0 {name=l72 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2200 1270 0 0 {name=l73 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2320 1200 0 1 {name=l74 sig_type=std_logic lab=PD_OFF}
+
+C {mf_nand2.sym} 600 1600 0 0 {name=XAWAKE}
+T {low once PD is off
+and the core has
+headroom} 610 1460 0 0 0.2 0.2 {}
+N 520 1580 540 1580 {lab=PD_OFF}
+N 40 1600 140 1600 {lab=HEAD}
+N 520 1620 540 1620 {lab=HEAD}
+N 600 1550 600 1530 {lab=VDD}
+N 600 1650 600 1670 {lab=VSS}
+N 660 1600 720 1600 {lab=AWAKE_B}
+C {lab_pin.sym} 520 1580 0 0 {name=l75 sig_type=std_logic lab=PD_OFF}
+C {lab_pin.sym} 140 1600 0 1 {name=l76 sig_type=std_logic lab=HEAD}
+C {lab_pin.sym} 520 1620 0 0 {name=l77 sig_type=std_logic lab=HEAD}
+C {lab_pin.sym} 600 1530 0 0 {name=l78 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 600 1670 0 0 {name=l79 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 720 1600 0 1 {name=l80 sig_type=std_logic lab=AWAKE_B}
+
+C {mf_qualify.sym} 1000 1600 0 0 {name=XWAKE1}
+T {first half of t_w,
+resets at once} 1010 1490 0 0 0.2 0.2 {}
+N 920 1600 940 1600 {lab=AWAKE_B}
+N 1000 1560 1000 1530 {lab=VDD}
+N 1000 1640 1000 1670 {lab=VSS}
+N 1060 1600 1120 1600 {lab=HALF}
+C {lab_pin.sym} 920 1600 0 0 {name=l81 sig_type=std_logic lab=AWAKE_B}
+C {lab_pin.sym} 1000 1530 0 0 {name=l82 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1000 1670 0 0 {name=l83 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1120 1600 0 1 {name=l84 sig_type=std_logic lab=HALF}
+
+C {mf_inv_min.sym} 1400 1600 0 0 {name=XHALFB}
+T {complement of HALF} 1410 1490 0 0 0.2 0.2 {}
+N 1320 1600 1340 1600 {lab=HALF}
+N 1400 1560 1400 1530 {lab=VDD}
+N 1400 1640 1400 1670 {lab=VSS}
+N 1460 1600 1520 1600 {lab=HALF_B}
+C {lab_pin.sym} 1320 1600 0 0 {name=l85 sig_type=std_logic lab=HALF}
+C {lab_pin.sym} 1400 1530 0 0 {name=l86 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1400 1670 0 0 {name=l87 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1520 1600 0 1 {name=l88 sig_type=std_logic lab=HALF_B}
+
+C {mf_qualify.sym} 1800 1600 0 0 {name=XWAKE2}
+T {second half of t_w} 1810 1490 0 0 0.2 0.2 {}
+N 1720 1600 1740 1600 {lab=HALF_B}
+N 1800 1560 1800 1530 {lab=VDD}
+N 1800 1640 1800 1670 {lab=VSS}
+N 1860 1600 1920 1600 {lab=READY}
+C {lab_pin.sym} 1720 1600 0 0 {name=l89 sig_type=std_logic lab=HALF_B}
+C {lab_pin.sym} 1800 1530 0 0 {name=l90 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1800 1670 0 0 {name=l91 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1920 1600 0 1 {name=l92 sig_type=std_logic lab=READY}
+
+C {mf_inv_drive.sym} 2200 1600 0 0 {name=XW}
+T {drives the core's
+W gates} 2210 1490 0 0 0.2 0.2 {}
+N 2120 1600 2140 1600 {lab=READY}
+N 2200 1560 2200 1530 {lab=VDD}
+N 2200 1640 2200 1670 {lab=VSS}
+N 2260 1600 2280 1600 {lab=W}
+N 2280 1600 2280 1540 {lab=W}
+N 2100 1540 2280 1540 {lab=W}
+C {lab_pin.sym} 2120 1600 0 0 {name=l93 sig_type=std_logic lab=READY}
+C {lab_pin.sym} 2200 1530 0 0 {name=l94 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2200 1670 0 0 {name=l95 sig_type=std_logic lab=VSS}
+
+C {mf_inv_min.sym} 1400 1900 0 0 {name=XREADYB}
+T {complement of READY} 1410 1790 0 0 0.2 0.2 {}
+N 1320 1900 1340 1900 {lab=READY}
+N 1400 1860 1400 1830 {lab=VDD}
+N 1400 1940 1400 1970 {lab=VSS}
+N 1460 1900 1520 1900 {lab=READY_B}
+C {lab_pin.sym} 1320 1900 0 0 {name=l96 sig_type=std_logic lab=READY}
+C {lab_pin.sym} 1400 1830 0 0 {name=l97 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1400 1970 0 0 {name=l98 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1520 1900 0 1 {name=l99 sig_type=std_logic lab=READY_B}
+
+C {mf_inv_drive.sym} 1800 1900 0 0 {name=XWB}
+T {drives the core's
+WB gates} 1810 1790 0 0 0.2 0.2 {}
+N 1720 1900 1740 1900 {lab=READY_B}
+N 1800 1860 1800 1830 {lab=VDD}
+N 1800 1940 1800 1970 {lab=VSS}
+N 1860 1900 1880 1900 {lab=WB}
+N 1880 1900 1880 1840 {lab=WB}
+N 1880 1840 2100 1840 {lab=WB}
+C {lab_pin.sym} 1720 1900 0 0 {name=l100 sig_type=std_logic lab=READY_B}
+C {lab_pin.sym} 1800 1830 0 0 {name=l101 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1800 1970 0 0 {name=l102 sig_type=std_logic lab=VSS}

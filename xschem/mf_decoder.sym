@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-P 4 5 -80 -10 80 -10 80 220 -80 220 -80 -10 {}
+P 4 5 -80 -10 80 -10 80 260 -80 260 -80 -10 {}
 B 5 97.5 7.5 102.5 12.5 {name=VDD dir=inout}
 L 4 80 10 100 10 {}
 T {VDD} 75 4 0 1 0.2 0.2 {}
@@ -20,6 +20,9 @@ T {TM1} -75 4 0 0 0.2 0.2 {}
 B 5 -102.5 27.5 -97.5 32.5 {name=TM0 dir=in}
 L 4 -100 30 -80 30 {}
 T {TM0} -75 24 0 0 0.2 0.2 {}
+B 5 -102.5 47.5 -97.5 52.5 {name=HEAD dir=in}
+L 4 -100 50 -80 50 {}
+T {HEAD} -75 44 0 0 0.2 0.2 {}
 B 5 97.5 47.5 102.5 52.5 {name=EN_REF dir=out}
 L 4 80 50 100 50 {}
 T {EN_REF} 75 44 0 1 0.2 0.2 {}
@@ -44,5 +47,11 @@ T {PD} 75 164 0 1 0.2 0.2 {}
 B 5 97.5 187.5 102.5 192.5 {name=PDB dir=out}
 L 4 80 190 100 190 {}
 T {PDB} 75 184 0 1 0.2 0.2 {}
-T {@symname} 0 225 0 0 0.25 0.25 {hcenter=true}
+B 5 97.5 207.5 102.5 212.5 {name=W dir=out}
+L 4 80 210 100 210 {}
+T {W} 75 204 0 1 0.2 0.2 {}
+B 5 97.5 227.5 102.5 232.5 {name=WB dir=out}
+L 4 80 230 100 230 {}
+T {WB} 75 224 0 1 0.2 0.2 {}
+T {@symname} 0 265 0 0 0.25 0.25 {hcenter=true}
 T {@name} 0 -30 0 0 0.25 0.25 {hcenter=true}
