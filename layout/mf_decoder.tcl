@@ -242,7 +242,81 @@ place mf_inv_min first $timer_width 0
 place mf_inv_min second [expr {$timer_width + 4.0}] 0
 set inverter_y [lindex [dict get $pins mf_inv_min] 3]
 dict set pins mf_qualify [list A [expr {$x_r - 1.3}] Y [expr {$timer_width + 4.0 + $inverter_y}]]
-set widths [dict create mf_inv_min 4.0 mf_inv_drive 4.0 mf_inv_late 5.0 mf_nand2 6.8 mf_nand3 9.0 mf_qualify [expr {$timer_width + 8.0}]]
+
+# HOLDING TIMER
+# The PMOS row is the qualifying timer's, with MPG and MPK in place of MPK. The NMOS row
+# mirrors it with MNC3, MNC2, MNC1, MNG and MNK, and MCN (4/10) lies at its right end
+# under no PMOS. X is joined on m2 between the two rows at the MPC1 and MNC1 drains.
+load mf_hold
+set hold_width 81.5
+frame $hold_width
+set x_g 66.0
+set x_k 68.6
+set x_cn 75.6
+set x_a 62.0
+set yp_ct [device p mct $x_ct 5 20]
+set yp_c2 [device p mpc2 $x_c2 0.5 20]
+set yp_c1 [device p mpc1 $x_c1 0.5 20]
+set yp_g [device p mpg $x_g 0.5 1]
+set yp_k [device p mpk $x_k 0.5 1]
+set yn_c3 [device n mnc3 $x_ct 0.5 20]
+set yn_c2 [device n mnc2 $x_c2 0.5 20]
+set yn_c1 [device n mnc1 $x_c1 0.5 20]
+set yn_g [device n mng $x_g 0.5 1]
+set yn_k [device n mnk $x_k 0.5 1]
+set yn_cn [device n mcn $x_cn 4 10]
+
+# Chains and rails
+to_rail p [strip $x_ct 20 -1] 5
+to_rail p [strip $x_ct 20 1] 5
+to_rail p [strip $x_c2 20 -1] 0.5
+join_strips [strip $x_c2 20 1] [strip $x_c1 20 -1] $yp_c2
+join_strips [strip $x_c1 20 1] [strip $x_g 1 -1] $yp_c1
+join_strips [strip $x_g 1 1] [strip $x_k 1 -1] $yp_g
+to_rail p [strip $x_k 1 1] 0.5
+to_rail n [strip $x_ct 20 -1] 0.5
+join_strips [strip $x_ct 20 1] [strip $x_c2 20 -1] $yn_c3
+join_strips [strip $x_c2 20 1] [strip $x_c1 20 -1] $yn_c2
+join_strips [strip $x_c1 20 1] [strip $x_g 1 -1] $yn_c1
+join_strips [strip $x_g 1 1] [strip $x_k 1 -1] $yn_g
+to_rail n [strip $x_k 1 1] 0.5
+to_rail n [strip $x_cn 10 -1] 4
+to_rail n [strip $x_cn 10 1] 4
+
+# A: one bar along each row's gate contacts, from the chains to MPG and MNG, and a
+# line between the bars
+set n_gate_bottom [expr {$y_n + 0.5 + 0.16}]
+set n_gate_top [expr {$y_n + 0.5 + 0.39}]
+set x_g_end [expr {$x_g + 0.76}]
+rect m1 [expr {$x_c2 - 9.98}] $gate_bottom $x_g_end $gate_top
+rect m1 [expr {$x_ct - 9.98}] $n_gate_bottom $x_g_end $n_gate_top
+rect m1 [expr {$x_a - 0.23}] $n_gate_bottom [expr {$x_a + 0.23}] $gate_top
+input_pad $x_a [expr {$x_a - 1.3}]
+
+# X: capacitor gates, both chains' drains and the first inverter
+set x_join [expr {([strip $x_c1 20 1] + [strip $x_g 1 -1]) / 2.0}]
+rect m1 [expr {$x_ct - 0.23}] [expr {$x_line - 0.25}] [expr {$x_ct + 0.23}] $gate_top
+pad via1 $x_ct $x_line 0.25
+pad via1 $x_cn $x_line 0.25
+pad via1 $x_join $yp_c1 0.2
+pad via1 $x_join $yn_c1 0.2
+rect m2 [expr {$x_join - 0.15}] $yn_c1 [expr {$x_join + 0.15}] $yp_c1
+set first_in [expr {$hold_width + 2.0 - 1.3}]
+rect m2 [expr {$x_ct - 0.15}] [expr {$x_line - 0.15}] [expr {$first_in + 0.15}] [expr {$x_line + 0.15}]
+rect m2 [expr {$first_in - 0.15}] [expr {$x_line - 0.15}] [expr {$first_in + 0.15}] $pin_in
+
+# XB: first inverter's output to both keeper gates and the second inverter's input
+set second_in [expr {$hold_width + 4.0 + 2.0 - 1.3}]
+rect m1 [expr {$x_k - 0.23}] $n_gate_bottom [expr {$x_k + 0.23}] $gate_top
+pad via1 $x_k $pin_out 0.25
+rect m2 [expr {$x_k - 0.15}] [expr {$pin_out - 0.15}] [expr {$second_in + 0.15}] [expr {$pin_out + 0.15}]
+rect m2 [expr {$second_in - 0.15}] $pin_in [expr {$second_in + 0.15}] [expr {$pin_out + 0.15}]
+
+place mf_inv_min first $hold_width 0
+place mf_inv_min second [expr {$hold_width + 4.0}] 0
+dict set pins mf_hold [list A [expr {$x_a - 1.3}] Y [expr {$hold_width + 4.0 + $inverter_y}]]
+set widths [dict create mf_inv_min 4.0 mf_inv_drive 4.0 mf_inv_late 5.0 mf_nand2 6.8 mf_nand3 9.0 \
+    mf_qualify [expr {$timer_width + 8.0}] mf_hold [expr {$hold_width + 8.0}]]
 
 # TOP CELL
 load mf_decoder
@@ -250,7 +324,7 @@ set row {
     xtm1 mf_inv_min {A TM1 Y TM1_B}
     xtm0 mf_inv_min {A TM0 Y TM0_B}
     xsel10 mf_nand2 {A TM1 B TM0_B Y SEL10_B}
-    xq10 mf_qualify {A SEL10_B Y Q10}
+    xq10 mf_hold {A SEL10_B Y Q10}
     xq10b mf_inv_min {A Q10 Y Q10_B}
     xrefb mf_nand2 {A Q10_B B IN_OFF Y EN_REF_B}
     xref mf_inv_drive {A EN_REF_B Y EN_REF}
@@ -258,16 +332,23 @@ set row {
     xinb mf_nand3 {A Q10 B OUT_OFF C REF_OFF Y EN_IN_B}
     xin mf_inv_drive {A EN_IN_B Y EN_IN}
     xinoff mf_inv_late {A EN_IN Y IN_OFF}
-    xsel01 mf_nand3 {A TM1_B B TM0 C PD_OFF Y SEL01_B}
-    xq01 mf_qualify {A SEL01_B Y Q01}
+    xsel01 mf_nand3 {A TM1_B B TM0 C READY Y SEL01_B}
+    xq01 mf_hold {A SEL01_B Y Q01}
     xoutb mf_nand2 {A Q01 B IN_OFF Y EN_OUT_B}
     xout mf_inv_drive {A EN_OUT_B Y EN_OUT}
     xoutoff mf_inv_late {A EN_OUT Y OUT_OFF}
     xsel11 mf_nand2 {A TM1 B TM0 Y SEL11_B}
-    xq11 mf_qualify {A SEL11_B Y Q11}
+    xq11 mf_hold {A SEL11_B Y Q11}
     xpdb mf_inv_drive {A Q11 Y PDB}
     xpd mf_inv_drive {A PDB Y PD}
     xpdoff mf_inv_min {A PD Y PD_OFF}
+    xawake mf_nand2 {A PD_OFF B HEAD Y AWAKE_B}
+    xwake1 mf_qualify {A AWAKE_B Y HALF}
+    xhalfb mf_inv_min {A HALF Y HALF_B}
+    xwake2 mf_qualify {A HALF_B Y READY}
+    xw mf_inv_drive {A READY Y W}
+    xreadyb mf_inv_min {A READY Y READY_B}
+    xwb mf_inv_drive {A READY_B Y WB}
 }
 
 # PLACEMENT
@@ -290,7 +371,7 @@ rect m1 0 $vdd_rail $row_width [expr {$vdd_rail + 0.5}]
 
 # ROUTING
 # One m4 track a net above the row; each pin climbs to it on m3 from a via2 on its pad.
-set ports {TM1 TM0 EN_REF EN_REF_B EN_IN EN_IN_B EN_OUT EN_OUT_B PD PDB}
+set ports {TM1 TM0 HEAD EN_REF EN_REF_B EN_IN EN_IN_B EN_OUT EN_OUT_B PD PDB W WB}
 set index 0
 foreach net [dict keys $net_pins] {
     set y_track [expr {$track_y0 + $index * $track_pitch}]
