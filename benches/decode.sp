@@ -15,11 +15,12 @@ ratb ATB_SRC ATB 1k
 cload OUT 0 20p
 
 * TM PINS
-* One bit at a time through 00, 2.5 us per code, longer than t_q at the slowest corner:
+* One bit at a time through 00, 4 us per code. The longest wait is 11 to 01, where EN_OUT
+* follows PD's release, t_w and t_q of 01 in a row (about 3.1 us at ss_hot):
 * 00 01 00 10 11 10 00 01 11 01 00
-vtm1 TM1_SRC 0 PWL(0 0 7.5u 0 7.502u {vdd} 15u {vdd} 15.002u 0 20u 0 20.002u {vdd} 22.5u {vdd} 22.502u 0)
-vtm0 TM0_SRC 0 PWL(0 0 2.5u 0 2.502u {vdd} 5u {vdd} 5.002u 0 10u 0 10.002u {vdd} 12.5u {vdd} 12.502u 0
-+ 17.5u 0 17.502u {vdd} 25u {vdd} 25.002u 0)
+vtm1 TM1_SRC 0 PWL(0 0 12u 0 12.002u {vdd} 24u {vdd} 24.002u 0 32u 0 32.002u {vdd} 36u {vdd} 36.002u 0)
+vtm0 TM0_SRC 0 PWL(0 0 4u 0 4.002u {vdd} 8u {vdd} 8.002u 0 16u 0 16.002u {vdd} 20u {vdd} 20.002u 0
++ 28u 0 28.002u {vdd} 40u {vdd} 40.002u 0)
 rtm1 TM1_SRC TM1 1k
 rtm0 TM0_SRC TM0 1k
 
@@ -45,7 +46,7 @@ artl_writer [en_ref_bit en_ref_b_bit en_in_bit en_in_b_bit en_out_bit en_out_b_b
 
 .control
 set num_threads=1
-tran 2n 27.5u
+tran 2n 44u
 linearize v(vdd) v(tm1) v(tm0) v(xdut.en_ref) v(xdut.en_ref_b) v(xdut.en_in) v(xdut.en_in_b)
 + v(xdut.en_out) v(xdut.en_out_b) v(xdut.pd) v(xdut.pdb)
 + v(want_en_ref) v(want_en_ref_b) v(want_en_in) v(want_en_in_b)
@@ -55,13 +56,13 @@ linearize v(vdd) v(tm1) v(tm0) v(xdut.en_ref) v(xdut.en_ref_b) v(xdut.en_in) v(x
 compose codes values 0 1 0 2 3 2 0 1 3 1 0
 
 * COUNT
-* Each code is read 125 ns before the next TM edge. A value that can't be read keeps
+* Each code is read 200 ns before the next TM edge. A value that can't be read keeps
 * its preset, which fails the comparison, so a short or broken run counts as errors.
 * The RTL's own bit must be exactly 0 or 1, so an unknown from Icarus is an error too.
 let errors = 0
 let k = 0
 while k < length(codes)
-  let index = floor(((k + 0.95) * 2.5u) / 2n + 0.5)
+  let index = floor(((k + 0.95) * 4u) / 2n + 0.5)
   let code = codes[k]
   let rail = -1
   let pins = -1
@@ -95,14 +96,15 @@ echo "errors = $&errors"
 
 * QUALIFICATION TIME
 * From the pin edge (1 ns into its 2 ns ramp) to the qualified output crossing VDD/2, for
-* each entry to 01 (EN_OUT), 10 (EN_IN) and 11 (PD), read on the 2 ns grid. A crossing
-* that is never found gives 1 s, which fails the row.
+* each entry to 01 (EN_OUT), 10 (EN_IN) and 11 (PD) that is one change of code, read on
+* the 2 ns grid. 11 to 01 also waits for W and is timed apart below. A crossing that is
+* never found gives 1 s, which fails the rows.
 let half = v(vdd)[0] / 2
 let tq_min = 1
 let tq_max = 0
-foreach k 1 3 4 5 7 8 9
-  let start = $k * 2.5u + 1n
-  let stop = start + 2.5u
+foreach k 1 3 4 5 7 8
+  let start = $k * 4u + 1n
+  let stop = start + 4u
   let code = codes[$k]
   let level = v(xdut.pd)
   if code eq 1
@@ -122,19 +124,24 @@ let tq_max_us = tq_max * 1e6
 echo "tq_min_us = $&tq_min_us"
 echo "tq_max_us = $&tq_max_us"
 
-* EN_OUT AFTER PD
-* On 11 to 01 the mode 01 timer starts only once PD has fallen, so EN_OUT rises t_q after PD.
-let start = 22.5u + 1n
-let stop = start + 2.5u
-let window = (time gt start) * (time lt stop)
-let pd_low = window * (v(xdut.pd) lt half)
-let out_high = window * (v(xdut.en_out) gt half)
-let pd_fall = vecmin(time * pd_low + 2 * (1 - pd_low))
-let out_rise = vecmin(time * out_high + 2 * (1 - out_high))
-let pd_fall_ns = (pd_fall - start) * 1e9
-let en_out_after_pd_us = (out_rise - pd_fall) * 1e6
-echo "pd_fall_ns = $&pd_fall_ns"
-echo "en_out_after_pd_us = $&en_out_after_pd_us"
+* RELEASE OF PD
+* From the pin edge to PD falling, for 11 to 10 and 11 to 01, the longer of the two.
+let pd_release = 0
+foreach k 5 9
+  let start = $k * 4u + 1n
+  let found = (time gt start) * (time lt start + 4u) * (v(xdut.pd) lt half)
+  let release = vecmin(time * found + 2 * (1 - found)) - start
+  let pd_release = (pd_release + release + abs(pd_release - release)) / 2
+end
+let pd_release_us = pd_release * 1e6
+echo "pd_release_us = $&pd_release_us"
+
+* WAKE THROUGH 01
+* On 11 to 01, EN_OUT waits for PD's release, then for W to close, then for t_q of 01.
+let start = 9 * 4u + 1n
+let found = (time gt start) * (time lt start + 4u) * (v(xdut.en_out) gt half)
+let en_out_after_wake_us = (vecmin(time * found + 2 * (1 - found)) - start) * 1e6
+echo "en_out_after_wake_us = $&en_out_after_wake_us"
 .endc
 
 .end
