@@ -162,20 +162,23 @@ def atb_settling(runs, images):
 def mode_11(runs, images):
     path = runs / "pd_charge" / "tt" / "pd_charge.txt"
     times, outputs, currents, first_stage = read_columns(path, ("time", "v(out)", "i(vhold)", "v(xdut.xcore.n1)"))
-    microseconds = [t * 1e6 for t in times]
+
+    # The run wakes from mode 11 first to set its starting state, which is left out.
+    window = [k for k, t in enumerate(times) if t >= 4e-6]
+    microseconds = [times[k] * 1e6 for k in window]
 
     figure, (line, node, current) = plt.subplots(3, 1, figsize=SIZE, sharex=True)
-    line.plot(microseconds, outputs)
+    line.plot(microseconds, [outputs[k] for k in window])
     line.set_ylabel("OUT (V)")
-    node.plot(microseconds, first_stage, color="tab:orange")
+    node.plot(microseconds, [first_stage[k] for k in window], color="tab:orange")
     node.set_ylabel("N1 (V)")
-    current.plot(microseconds, [value * 1e3 for value in currents], color="tab:green")
+    current.plot(microseconds, [currents[k] * 1e3 for k in window], color="tab:green")
     current.set_ylabel("into line (mA)")
     current.set_xlabel("time (us)")
     for axis in (line, node, current):
-        for edge in (2, 12):
+        for edge in (5, 15):
             axis.axvline(edge, color="grey", linewidth=0.5)
-    line.set_title(f"Mode 11 entry at 2 us and exit at 12 us, OUT held at 0.95 V through 1 kOhm ({SOURCE})",
+    line.set_title(f"Mode 11 entry at 5 us and exit at 15 us, OUT held at 0.95 V through 1 kOhm ({SOURCE})",
                    fontsize=9)
     save(figure, images / "mode_11.png")
 
