@@ -8,16 +8,20 @@ vdd vdd 0 {vdd}
 vbias_supply vbias 0 3.3
 ibias icore vbias dc 5u
 
-* POWER-DOWN PINS
+* POWER-DOWN AND WAKE PINS
+* The wake window is closed, so the full Miller loop is measured. HEAD is an output.
 rpd pd 0 1k
 rpdb vdd pdb 1k
+rw w 0 1k
+rwb vdd wb 1k
+chead head 0 20f
 
 * INPUT
 vinp inp_source 0 dc 0.95
 rinp inp_source inp 1k
 
 * DEVICE UNDER TEST
-xcore vdd 0 inp inn out icore pd pdb mf_core
+xcore vdd 0 inp inn out icore pd pdb head w wb mf_core
 cload out 0 {cload}
 
 * LOOP BREAK
