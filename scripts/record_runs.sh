@@ -27,6 +27,10 @@ record decode_skew "$config" decode_skew --corner tt,ss_cold,ff_hot
 # MODE 11 ENTRY AND EXIT ON A HELD OUTPUT
 record pd_charge "$config" pd_charge --corner ss_cold,ff_hot
 
+# WAKE-UP THROUGH MODE 01 AND THE LOOP DURING THE WAKE WINDOW
+record atb_connect "$config" atb_connect --corner tt,ss_cold,ss_hot,ff_hot
+record wake_stability "$config" wake_stability --corner tt,ss_cold,ss_hot,ff_hot --at cload=5p,50p
+
 # SETTLING AT THE SLOW HOT CORNER
 record settle_ss_hot "$config" settle --corner ss_hot
 
