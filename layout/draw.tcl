@@ -21,26 +21,26 @@ proc climb {x y levels} {
     }
 }
 
-# Tap ring of 0.5 um bars around the inner box.
-proc ring {kind x1 y1 x2 y2} {
+# One tap bar with its contacts, running along x or y.
+proc tap_bar {kind x1 y1 x2 y2 along} {
     lassign [dict get {n {mvnsubdiff mvnsubdiffcont} p {mvpsubdiff mvpsubdiffcont} plv {psubdiff psubdiffcont}} $kind] diff cont
-    set bars [list \
-        [list [expr {$x1 - 0.5}] [expr {$y1 - 0.5}] [expr {$x2 + 0.5}] $y1 x] \
-        [list [expr {$x1 - 0.5}] $y2 [expr {$x2 + 0.5}] [expr {$y2 + 0.5}] x] \
-        [list [expr {$x1 - 0.5}] $y1 $x1 $y2 y] \
-        [list $x2 $y1 [expr {$x2 + 0.5}] $y2 y]]
-    foreach bar $bars {
-        lassign $bar a1 b1 a2 b2 along
-        rect $diff $a1 $b1 $a2 $b2
-        rect m1 $a1 $b1 $a2 $b2
-        foreach {layer end side} [list $cont 0.2 0.165 li 0.12 0.105 mcon 0.3 0.165] {
-            if {$along eq "x"} {
-                rect $layer [expr {$a1 + $end}] [expr {$b1 + $side}] [expr {$a2 - $end}] [expr {$b2 - $side}]
-            } else {
-                rect $layer [expr {$a1 + $side}] [expr {$b1 + $end}] [expr {$a2 - $side}] [expr {$b2 - $end}]
-            }
+    rect $diff $x1 $y1 $x2 $y2
+    rect m1 $x1 $y1 $x2 $y2
+    foreach {layer end side} [list $cont 0.2 0.165 li 0.12 0.105 mcon 0.3 0.165] {
+        if {$along eq "x"} {
+            rect $layer [expr {$x1 + $end}] [expr {$y1 + $side}] [expr {$x2 - $end}] [expr {$y2 - $side}]
+        } else {
+            rect $layer [expr {$x1 + $side}] [expr {$y1 + $end}] [expr {$x2 - $side}] [expr {$y2 - $end}]
         }
     }
+}
+
+# Tap ring of 0.5 um bars around the inner box.
+proc ring {kind x1 y1 x2 y2} {
+    tap_bar $kind [expr {$x1 - 0.5}] [expr {$y1 - 0.5}] [expr {$x2 + 0.5}] $y1 x
+    tap_bar $kind [expr {$x1 - 0.5}] $y2 [expr {$x2 + 0.5}] [expr {$y2 + 0.5}] x
+    tap_bar $kind [expr {$x1 - 0.5}] $y1 $x1 $y2 y
+    tap_bar $kind $x2 $y1 [expr {$x2 + 0.5}] $y2 y
 }
 
 proc generate {type parameters} {
@@ -107,4 +107,10 @@ proc port_label {name layer x1 y1 x2 y2 {index ""}} {
     if {$index ne ""} {
         port make $index
     }
+}
+
+# m1 from a terminal at y to the m2 track at the given height, with its via1.
+proc pin {x y track} {
+    rect m1 [expr {$x - 0.115}] [expr {min($y, $track)}] [expr {$x + 0.115}] [expr {max($y, $track)}]
+    via via1 [expr {$x - 0.25}] [expr {$track - 0.25}] [expr {$x + 0.25}] [expr {$track + 0.25}]
 }
