@@ -1,7 +1,7 @@
 Amplifier core layout
 =====================
 
-mf_core is drawn by one Magic Tcl script, layout/mf_core.tcl, which places the PDK's own device generators (``magic::gencell sky130::...``) and draws every wire by coordinates. ``make layout`` runs it in batch and writes build/layout/mf_core.gds. The cell is 171 um by 69 um.
+mf_core is drawn by one Magic Tcl script, layout/mf_core.tcl, which places the PDK's own device generators (``magic::gencell sky130::...``) and draws every wire by coordinates. ``make layout`` runs it in batch and writes build/layout/mf_core.gds. The cell is 172 um by 131 um.
 
 .. image:: img/mf_core_layout.png
 
@@ -10,17 +10,20 @@ The picture is drawn by ``make layout-plot`` (scripts/plot_layout.py, KLayout) f
 Floorplan
 ---------
 
-The first stage is on the left, the second stage in the middle and the compensation capacitor on the right.
+The first stage is on the left, the second stage in the middle and the compensation capacitor on the right. The wake devices fill a band of two rows above all three.
 
 - The input pair is one row of eight units of 60/1 um (four fingers each) in the order A B B A A B B A, where A is M1 (gate INP) and B is M2 (gate INN). A one-finger dummy sits at each end with its gate, source and drain on TAIL. The row has its own n-well and n-tap ring on TAIL.
 - The mirror is one row below the pair, ten units of 15/3 um in the order dummy M3 M4 M4 M3 M3 M4 M4 M3 dummy. The dummies have gate, source and drain on VSS, so LVS drops them. A p-tap ring on VSS surrounds the row.
 - The tail M5, the VBP diode and the power-down pull-up sit above the pair in a VDD n-well with its own ring. TAIL comes down to the pair on metal3 at the row centre.
-- M6 (twenty fingers of 20/1 um) sits beside the mirror, and Rz and M8 (1/3 um) stand in the gap between the first stage and M6, each in its own p-tap ring. The ring and the VSS strap around M8 are sized from its channel length in the script. M7 is three rows of twelve fingers above M6 in a VDD n-well.
-- Cc is a 3 by 3 array of 21 by 21 um MIM units beside the second stage. One metal3 sheet joins the bottom plates on OUT, and a metal4 bar above the array joins the top plates on NX.
+- M6 (twenty fingers of 20/1 um) sits beside the mirror. Rz (4.6 um long) and the plate switch XSCC (two fingers of 10/0.5 um) stand one above the other in the gap between the first stage and M6, each in its own p-tap ring. M7 is three rows of twelve fingers above M6 in a VDD n-well, and its gate bars climb to the G7 column on metal3 at the left end of the rows.
+- Cc is a 3 by 3 array of 21 by 21 um MIM units beside the second stage. One metal3 sheet joins the bottom plates on OUT, and a metal4 bar above the array joins the top plates on CP.
+- The lower wake row holds three groups side by side: XHP alone in an n-well and n-tap ring on HT, the NMOS devices in a p-tap ring, and the large PMOS devices (the follower, the replica and the plate restore) in a VDD n-well. The upper row holds the small PMOS devices and the tail keeper XK1 to XK4 in one VDD n-well. Matched pairs stand side by side with the same orientation. A tap bar stands beside XR6 and beside XFB so that no diffusion is more than 15 um from a tap.
 
-In each row the sources and drains are strapped by metal2 bands that run across every finger, with a via only where the finger belongs to the band's net. The gates of one unit are joined by a metal1 bar over their contacts (top for A, bottom for B), and each bar drops to the INP or INN line.
+In each row of the amplifier the sources and drains are strapped by metal2 bands that run across every finger, with a via only where the finger belongs to the band's net. The gates of one unit are joined by a metal1 bar over their contacts (top for A, bottom for B), and each bar drops to the INP or INN line.
 
-N1 leaves the pair on its metal2 band, comes down on metal3 at the right end of the rows to the M4 drains, and runs on metal2 to Rz, M8 and the gate bar of M6. The extraction gives N1 about 125 fF of wiring capacitance.
+The wake devices have gate contacts on their top ends only. Each strip drops on metal1 to a metal2 track below its row, each gate bar rises to a track above, and a metal3 column joins the tracks of one net from row to row. The script lists the tracks of each row and the x of each column. The columns of ICORE, PDB, TAIL, INP, N1, G7, WB, CP and OUT come up from the amplifier, so the wake band adds no wire inside the amplifier's rows. VDD reaches the band on a metal1 strap from the M7 ring, and VSS on one from the XSCC ring.
+
+N1 leaves the pair on its metal2 band, comes down on metal3 at the right end of the rows to the M4 drains, and runs on metal2 to Rz and the gate bar of M6. The same metal3 column rises to the wake band, where the follower output (XFB and XFN2) joins it through one via2 on a track of its own. NX runs on metal2 from Rz to the middle strip of XSCC, and CP climbs from the outer strips to the metal4 bar.
 
 Labels
 ------
@@ -50,24 +53,47 @@ Labels
      - metal2, VBP line
      - port 6
    * - PD
-     - metal2, bottom edge
+     - metal3, top edge
      - port 7
    * - PDB
      - metal2, above the bias row
      - port 8
+   * - HEAD
+     - metal3, top edge
+     - port 9
+   * - W
+     - metal3, top edge
+     - port 10
+   * - WB
+     - metal3, top edge
+     - port 11
    * - N1
      - metal2, line to M6
      - net label
    * - MIR
      - metal3, between the rows
      - net label
+   * - NX
+     - metal2, between Rz and XSCC
+     - net label
+   * - CP
+     - metal3, column above XSCC
+     - net label
+   * - TAIL
+     - metal3, column above the pair
+     - net label
+   * - G7
+     - metal3, column beside M7
+     - net label
 
-Benches can probe N1 and MIR on the extraction (``v(xdut.xcore.n1)``, ``v(xdut.xcore.mir)``). Every other inner net is renamed by the extraction.
+PD (port 7) moves to the top edge on metal3 with the other wake inputs. Benches can probe N1, MIR, NX, CP, TAIL and G7 on the extraction (``v(xdut.xcore.n1)``, ``v(xdut.xcore.g7)`` and so on). Every other inner net is renamed by the extraction.
 
 Results
 -------
 
-Figures are from ``signoff run signoff/mf_core.toml`` on the extracted layout, with wire resistance (``parasitics = "rc"``). DRC finds no error in the KLayout deck or in Magic's full rules, and LVS matches 24 devices and 8 ports. The extraction adds 1092 fF of wiring capacitance, of which about 375 fF lies between OUT and NX in parallel with Cc, and 3863 wire resistors. The cell covers 11781 um2.
+Figures are from ``signoff run signoff/mf_core.toml`` on the extracted layout, with wire resistance (``parasitics = "rc"``). DRC finds no error in the KLayout deck or in Magic's full rules, and LVS matches 73 devices and 11 ports. The extraction adds 2260 fF of wiring capacitance and 5967 wire resistors. The cell covers 22556 um2.
+
+The phase margins below were measured before the wake band was added and the ports grew to eleven. They are to be measured again once the core_stability bench drives the new ports.
 
 Phase margin of the core alone as a follower (core_stability, Tian probe), in degrees:
 
