@@ -409,8 +409,9 @@ set columns {
 set entries [dict create INP 29.58 TAIL 42.5 PDB 46.0 VBP 43.6 N1 25.5 WB 37.7 CP 34.5 G7 22.1 OUT 55.0]
 set ports [dict create PD 7 HEAD 9 W 10 WB 11]
 
-# Placement. Devices stand on the row's base line, 0.6 um apart, and each group
-# keeps 1 um inside its tap ring.
+# PLACEMENT
+# Devices stand on the row's base line 0.6 um apart, 1 um inside their group's
+# tap ring. A group's own rail takes its via1 on the ring's left bar.
 set rail [dict create ht HT n VSS p VDD]
 set cells [dict create]
 set row_bottom 59.0
