@@ -3,7 +3,7 @@ Decoder logic view
 
 The product's test-mode decoder is the 3.3 V transistor cell mf_decoder, drawn in xschem from g5v0d10v5 gates with break-before-make between the switch enables. We keep its truth table once more as synthesisable SystemVerilog in rtl/mf_decoder.sv. The RTL is the reference that the transistor decode bench is checked against, and it goes through the kit's stock OpenROAD flow on sky130hd. The routed result is a 1.8 V digital view of the decode on sky130_fd_sc_hd cells. It is never placed in the buffer and says nothing about the transistor cell's own delays or its break-before-make.
 
-The RTL is four continuous assignments and their complements. It gives the settled levels of the modes table in the README (section Modes) and no ordering between edges, and it has no qualification time. Both live in the transistor cell alone (see Qualification in the transistor cell).
+The RTL is four continuous assignments and their complements. It gives the settled levels of the modes table in the README (section Modes) and no ordering between edges. It has no qualification time, no wake window and no HEAD, W or WB ports. The qualification in both directions and the wake window W live in the transistor cell alone (see Qualification in the transistor cell), and they are shown by the transistor benches decoder_block, decode and glitch.
 
 .. list-table::
    :header-rows: 1
@@ -30,33 +30,91 @@ The RTL is four continuous assignments and their complements. It gives the settl
 Qualification in the transistor cell
 ------------------------------------
 
-PD, EN_IN and EN_OUT assert only after their code has stood on the pins for t_q, and they deassert at once. A pass through 11, 10 or 01 that is shorter than t_q then does nothing, so the pins may change in either order with up to 100 ns between them. The gate mf_qualify does this for each of the three codes. Its input is the active-low output of the code's NAND. While the code is present, two 0.5/20 um PMOS in series charge a 5/20 um PMOS gate capacitor (about 0.3 pF) with about 1 uA. An inverter reads that node, and a 0.5/1 um PMOS driven by the inverter's output pulls the node to VDD once the inverter starts to switch, which gives a clean edge from the slow ramp. When the code goes, a 2/0.5 um NMOS empties the node within a few nanoseconds. Every device is off in steady state, so the cell draws leakage only.
+PD, EN_IN and EN_OUT assert only after their code has stood on the pins for t_q, and they release only after another code has stood for the release time. A code held for less than either time moves no output, whether the pins enter or leave a mode and whether one pin moves or both. The pins may then change in either order with up to 100 ns between them, and a TM glitch of 100 ns in any mode does nothing.
+
+The gate mf_hold does this for each of the three codes. Its input is the active-low output of the code's NAND, and it drives a timer node X:
+
+- While the code is present, two 0.5/20 um PMOS in series charge X with about 1 uA.
+- While it is absent, three 0.5/20 um NMOS in series discharge X.
+- X carries a 5/20 um PMOS capacitor to VDD and a 4/10 um NMOS capacitor to VSS. The PMOS capacitor alone is small near VDD, and X would then leave VDD too fast (see the note Release timer empties fast near VDD).
+- Two inverters read X. A 0.5/1 um PMOS keeper driven by the first inverter's output pulls X up once that inverter starts to switch, and a 0.5/1 um NMOS keeper pulls it down in the same way. Each keeper is in series with a 0.5/1 um device gated by the input, so it acts only in the direction that the input is driving and never slows the other one.
+
+No current flows in steady state, so the cell draws leakage only. At the operating point X follows the input to a rail, so a bench that starts in a code starts settled.
+
+The wake window W tells mf_core when to hold N1 on its replica. HEAD comes from the core's headroom detector.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Level
+   * - HEAD
+     - input
+     - high when the core's first stage has bias and headroom. It is low with no bias, during a supply ramp until there is headroom, and in mode 11
+   * - W, WB
+     - output
+     - W high (open) from PD's assertion, or from HEAD falling, until t_w after PD has fallen with HEAD high. WB is its complement. Each drives about 0.2 pF of the core's switch gates through an mf_inv_drive
+
+W is built from the asymmetric gate mf_qualify, which delays its output's rise by t_q and resets within a few nanoseconds. A NAND2 of PD_OFF and HEAD feeds two mf_qualify in series through an inverter, so t_w is about twice t_q. Their output READY is high once W has closed. W is its complement, and WB follows READY. While PD is high or HEAD is low, the NAND holds both timers reset, so W opens at once when PD asserts and stays open. At power-up every timer node starts discharged, and W is open.
 
 The rest of the cell keeps the interlock of the first release, with the qualified signals in place of the raw codes:
 
-- S_REF opens (EN_REF falls) only once 10 is qualified. EN_IN rises once 10 is qualified, S_REF has opened and S_OUT is off. On leaving 10, EN_IN falls at once and S_REF closes only after S_IN has opened.
+- S_REF opens (EN_REF falls) only once 10 is qualified. EN_IN rises once 10 is qualified, S_REF has opened and S_OUT is off. On leaving 10, EN_IN falls after the release time and S_REF closes only after S_IN has opened.
 - EN_OUT rises once 01 is qualified and S_IN is off, and S_IN waits for S_OUT in the same way.
-- The mode 01 timer starts only once PD has fallen at the cell's pin, because the core releases M7 when PD deasserts. On 11 to 01, EN_OUT therefore rises t_q after PD falls (en_out_after_pd_us in the decode bench).
+- The mode 01 timer is held until READY is high, because the core holds N1 on its replica until W closes. On 11 to 01, EN_OUT therefore rises after PD's release, t_w and t_q of 01 in a row (en_out_after_wake_us in the decode bench).
 
-The delayed inverters (mf_inv_late) give the break-before-make in both directions. t_q is set by the charging current, the capacitor and the inverter's threshold. On the extracted cell it is 0.53 us at ss_cold and ff_hot, 0.55 us at tt and 0.76 us at ss_hot, where the long PMOS carries least current.
+The delayed inverters (mf_inv_late) give the break-before-make in both directions. t_q and the release time are set by the charging and discharging currents, the two capacitors and the inverter's threshold. On the extracted cell they are longest at ss_hot, where the long devices carry least current:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - t_q
+     - Release time
+     - t_w
+     - EN_OUT after a wake through 01
+   * - tt
+     - 0.76 us
+     - 0.34 us
+     - 1.09 us
+     - 2.18 us
+   * - ss_cold
+     - 0.73 us
+     - 0.29 us
+     - 1.06 us
+     - 2.08 us
+   * - ss_hot
+     - 1.06 us
+     - 0.50 us
+     - 1.52 us
+     - 3.08 us
+   * - ff_hot
+     - 0.75 us
+     - 0.36 us
+     - 1.06 us
+     - 2.16 us
+
+The figures come from the decoder_block bench in ``signoff run signoff/mf_decoder.toml``, which prints them beside its error count (tq_min_us and tq_max_us, release_min_us and release_max_us, tw_min_us and tw_max_us, en_out_after_wake_us).
 
 Layout
 ------
 
-mf_decoder is drawn by layout/mf_decoder.tcl, which ``make layout`` runs into build/layout/mf_decoder.gds. Each gate is a Magic cell drawn once (mf_inv_min, mf_inv_drive, mf_inv_late, mf_nand2, mf_nand3 and mf_qualify, which places two mf_inv_min beside its timer), and the top cell places the 21 gates side by side in one row. The cell is 324.7 by 41.0 um.
+mf_decoder is drawn by layout/mf_decoder.tcl, which ``make layout`` runs into build/layout/mf_decoder.gds. Each gate is a Magic cell drawn once (mf_inv_min, mf_inv_drive, mf_inv_late, mf_nand2, mf_nand3, and mf_qualify and mf_hold, which each place two mf_inv_min beside their timer), and the top cell places the 28 gates side by side in one row. The cell is 540.5 by 49.0 um.
 
 - Every gate cell is 16.5 um high. The VSS p-tap and rail are at the bottom and the NMOS diffusion starts 1.6 um up. A middle band holds the gate lines on metal1, the input pads on metal2 and the output line on metal2. The PMOS diffusion starts at 9.0 um in an n-well that runs the length of the row, and the VDD n-tap and rail are on top. Each cell has its own tap bars.
 - In mf_qualify the capacitor (5/20 um) and the two charging PMOS (0.5/20 um) lie in the PMOS row, followed by the 0.5/1 um feedback PMOS. The reset NMOS sits below the second charging device. The timer node X runs on metal2 below the NMOS gate contacts, from the capacitor's gate to the first inverter.
+- mf_hold has the same PMOS row with the gated keeper pair in place of the feedback PMOS. Its NMOS row mirrors it, with the three discharging NMOS below the PMOS capacitor and charging devices, the NMOS keeper pair below the PMOS one, and the 4/10 um NMOS capacitor at the right end. X joins the two rows on metal2 at the drains of the last charging and discharging devices. Each row's input gates are joined by one metal1 bar along their gate contacts.
 - Every net between gates has one metal4 track above the row, and each pin climbs to it on metal3 from a via on its pad.
 - The signal ports are labelled on their metal4 tracks at the left edge, and VDD and VSS on the metal1 rails at the left end.
 
-The schematic has no estimated wire loads any more. The extraction gives 800 fF of wiring in all (``signoff run signoff/mf_decoder.toml``), and every bench of the project configuration simulates it.
+The schematic has no estimated wire loads any more. The extraction gives 1.36 pF of wiring in all (``signoff run signoff/mf_decoder.toml``), and every bench of the project configuration simulates it.
 
 .. image:: img/mf_decoder_layout.png
 
 The picture is drawn by ``make layout-plot``.
 
-signoff/mf_decoder.toml holds DRC, LVS and the row decoder_block on the extraction. benches/decoder_block.sp drives the cell alone through the same sequence as the decode bench, with each output loaded by the kit devices whose gates it drives (S_REF, S_IN and S_OUT of the switch bank with their channels at 0.95 V, M8 and the bias shunt on PD, the VBP pull-up on PDB) and the top level's 10 fF of wiring, and counts each output that is more than 10% of VDD from the modes table.
+signoff/mf_decoder.toml holds DRC, LVS and the row decoder_block on the extraction. benches/decoder_block.sp drives the cell alone through the same sequence as the decode bench, 4 us a code, with HEAD high through 1 kOhm. It then holds 00 with HEAD low for one code and changes to 01 as HEAD returns. Each output is loaded by the kit devices whose gates it drives (S_REF, S_IN and S_OUT of the switch bank with their channels at 0.95 V, M8 and the bias shunt on PD, the VBP pull-up on PDB, and a 20/0.5 um NMOS and a 10/0.5 um PMOS on each of W and WB) and the top level's 10 fF of wiring. The bench counts each output that is more than 10% of VDD from the modes table, with W open in code 11 and wherever HEAD is low, and it counts W open at the operating point of code 00 as an error.
 
 Testbench
 ---------
@@ -76,9 +134,11 @@ Transistor decode bench
 
 benches/decode.sp drives TM through 1 kOhm sources with 2 ns edges on the whole buffer, as before. The expected outputs now come from the RTL. An XSPICE adc_bridge reads the two TM pins, rtl/mf_decoder_cosim.sv runs in Icarus through d_cosim (``simulation="ivlng"``), and a dac_bridge turns its outputs into bench nodes (want_en_ref and so on) at 0 or 1 V. The wrapper has one input vector and one output vector, because d_cosim can reorder scalar ports. The bridges only observe the pins and drive nodes of the bench, so no ideal element is added inside the IP. ``make rtl`` builds build/rtl/mf_decoder_cosim.vvp, and the deck finds it through $ROOT.
 
-Each of the eleven codes lasts 2.5 us, longer than t_q at every corner, and is read 125 ns before the next TM edge. An error is counted when the pins do not read the intended code, when the RTL bit is not exactly 0 or 1 (an unknown from Icarus), or when a transistor output is more than 10% of VDD away from the RTL level. A value that can't be read keeps a preset that fails.
+Each of the eleven codes lasts 4 us, and is read 200 ns before the next TM edge. The longest wait is 11 to 01, where EN_OUT follows PD's release, t_w and t_q of 01 (3.1 us at ss_hot). An error is counted when the pins do not read the intended code, when the RTL bit is not exactly 0 or 1 (an unknown from Icarus), or when a transistor output is more than 10% of VDD away from the RTL level. A value that can't be read keeps a preset that fails.
 
-The bench also prints t_q. For every entry to 01, 10 and 11 it takes the time from the pin edge to EN_OUT, EN_IN or PD crossing VDD/2, on the 2 ns grid of the comparison, and prints the shortest and the longest (tq_min_us, tq_max_us). Rows of the project configuration hold them between 0.3 and 1.5 us at every corner.
+The bench also prints t_q. For every entry to 01, 10 and 11 that is one change of code, it takes the time from the pin edge to EN_OUT, EN_IN or PD crossing VDD/2, on the 2 ns grid of the comparison, and prints the shortest and the longest (tq_min_us, tq_max_us). Rows of the project configuration hold them between 0.3 and 1.5 us at every corner. 11 to 01 is left out of them and timed as en_out_after_wake_us, and PD's release on leaving 11 is printed as pd_release_us (the longer of 11 to 10 and 11 to 01).
+
+benches/glitch.sp holds the glitch_ignored row on the whole buffer, with the same reference, test bus, load and pins as the decode bench. From each of the four codes, settled for 5 us, the pins go to each of the three other codes for 100 ns and back, 2 us apart. The bench counts every decoder output (EN_REF, EN_IN, EN_OUT, PD, W and their complements) that is on both sides of VDD/2 between a glitch's first edge and 1.5 us later, over all 12 glitches (moves, at most 0). An output counts as moved until its window has been read, and so do all ten outputs of a glitch whose pins do not read the intended codes, so a short or broken run can't give zero.
 
 benches/transit.sp holds the transit row. It changes between 01 and 10 in both directions with 100 ns between the pins, either pin first, while the ATB is held at the reference through 1 kOhm, and prints the largest move of OUT (disturbance_mv, at most 5 mV). The decode_skew record makes the same changes on one transient and prints the overlap and dead time of S_IN and S_OUT and the overlap of S_REF and S_IN.
 
@@ -96,7 +156,9 @@ After the flow, flow/timing.tcl reads 6_final.odb and 6_final.spef in OpenROAD w
 Results
 -------
 
-Figures from ``signoff sim signoff/matin_follower.toml rtl --out build/sim-rtl`` (0.9 s), ``signoff sim signoff/matin_follower.toml flow --out build/sim-flow`` (41 s) and ``signoff sim signoff/matin_follower.toml decode --corner tt --out build/sim-decode -j 2`` (every block extracted). The t_q and transit rows were run the same way at each corner, and the decoder_block row by ``signoff run signoff/mf_decoder.toml``. The transit row misses at ss_cold since S_REF became an NMOS switch (see the note Transit kick from the NMOS S_REF).
+Figures from ``signoff sim signoff/matin_follower.toml rtl --out build/sim-rtl`` (0.9 s) and ``signoff sim signoff/matin_follower.toml flow --out build/sim-flow`` (41 s), and the decoder_block row from ``signoff run signoff/mf_decoder.toml``.
+
+The decode, glitch and transit benches need the core's HEAD output and W and WB inputs, which mf_core does not have yet. Their figures below come from ``signoff sim signoff/matin_follower.toml BENCH --corner tt,ss_cold,ss_hot,ff_hot -j 3`` in a copy of the project whose top level takes HEAD from a bench source (high through 1 kOhm) and loads W and WB with the gates of the decoder_block bench, with every block extracted. They are to be run again once the top level joins the decoder to the core.
 
 .. list-table::
    :header-rows: 1
@@ -129,18 +191,30 @@ Figures from ``signoff sim signoff/matin_follower.toml rtl --out build/sim-rtl``
      - none
      - 16 cells, 136.4 um2
      - flow
-   * - Transistor decoder against the RTL, tt
+   * - Transistor decoder against the RTL
      - 0 errors
-     - 0
-     - decode
+     - 0 at every corner
+     - decode, in the copy
    * - t_q, tt / ss_cold / ss_hot / ff_hot
      - 0.3 to 1.5 us
-     - 0.547 to 0.551 / 0.531 to 0.533 / 0.761 to 0.765 / 0.531 to 0.535 us
-     - decode, each corner, decoder extracted
+     - 0.761 to 0.763 / 0.733 to 0.735 / 1.059 to 1.061 / 0.745 to 0.747 us
+     - decode, in the copy
+   * - PD's release, tt / ss_cold / ss_hot / ff_hot
+     - none
+     - 0.337 / 0.291 / 0.499 / 0.361 us
+     - decode, in the copy
+   * - EN_OUT after 11 to 01, tt / ss_cold / ss_hot / ff_hot
+     - none
+     - 2.187 / 2.081 / 3.075 / 2.163 us
+     - decode, in the copy
+   * - Outputs moved by 100 ns glitches
+     - 0
+     - 0 at every corner
+     - glitch, in the copy
    * - Transit disturbance, worst of four cases, tt / ss_cold / ss_hot / ff_hot
      - at most 5 mV
-     - 4.20 / 6.79 / 4.36 / 3.85 mV (missed at ss_cold)
-     - transit, each corner, every block extracted, S_REF an NMOS switch
+     - 1.23 / 1.74 / 1.48 / 0.97 mV
+     - transit, in the copy
    * - Decoder alone against the modes table
      - 0 errors
      - 0 at every corner

@@ -94,7 +94,7 @@ Every leaf is drawn by its own Magic Tcl script in layout/ and extracted, and ev
 | mf_core | 171.0 by 68.9 um | Phase margin, 5 to 50 pF | at least 50 deg | 67.1 deg (ff_hot, 50 pF) |
 | mf_bias | 36.3 by 14.8 um | ICORE with 5 uA into IBIAS | 4.75 to 5.25 uA | 5.06 to 5.08 uA |
 | mf_switch | 24.1 by 28.7 um | Mode 01 ATB settling, 100 pF | at most 20 us | 9.47 us (ss_hot, 1.2 V) |
-| mf_decoder | 324.7 by 41.0 um | Outputs against the modes table | 0 errors | 0 at every corner |
+| mf_decoder | 540.5 by 49.0 um | Outputs against the modes table | 0 errors | 0 at every corner |
 
 The worst figures come from ``signoff run signoff/NAME.toml`` for each cell (CI run).
 
@@ -102,7 +102,7 @@ mf_core is drawn by layout/mf_core.tcl, from the PDK's own device generators, wi
 
 ![mf_core layout](doc/img/mf_core_layout.png)
 
-mf_bias has its mirror row as dummy M1 M2 M2 M1 dummy in 2.5/4 um halves, with the power-down clamp and the IBIAS switch above it. mf_switch has S_REF, its charge-cancelling dummy and the NMOS halves of S_IN and S_OUT in one row, the PMOS halves in their own n-well, and R_ISO in three segments beside them. mf_decoder draws each gate once as a Magic cell and places its 21 gates in one row. The qualification timer and the decoder's own layout are described in doc/logic.rst.
+mf_bias has its mirror row as dummy M1 M2 M2 M1 dummy in 2.5/4 um halves, with the power-down clamp and the IBIAS switch above it. mf_switch has S_REF, its charge-cancelling dummy and the NMOS halves of S_IN and S_OUT in one row, the PMOS halves in their own n-well, and R_ISO in three segments beside them. mf_decoder draws each gate once as a Magic cell and places its 28 gates in one row. The qualification timers, the wake window and the decoder's own layout are described in doc/logic.rst.
 
 ![mf_bias layout](doc/img/mf_bias_layout.png)
 ![mf_switch layout](doc/img/mf_switch_layout.png)
@@ -138,7 +138,7 @@ xschem/matin_follower.sym carries the pins of the port table. Add the project's 
 | 10 | Input taken from the ATB | off | on | off | 0 |
 | 11 | Power-down, OUT high-impedance | on | off | off | 1 |
 
-PD, EN_IN and EN_OUT assert only after their code has been present on the pins for t_q and deassert at once. t_q is 0.53 to 0.77 us over the corners, longest at ss_hot where the timer's long PMOS carries least current (qualify_min and qualify_max rows, 0.3 to 1.5 us). A code held for less than t_q does not act, so the TM pins may change in either order with up to 100 ns between them, and a change between 01 and 10 may pass through 00 or 11. The decoder breaks S_IN before it makes S_OUT, and S_REF before S_IN, in both directions. On leaving mode 11 for 01, EN_OUT asserts t_q after PD has fallen.
+PD, EN_IN and EN_OUT assert only after their code has been present on the pins for t_q, and they deassert only after another code has been present for the release time. On the extracted decoder t_q is 0.73 to 1.06 us and the release time 0.29 to 0.50 us, both longest at ss_hot where the timers' long devices carry least current (qualify_min and qualify_max rows, 0.3 to 1.5 us). A code held for less than either time does not act, so the TM pins may change in either order with up to 100 ns between them, a change between 01 and 10 may pass through 00 or 11, and a 100 ns glitch in any mode moves no decoder output (glitch_ignored row). The decoder breaks S_IN before it makes S_OUT, and S_REF before S_IN, in both directions. The decoder also gives mf_core a wake window W, which opens when PD asserts and closes t_w (1.06 to 1.52 us) after PD has fallen and the core reports headroom. EN_OUT asserts only after W has closed, so on leaving mode 11 for 01 it waits for PD's release, t_w and t_q (up to 3.1 us at ss_hot). doc/logic.rst has the details.
 
 The bias may arrive up to 5 us after VDD, and VREF may be driven while VDD is at 0 V (vref_unpowered row).
 
@@ -181,7 +181,7 @@ The project needs `signoff`, the sign-off tool installed on the machine. Only it
 
 | Folder | Contents |
 |---|---|
-| xschem | The leaf cells as xschem schematics and symbols, kept by hand, with each device's size and the reason for it written beside the device. The decoder is drawn from six gate leaves (mf_inv_min, mf_inv_drive, mf_inv_late, mf_nand2, mf_nand3, mf_qualify). xschem/matin_follower.sym is the symbol of the whole IP |
+| xschem | The leaf cells as xschem schematics and symbols, kept by hand, with each device's size and the reason for it written beside the device. The decoder is drawn from seven gate leaves (mf_inv_min, mf_inv_drive, mf_inv_late, mf_nand2, mf_nand3, mf_qualify, mf_hold). xschem/matin_follower.sym is the symbol of the whole IP |
 | spice | mf_core and the top level, hand-written, with the wire loads between blocks |
 | layout | One Magic script a drawn leaf (mf_core, mf_bias, mf_switch, mf_decoder) |
 | rtl | The decoder RTL, its Icarus testbench and the vector wrapper for d_cosim |

@@ -58,8 +58,8 @@ In mode 01 the ATB reading follows OUT through R_ISO and S_OUT (10 to 20 kOhm), 
 
 ### Changing modes
 
-- PD, EN_IN and EN_OUT assert only after their code has been present on the TM pins for t_q, and deassert at once. t_q is 0.53 to 0.77 us over the corners (rows `qualify_min` and `qualify_max`, 0.3 to 1.5 us). A code held for less than t_q does not act, so the TM pins may change in either order with up to 100 ns between them, and a change between 01 and 10 may pass through 00 or 11 (row `transit_disturbance`).
-- The decoder breaks S_IN before it makes S_OUT, and S_REF before S_IN, in both directions. On leaving mode 11 for 01, EN_OUT asserts t_q after PD has fallen.
+- PD, EN_IN and EN_OUT assert only after their code has been present on the TM pins for t_q, and deassert only after another code has been present for the release time. t_q is 0.73 to 1.06 us and the release time 0.29 to 0.50 us over the corners (rows `qualify_min` and `qualify_max`, 0.3 to 1.5 us). A code held for less than either time does not act, so the TM pins may change in either order with up to 100 ns between them, a change between 01 and 10 may pass through 00 or 11 (row `transit_disturbance`), and a 100 ns glitch in any mode moves no decoder output (row `glitch_ignored`).
+- The decoder breaks S_IN before it makes S_OUT, and S_REF before S_IN, in both directions. S_OUT closes only after the core's wake window has closed, so on leaving mode 11 for 01, EN_OUT asserts after PD's release, the wake window (1.06 to 1.52 us) and t_q, up to 3.1 us after the pin edge.
 - SENSE must be joined to OUT at the buffer's own pins. Tying it at the far end of the load wire puts the wire's resistance inside the loop, which is not a supported connection. The project row `phase_margin_line` below holds the margin with the load spread along 500 ohm of line and SENSE at the pins.
 - Entering mode 11 pulls N1 to VSS, and Cc carries part of that step onto OUT. On exit M7 sources current into the line until N1 has recovered. A second driver that holds the reference line while this buffer sleeps must absorb that charge (first table below, where a positive charge is pushed onto the line by the buffer). The rows `sleep_droop` and `pd_exit_charge` hold these to 20 mV and 5 pC, and they are not met in this release.
 - After exit from mode 11 the output is valid once the wake-up time in the project rows has passed. With OUT left floating in mode 11 it rests where leakage puts it, and at some corners it first rises well above its final value of 0.95 V on wake-up before it settles (second table below). The row `wakeup_overshoot` holds that to 20 mV and is not met in this release, so a device on the reference line must tolerate up to VDD during a wake-up.
