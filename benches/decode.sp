@@ -15,12 +15,12 @@ ratb ATB_SRC ATB 1k
 cload OUT 0 20p
 
 * TM PINS
-* One bit at a time through 00, 4 us per code. The longest wait is 11 to 01, where EN_OUT
-* follows PD's release, t_w and t_q of 01 in a row (about 3.1 us at ss_hot):
+* One bit at a time through 00, 5 us per code. The longest wait is 11 to 01, where EN_OUT
+* follows PD's release, t_w and t_q of 01 in a row (about 3.9 us at ss_hot):
 * 00 01 00 10 11 10 00 01 11 01 00
-vtm1 TM1_SRC 0 PWL(0 0 12u 0 12.002u {vdd} 24u {vdd} 24.002u 0 32u 0 32.002u {vdd} 36u {vdd} 36.002u 0)
-vtm0 TM0_SRC 0 PWL(0 0 4u 0 4.002u {vdd} 8u {vdd} 8.002u 0 16u 0 16.002u {vdd} 20u {vdd} 20.002u 0
-+ 28u 0 28.002u {vdd} 40u {vdd} 40.002u 0)
+vtm1 TM1_SRC 0 PWL(0 0 15u 0 15.002u {vdd} 30u {vdd} 30.002u 0 40u 0 40.002u {vdd} 45u {vdd} 45.002u 0)
+vtm0 TM0_SRC 0 PWL(0 0 5u 0 5.002u {vdd} 10u {vdd} 10.002u 0 20u 0 20.002u {vdd} 25u {vdd} 25.002u 0
++ 35u 0 35.002u {vdd} 50u {vdd} 50.002u 0)
 rtm1 TM1_SRC TM1 1k
 rtm0 TM0_SRC TM0 1k
 
@@ -46,7 +46,7 @@ artl_writer [en_ref_bit en_ref_b_bit en_in_bit en_in_b_bit en_out_bit en_out_b_b
 
 .control
 set num_threads=1
-tran 2n 44u
+tran 2n 55u
 linearize v(vdd) v(tm1) v(tm0) v(xdut.en_ref) v(xdut.en_ref_b) v(xdut.en_in) v(xdut.en_in_b)
 + v(xdut.en_out) v(xdut.en_out_b) v(xdut.pd) v(xdut.pdb)
 + v(want_en_ref) v(want_en_ref_b) v(want_en_in) v(want_en_in_b)
@@ -62,7 +62,7 @@ compose codes values 0 1 0 2 3 2 0 1 3 1 0
 let errors = 0
 let k = 0
 while k < length(codes)
-  let index = floor(((k + 0.95) * 4u) / 2n + 0.5)
+  let index = floor(((k + 0.95) * 5u) / 2n + 0.5)
   let code = codes[k]
   let rail = -1
   let pins = -1
@@ -103,8 +103,8 @@ let half = v(vdd)[0] / 2
 let tq_min = 1
 let tq_max = 0
 foreach k 1 3 4 5 7 8
-  let start = $k * 4u + 1n
-  let stop = start + 4u
+  let start = $k * 5u + 1n
+  let stop = start + 5u
   let code = codes[$k]
   let level = v(xdut.pd)
   if code eq 1
@@ -128,8 +128,8 @@ echo "tq_max_us = $&tq_max_us"
 * From the pin edge to PD falling, for 11 to 10 and 11 to 01, the longer of the two.
 let pd_release = 0
 foreach k 5 9
-  let start = $k * 4u + 1n
-  let found = (time gt start) * (time lt start + 4u) * (v(xdut.pd) lt half)
+  let start = $k * 5u + 1n
+  let found = (time gt start) * (time lt start + 5u) * (v(xdut.pd) lt half)
   let release = vecmin(time * found + 2 * (1 - found)) - start
   let pd_release = (pd_release + release + abs(pd_release - release)) / 2
 end
@@ -138,8 +138,8 @@ echo "pd_release_us = $&pd_release_us"
 
 * WAKE THROUGH 01
 * On 11 to 01, EN_OUT waits for PD's release, then for W to close, then for t_q of 01.
-let start = 9 * 4u + 1n
-let found = (time gt start) * (time lt start + 4u) * (v(xdut.en_out) gt half)
+let start = 9 * 5u + 1n
+let found = (time gt start) * (time lt start + 5u) * (v(xdut.en_out) gt half)
 let en_out_after_wake_us = (vecmin(time * found + 2 * (1 - found)) - start) * 1e6
 echo "en_out_after_wake_us = $&en_out_after_wake_us"
 .endc

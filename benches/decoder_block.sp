@@ -4,18 +4,18 @@
 vdd VDD 0 {vdd}
 
 * TM PINS
-* One bit at a time through 00, 4 us per code, longer than the release, t_w and t_q in
+* One bit at a time through 00, 5 us per code, longer than the release, t_w and t_q in
 * a row at the slowest corner, then 00 with HEAD low and 01 as HEAD returns:
 * 00 01 00 10 11 10 00 01 11 01 00 00 01
-vtm1 TM1_SRC 0 PWL(0 0 12u 0 12.002u {vdd} 24u {vdd} 24.002u 0 32u 0 32.002u {vdd} 36u {vdd} 36.002u 0)
-vtm0 TM0_SRC 0 PWL(0 0 4u 0 4.002u {vdd} 8u {vdd} 8.002u 0 16u 0 16.002u {vdd} 20u {vdd} 20.002u 0
-+ 28u 0 28.002u {vdd} 40u {vdd} 40.002u 0 48u 0 48.002u {vdd})
+vtm1 TM1_SRC 0 PWL(0 0 15u 0 15.002u {vdd} 30u {vdd} 30.002u 0 40u 0 40.002u {vdd} 45u {vdd} 45.002u 0)
+vtm0 TM0_SRC 0 PWL(0 0 5u 0 5.002u {vdd} 10u {vdd} 10.002u 0 20u 0 20.002u {vdd} 25u {vdd} 25.002u 0
++ 35u 0 35.002u {vdd} 50u {vdd} 50.002u 0 60u 0 60.002u {vdd})
 rtm1 TM1_SRC TM1 1k
 rtm0 TM0_SRC TM0 1k
 
 * HEADROOM FLAG
 * High through 1 kOhm, as from the core's detector, and low for the twelfth code.
-vhead HEAD_SRC 0 PWL(0 {vdd} 44u {vdd} 44.002u 0 48u 0 48.002u {vdd})
+vhead HEAD_SRC 0 PWL(0 {vdd} 55u {vdd} 55.002u 0 60u 0 60.002u {vdd})
 rhead HEAD_SRC HEAD 1k
 
 xdut VDD 0 TM1 TM0 HEAD EN_REF EN_REF_B EN_IN EN_IN_B EN_OUT EN_OUT_B PD PDB W WB mf_decoder
@@ -71,7 +71,7 @@ cw_wb WB 0 10f
 
 .control
 set num_threads=1
-tran 2n 52u
+tran 2n 65u
 linearize v(vdd) v(tm1) v(tm0) v(head) v(en_ref) v(en_ref_b) v(en_in) v(en_in_b) v(en_out) v(en_out_b)
 + v(pd) v(pdb) v(w) v(wb)
 
@@ -97,7 +97,7 @@ compose heads values 1 1 1 1 1 1 1 1 1 1 1 0 1
 let errors = 0
 let k = 0
 while k < length(codes)
-  let index = floor(((k + 0.95) * 4u) / 2n + 0.5)
+  let index = floor(((k + 0.95) * 5u) / 2n + 0.5)
   let code = codes[k]
   let expected_head = heads[k]
   let rail = -1
@@ -156,7 +156,7 @@ echo "errors = $&errors"
 
 * TIMES
 * From the pin edge (1 ns into its 2 ns ramp) to an output crossing VDD/2, on the 2 ns
-* grid, within the code's own 4 us. A crossing that is never found gives 1 s.
+* grid, within the code's own 5 us. A crossing that is never found gives 1 s.
 * t_q: entries to 01, 10 and 11 (EN_OUT, EN_IN, PD) from 00 or 10 and 01.
 * Release: the same outputs on leaving their code.
 * t_w: from PD falling to W falling, with HEAD high.
@@ -164,8 +164,8 @@ let half = v(vdd)[0] / 2
 let tq_min = 1
 let tq_max = 0
 foreach k 1 3 4 5 7 8
-  let start = $k * 4u + 1n
-  let window = (time gt start) * (time lt start + 4u)
+  let start = $k * 5u + 1n
+  let window = (time gt start) * (time lt start + 5u)
   let code = codes[$k]
   let level = v(pd)
   if code eq 1
@@ -188,8 +188,8 @@ echo "tq_max_us = $&tq_max_us"
 let release_min = 1
 let release_max = 0
 foreach k 2 4 5 6 8 9 10
-  let start = $k * 4u + 1n
-  let window = (time gt start) * (time lt start + 4u)
+  let start = $k * 5u + 1n
+  let window = (time gt start) * (time lt start + 5u)
   let code = codes[$k - 1]
   let level = v(pd)
   if code eq 1
@@ -212,8 +212,8 @@ echo "release_max_us = $&release_max_us"
 let tw_min = 1
 let tw_max = 0
 foreach k 5 9
-  let start = $k * 4u + 1n
-  let window = (time gt start) * (time lt start + 4u)
+  let start = $k * 5u + 1n
+  let window = (time gt start) * (time lt start + 5u)
   let pd_low = window * (v(pd) lt half)
   let w_low = window * (v(w) lt half)
   let tw = vecmin(time * w_low + 2 * (1 - w_low)) - vecmin(time * pd_low + 2 * (1 - pd_low))
@@ -226,8 +226,8 @@ echo "tw_min_us = $&tw_min_us"
 echo "tw_max_us = $&tw_max_us"
 
 * 11 to 01: PD's release, t_w and t_q of 01 in a row
-let start = 9 * 4u + 1n
-let window = (time gt start) * (time lt start + 4u)
+let start = 9 * 5u + 1n
+let window = (time gt start) * (time lt start + 5u)
 let out_high = window * (v(en_out) gt half)
 let en_out_after_wake_us = (vecmin(time * out_high + 2 * (1 - out_high)) - start) * 1e6
 echo "en_out_after_wake_us = $&en_out_after_wake_us"

@@ -39,6 +39,11 @@ rprobe_sref vref xdut.inp {probe_ohms}
 * script finds its devices in the cell netlist by those two nets.
 isref vref xdut.inp dc 0 ac 0
 
+* Cc's switch in mf_core is fully on with no current too, so it gets the same
+* treatment between the labelled nets NX and CP.
+rprobe_scc xdut.xcore.nx xdut.xcore.cp {probe_ohms}
+iscc xdut.xcore.nx xdut.xcore.cp dc 0 ac 0
+
 .control
 set num_threads=1
 set filetype=ascii
@@ -63,9 +68,27 @@ alter @isref[acmag] = 0
 alter @vref[acmag] = 1
 echo "channel sref xdut.xswitch mf_switch VREF INP $&sref_gds rprobe_sref" >> switch_op.txt
 
+* CC SWITCH CONDUCTANCE
+* At 10 Hz Cc and the idle restore stage leave the switch as CP's only path.
+alter @iscc[acmag] = 1
+alter @vref[acmag] = 0
+ac lin 1 10 10
+let scc_gds = 1 / mag(v(xdut.xcore.cp) - v(xdut.xcore.nx))
+alter @iscc[acmag] = 0
+alter @vref[acmag] = 1
+echo "channel scc xdut.xcore mf_core NX CP $&scc_gds rprobe_scc" >> switch_op.txt
+
+* The headroom detector's first inverter and its gate capacitor sit fully on with no
+* current in mode 00 and get the same unusable kit term. They carry no signal, so the
+* post script leaves their terms out by their gate net HD. On the extraction the net
+* carries its schematic path, x4_hd.
+echo "quiet xdut.xcore.x4 mf_wake HD" >> switch_op.txt
+echo "quiet xdut.xcore mf_core X4_HD" >> switch_op.txt
+
 * NOISE BY DEVICE
 noise v(out) vref dec 50 10 1meg 1
-setplot noise1
+* The spectrum is the plot before the integrated noise.
+setplot previous
 write noise_density.raw
 .endc
 

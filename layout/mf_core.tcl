@@ -42,7 +42,7 @@ set wake {
     XOS {w 2 l 0.5 nf 1}
     XOA {w 4 l 1 nf 1}
     XOB {w 4 l 1 nf 1}
-    XSB {w 5.5 l 2 nf 2}
+    XSB {w 8.5 l 2 nf 2}
     XSBH {w 4 l 0.5 nf 1}
     XSBS {w 4 l 0.5 nf 1}
     XK4 {w 0.42 l 20 nf 1}
@@ -523,6 +523,8 @@ rect m1 100.0 $y2 100.5 [lindex $group_box(short,p) 1]
 rect m1 52.2 [lindex $switch_box 3] 52.7 [lindex $group_box(tall,n) 1]
 port_label TAIL m3 21.4 35.0 22.0 36.0
 port_label CP m3 55.2 45.0 55.8 46.0
+set hd_x [dict get $columns HD]
+port_label HD m3 [expr {$hd_x - 0.3}] [expr {$track(tall,sd,HD) - 0.25}] [expr {$hd_x + 0.3}] [expr {$track(tall,sd,HD) + 0.25}]
 
 select top cell
 gds write mf_core.gds

@@ -345,7 +345,9 @@ set row {
     xawake mf_nand2 {A PD_OFF B HEAD Y AWAKE_B}
     xwake1 mf_qualify {A AWAKE_B Y HALF}
     xhalfb mf_inv_min {A HALF Y HALF_B}
-    xwake2 mf_qualify {A HALF_B Y READY}
+    xwake2 mf_qualify {A HALF_B Y TWO}
+    xtwob mf_inv_min {A TWO Y TWO_B}
+    xwake3 mf_qualify {A TWO_B Y READY}
     xw mf_inv_drive {A READY Y W}
     xreadyb mf_inv_min {A READY Y READY_B}
     xwb mf_inv_drive {A READY_B Y WB}

@@ -87,6 +87,7 @@ def read_switches(path):
     between them, for a drawn cell whose devices are renumbered by extraction."""
     probe_ohms = None
     switches = []
+    quiet_gates = []
     for number, line in enumerate(read_text(path).splitlines(), start=1):
         fields = line.split()
         if not fields:
@@ -105,13 +106,15 @@ def read_switches(path):
                 raise MeasureError(f"{where}: conductance of {fields[1]} is {fields[6]}")
             switches.append({"group": fields[1], "instance": fields[2], "cell": fields[3],
                              "nets": {fields[4].lower(), fields[5].lower()}, "gds": gds, "probe": fields[7]})
+        elif fields[0] == "quiet" and len(fields) == 4:
+            quiet_gates.append({"instance": fields[1], "cell": fields[2], "gate": fields[3].lower()})
         else:
             raise MeasureError(f"{where}: cannot read '{line}'")
     if probe_ohms is None or not math.isfinite(probe_ohms) or probe_ohms <= 0:
         raise MeasureError(f"{path} gives no usable probe resistance")
     if not switches:
         raise MeasureError(f"{path} names no switch")
-    return probe_ohms, switches
+    return probe_ohms, switches, quiet_gates
 
 
 def cell_lines(path, cell):
@@ -147,6 +150,27 @@ def channel_devices(path, instance, cell, nets):
             found.append(f"m.{instance}.{words[0].lower()}.m{positional[4].lower()}")
     if not found:
         raise MeasureError(f"{path}: no transistor of {cell} joins {' and '.join(sorted(nets))}")
+    return found
+
+
+def gate_devices(path, quiet_gates):
+    """Noise names of the MOS devices whose gate is a quiet line's net, in those of the
+    named cells that the netlist holds. A line names the cell both as a schematic leaf and
+    as an extracted block, so one of the two may be missing, but not every one."""
+    found = []
+    for line in quiet_gates:
+        try:
+            lines = cell_lines(path, line["cell"])
+        except MeasureError:
+            continue
+        for words in lines:
+            positional = [word for word in words[1:] if "=" not in word]
+            if not words[0].lower().startswith("x") or len(positional) != 5 or "fet_" not in positional[4]:
+                continue
+            if positional[1].lower().split("__")[0] == line["gate"]:
+                found.append(f"m.{line['instance']}.{words[0].lower()}.m{positional[4].lower()}")
+    if quiet_gates and not found:
+        raise MeasureError(f"{path}: no transistor is gated by a quiet line's net")
     return found
 
 
@@ -229,8 +253,12 @@ def output_power(noise_path, switch_path, cells_path=None, quiet=()):
     freq = vectors[scale]
     if any(b <= a for a, b in zip(freq, freq[1:])):
         raise MeasureError(f"{noise_path}: frequencies must rise")
-    probe_ohms, switches = read_switches(switch_path)
+    probe_ohms, switches, quiet_gates = read_switches(switch_path)
     totals = device_totals(vectors)
+    quiet_devices = set()
+    if quiet_gates:
+        cells_path = cells_path or cells_file(switch_path)
+        quiet_devices = set(gate_devices(cells_path, quiet_gates))
     for switch in switches:
         if "device" in switch:
             switch["devices"] = [switch["device"]]
@@ -254,7 +282,7 @@ def output_power(noise_path, switch_path, cells_path=None, quiet=()):
     left_out = []
     for device, values in kept.items():
         bad = [value for value in values if not math.isfinite(value) or value < 0]
-        if bad and any(device.startswith(prefix) for prefix in quiet):
+        if bad and (device in quiet_devices or any(device.startswith(prefix) for prefix in quiet)):
             left_out.append(device)
         elif bad:
             raise MeasureError(f"noise of {device} is {bad[0]}, which only a listed switch may give")

@@ -15,7 +15,13 @@ xmpu ICORE PDB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=1 nf=1
 * STAGES AND COMPENSATION
 x1 VDD VSS ICORE INP INN N1 MIR TAIL mf_stage1
 x2 VDD VSS G7 N1 OUT mf_stage2
-x3 N1 NX CP OUT VSS WB mf_comp
+x3 N1 NX CP OUT VSS mf_comp
+
+* CC SWITCH
+* Opens Cc's path before N1 is pulled down, so Cc keeps its charge through mode 11. It
+* sits in series with Rz, whose length allows for its 200 ohm.
+xmsc NX WB CP VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=20 nf=2
++ ad=2.9 as=5.8 pd=21.16 ps=42.32 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0
 
 * WAKE WINDOW
 x4 VDD VSS ICORE G7 INP N1 CP OUT TAIL PD PDB HEAD W WB mf_wake

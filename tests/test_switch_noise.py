@@ -251,6 +251,27 @@ def test_quiet_prefix_keeps_a_finite_logic_device(tmp_path, capsys):
     assert figures(captured.out)["density_nv"] == pytest.approx(math.sqrt(25e-18 + switch) * 1e9, rel=1e-3)
 
 
+def test_quiet_gate_net_leaves_out_the_devices_it_drives(tmp_path, capsys):
+    inverter = "m.xdut.xsw.xmi1n.msky130_fd_pr__nfet_g5v0d10v5"
+    bare_switch(tmp_path, extra={f"onoise.{inverter}": [math.nan] * 101})
+    cells = (tmp_path / "cells.spice").read_text().replace(
+        ".ends", "XMI1N HEADB HD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=1 nf=1\n.ends")
+    (tmp_path / "cells.spice").write_text(cells)
+    switches = tmp_path / "switch_op.txt"
+    plain = switches.read_text()
+    switches.write_text(plain + "quiet xdut.xcore mf_core HD\nquiet xdut.xsw mf_switch HD\n")
+    code, captured = run(tmp_path, capsys)
+    switch = FOUR_KT / SWITCH_OHMS * transfer_power(1e5)
+    assert code == 0
+    assert figures(captured.out)["density_nv"] == pytest.approx(math.sqrt(16e-18 + switch) * 1e9, rel=1e-3)
+    switches.write_text(plain + "quiet xdut.xsw mf_switch HEADB\n")
+    code, captured = run(tmp_path, capsys)
+    assert code == 1 and "quiet" in captured.err
+    switches.write_text(plain + "quiet xdut.xsw mf_switch\n")
+    code, captured = run(tmp_path, capsys)
+    assert code == 1 and "cannot read" in captured.err
+
+
 # FAILURES
 
 def test_nan_outside_the_switches_fails(tmp_path, capsys):

@@ -4,26 +4,19 @@ K {}
 V {}
 S {}
 E {}
-T {mf_comp: nulling resistor, Cc switch and Miller capacitor} -160 -200 0 0 0.4 0.4 {}
+T {mf_comp: nulling resistor and Miller capacitor} -160 -200 0 0 0.4 0.4 {}
 C {iopin.sym} -160 -80 0 1 {name=p1 lab=N1}
 C {iopin.sym} 160 400 0 0 {name=p2 lab=OUT}
 C {iopin.sym} -160 0 0 1 {name=p3 lab=VSS}
 C {iopin.sym} 160 80 0 0 {name=p4 lab=NX}
 C {iopin.sym} 160 240 0 0 {name=p5 lab=CP}
-C {ipin.sym} -160 160 0 0 {name=p6 lab=WB}
 N -160 -80 0 -80 {lab=N1}
 N 0 -80 0 -30 {lab=N1}
 N -160 0 -20 0 {lab=VSS}
 N 0 30 0 80 {lab=NX}
-N 0 80 0 130 {lab=NX}
 N 0 80 160 80 {lab=NX}
-N -160 160 -40 160 {lab=WB}
-N 0 190 0 240 {lab=CP}
 N 0 240 0 290 {lab=CP}
 N 0 240 160 240 {lab=CP}
-N 0 160 20 160 {lab=VSS}
-N 20 160 20 180 {lab=VSS}
-C {lab_pin.sym} 20 180 0 1 {name=l1 sig_type=std_logic lab=VSS}
 N 0 350 0 400 {lab=OUT}
 N 0 400 160 400 {lab=OUT}
 C {sky130_fd_pr/res_high_po_1p41.sym} 0 0 0 0 {name=RZ
@@ -33,27 +26,9 @@ spiceprefix=X
 mult=1
 }
 T {1.41/4.6
-1.3 kOhm, with the switch's
-on-resistance 1/gm6 + 1/(3 gm1)
+1.3 kOhm, with Cc's switch in
+mf_core 1/gm6 + 1/(3 gm1)
 at ss_cold, zero at 3 GBW or more} 140 -25 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} -20 160 0 0 {name=MSC
-W=20
-L=0.5
-nf=2
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-T {20/0.5 nf=2
-opens Cc's path before N1 is
-pulled down, so Cc keeps its charge
-in mode 11; about 200 ohm of Rz} 50 185 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 320 0 0 {name=CC model=cap_mim_m3_1 W=21 L=21 MF=9 spiceprefix=X
 }
 T {21/21 MF=9

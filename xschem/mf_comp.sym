@@ -23,8 +23,5 @@ T {OUT} 75 64 0 1 0.2 0.2 {}
 B 5 97.5 87.5 102.5 92.5 {name=VSS dir=inout}
 L 4 80 90 100 90 {}
 T {VSS} 75 84 0 1 0.2 0.2 {}
-B 5 -102.5 7.5 -97.5 12.5 {name=WB dir=in}
-L 4 -100 10 -80 10 {}
-T {WB} -75 4 0 0 0.2 0.2 {}
 T {@symname} 0 125 0 0 0.25 0.25 {hcenter=true}
 T {@name} 0 -30 0 0 0.25 0.25 {hcenter=true}

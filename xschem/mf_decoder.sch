@@ -7,7 +7,7 @@ E {}
 T {mf_decoder: qualified TM decode with break-before-make interlock} 0 -280 0 0 0.4 0.4 {}
 T {PD, EN_IN and EN_OUT assert only after their code has stood for t_q and release only after another
 code has stood for about as long (mf_hold). S_REF opens only once mode 10 is qualified. W opens when PD
-asserts or HEAD falls and closes two mf_qualify times after PD has fallen with HEAD high. The mode 01
+asserts or HEAD falls and closes three mf_qualify times after PD has fallen with HEAD high. The mode 01
 timer is held until W has closed, because the core holds N1 on its replica until then.} 0 2040 0 0 0.25 0.25 {}
 C {ipin.sym} 40 0 0 0 {name=p3 lab=TM1}
 C {ipin.sym} 40 400 0 0 {name=p4 lab=TM0}
@@ -302,7 +302,7 @@ C {lab_pin.sym} 600 1670 0 0 {name=l79 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 720 1600 0 1 {name=l80 sig_type=std_logic lab=AWAKE_B}
 
 C {mf_qualify.sym} 1000 1600 0 0 {name=XWAKE1}
-T {first half of t_w,
+T {first third of t_w,
 resets at once} 1010 1490 0 0 0.2 0.2 {}
 N 920 1600 940 1600 {lab=AWAKE_B}
 N 1000 1560 1000 1530 {lab=VDD}
@@ -325,15 +325,37 @@ C {lab_pin.sym} 1400 1670 0 0 {name=l87 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1520 1600 0 1 {name=l88 sig_type=std_logic lab=HALF_B}
 
 C {mf_qualify.sym} 1800 1600 0 0 {name=XWAKE2}
-T {second half of t_w} 1810 1490 0 0 0.2 0.2 {}
+T {second third of t_w} 1810 1490 0 0 0.2 0.2 {}
 N 1720 1600 1740 1600 {lab=HALF_B}
 N 1800 1560 1800 1530 {lab=VDD}
 N 1800 1640 1800 1670 {lab=VSS}
-N 1860 1600 1920 1600 {lab=READY}
+N 1860 1600 1920 1600 {lab=TWO}
 C {lab_pin.sym} 1720 1600 0 0 {name=l89 sig_type=std_logic lab=HALF_B}
 C {lab_pin.sym} 1800 1530 0 0 {name=l90 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1800 1670 0 0 {name=l91 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1920 1600 0 1 {name=l92 sig_type=std_logic lab=READY}
+C {lab_pin.sym} 1920 1600 0 1 {name=l92 sig_type=std_logic lab=TWO}
+
+C {mf_inv_min.sym} 1400 2200 0 0 {name=XTWOB}
+T {complement of TWO} 1410 2090 0 0 0.2 0.2 {}
+N 1320 2200 1340 2200 {lab=TWO}
+N 1400 2160 1400 2130 {lab=VDD}
+N 1400 2240 1400 2270 {lab=VSS}
+N 1460 2200 1520 2200 {lab=TWO_B}
+C {lab_pin.sym} 1320 2200 0 0 {name=l110 sig_type=std_logic lab=TWO}
+C {lab_pin.sym} 1400 2130 0 0 {name=l111 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1400 2270 0 0 {name=l112 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1520 2200 0 1 {name=l113 sig_type=std_logic lab=TWO_B}
+
+C {mf_qualify.sym} 1800 2200 0 0 {name=XWAKE3}
+T {last third of t_w} 1810 2090 0 0 0.2 0.2 {}
+N 1720 2200 1740 2200 {lab=TWO_B}
+N 1800 2160 1800 2130 {lab=VDD}
+N 1800 2240 1800 2270 {lab=VSS}
+N 1860 2200 1920 2200 {lab=READY}
+C {lab_pin.sym} 1720 2200 0 0 {name=l114 sig_type=std_logic lab=TWO_B}
+C {lab_pin.sym} 1800 2130 0 0 {name=l115 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1800 2270 0 0 {name=l116 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1920 2200 0 1 {name=l117 sig_type=std_logic lab=READY}
 
 C {mf_inv_drive.sym} 2200 1600 0 0 {name=XW}
 T {drives the core's
