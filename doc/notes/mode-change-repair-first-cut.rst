@@ -1,7 +1,7 @@
-Mode-change repair of mf_core: first cut, not in this release
-=============================================================
+Mode-change repair of mf_core: first cut, not landed
+===================================================
 
-The landed core drives OUT far from the reference on every mode-11 change, because M7 shares VBP with the tail and sources 180 uA as soon as the bias returns. The rows wakeup_overshoot, sleep_droop, pd_exit_charge and startup_overshoot measure it, and they are unmet on the landed core (signoff/pending). A first cut of the repair was drawn and extracted, and it is kept out of this release because it breaks two rows that the landed core meets.
+The landed core drives OUT far from the reference on every mode-11 change, because M7 shares VBP with the tail and sources 180 uA as soon as the bias returns. The rows wakeup_overshoot, sleep_droop, pd_exit_charge and startup_overshoot measure it, and they are unmet on the landed core (signoff/pending). A first cut of the repair was drawn and extracted, and it was kept out of the release because it broke two rows that the core met. The design that replaced it is in the note "Wake window of mf_core".
 
 First cut
 ---------
@@ -51,7 +51,49 @@ It breaks two rows that the landed core meets:
 Why the overshoot is left
 -------------------------
 
-In both overshoot cases the loop starts with N1 at VSS. After a long power-down M8 holds N1 there and NX leaks to the same level, and during a VDD ramp N1 stays low until the pair has headroom. With OUT at or below VREF the first stage sinks its whole tail current from N1. OUT rises through M7 alone, slower than the Miller slew rate, so N1 does not move. OUT then reaches VREF with N1 about 0.85 V below the level M6 needs, and lifting N1 through Cc while OUT floats couples a quarter to a third of the lift onto OUT (Cc against the 20 pF load). M7 keeps sourcing for about 0.3 us after the pair has turned over, because of its filter.
+An earlier version of this section put the cause in OUT starting at or below VREF with N1 held down. A trace of the core as it stood then (schematic, ss_cold, VREF 0.95 V, 20 pF, OUT set to 0.95 V by .ic in mode 11 and TM1 falling at 2 us) shows the reverse order of events:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Time after PD falls
+     - VBP
+     - M7
+     - N1
+     - M6
+     - OUT
+   * - 50 ns
+     - 2.45 V
+     - 0 uA
+     - 0 V
+     - 0 uA
+     - 0.948 V
+   * - 100 ns
+     - 1.91 V
+     - 19 uA
+     - 0 V
+     - 0 uA
+     - 0.953 V
+   * - 150 ns
+     - 1.74 V
+     - 129 uA
+     - 0.18 V
+     - 0 uA
+     - 1.147 V
+   * - 250 ns
+     - 1.71 V
+     - 164 uA
+     - 0.96 V
+     - 188 uA
+     - 1.857 V (peak)
+   * - 700 ns
+     - 1.70 V
+     - 181 uA
+     - 0.97 V
+     - 224 uA
+     - 0.975 V
+
+M7 shares VBP with the tail and sources 130 uA within 150 ns of PD falling, while N1 climbs from VSS at about 4.5 V/us and M6 conducts only after about 250 ns. OUT is charged by M7 alone in between and is lifted further through Cc as N1 rises. From OUT at 0 V the same sequence gives a smaller overshoot, 124 mV above the final value at ss_cold on the schematic (peak 1.074 V at 0.27 us), and the extracted run of the new wake-up bench gave 105 mV there, so the start from 0 V is not free of it either. The repair therefore has to hold M6's gate at its operating level while M7's current arrives, and to keep any charge that restores N1 or Cc away from a floating OUT.
 
 Attempts, each run at the four corners on the extraction:
 
@@ -59,4 +101,4 @@ Attempts, each run at the four corners on the extraction:
 2. No filter capacitor (pole near 10 MHz): the wake-up overshoot at VREF 1.3 V falls to zero but stays at 180 mV at 0.95 V, and settling at ss_hot rises to 550 to 600 ns, because the copy then acts as a second path from the input to OUT inside the closed-loop band.
 3. N1 clamped to INP in mode 11 with M6 held off at its source: N1 loses the preset as soon as it shares its charge with NX, and the first stage sinks it to VSS again while M7 ramps.
 
-What remains is a floor on N1 that follows M7's current, so that M6 is never far below conduction while the pair is steered. One form is a replica diode of M6 fed from VBP7 with a follower onto N1, whose leakage into N1 in normal operation must stay within the systematic-offset row. Another is a cascode under M4 that stops the first stage from pulling N1 below M6's threshold. The Rz switch then also needs labelled nets for the noise bench, and the model a term for M7's path.
+The cut left a floor on N1 that follows M7's current, so that M6 is never far below conduction while the pair is steered. One form is a replica diode of M6 fed from VBP7 with a follower onto N1, whose leakage into N1 in normal operation must stay within the systematic-offset row. Another is a cascode under M4 that stops the first stage from pulling N1 below M6's threshold. The Rz switch then also needs labelled nets for the noise bench, and the model a term for M7's path.
