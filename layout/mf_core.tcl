@@ -25,8 +25,8 @@ set wake {
     XB3 {w 5 l 4 nf 1}
     XRD1 {w 1 l 0.5 nf 1}
     XR6 {w 22.2 l 1 nf 2}
-    XNB {w 1 l 1 nf 1}
-    XNA {w 1 l 1 nf 1}
+    XNB {w 0.42 l 1 nf 1}
+    XNA {w 0.42 l 1 nf 1}
     XFN2 {w 4 l 1 nf 1}
     XFN1 {w 4 l 1 nf 1}
     XON1 {w 2 l 2 nf 1}
@@ -34,7 +34,7 @@ set wake {
     XFB {w 20 l 1 nf 2}
     XFA {w 20 l 1 nf 2}
     XFTS {w 5 l 0.5 nf 2}
-    XFT {w 5 l 2 nf 12}
+    XFT {w 3 l 2 nf 12}
     XRP {w 5 l 2 nf 4}
     XSA {w 1 l 2 nf 1}
     XRS {w 4 l 0.5 nf 1}
@@ -42,7 +42,7 @@ set wake {
     XOS {w 2 l 0.5 nf 1}
     XOA {w 4 l 1 nf 1}
     XOB {w 4 l 1 nf 1}
-    XSB {w 8.5 l 2 nf 2}
+    XSB {w 6.75 l 2 nf 2}
     XSBH {w 4 l 0.5 nf 1}
     XSBS {w 4 l 0.5 nf 1}
     XK4 {w 0.42 l 20 nf 1}
@@ -61,8 +61,8 @@ set wake {
     XU3 {w 2 l 0.5 nf 1}
     XD7 {w 5 l 2 nf 1}
     XRF {w 0.42 l 2 nf 1}
-    XU1B {w 2 l 0.5 nf 1}
-    XU1 {w 2 l 0.5 nf 1}
+    XU1B {w 1 l 0.5 nf 1}
+    XU1 {w 1 l 0.5 nf 1}
 }                                       ;# wake band, width per finger
 
 # DRAWING PROCEDURES

@@ -163,15 +163,16 @@ C {lab_pin.sym} 2820 370 0 1 {name=l73 sig_type=std_logic lab=VBP7}
 C {lab_pin.sym} 2780 400 0 0 {name=l74 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2820 430 0 1 {name=l75 sig_type=std_logic lab=G7}
 C {lab_pin.sym} 2820 400 0 1 {name=l76 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3200 400 0 0 {name=MU1 W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-T {2/0.5
-turns M7 off in mode 11} 3255 435 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3200 400 0 0 {name=MU1 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {1/0.5
+turns M7 off in mode 11, no faster
+than MNA and MNB pull N1 down} 3255 435 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3220 370 0 1 {name=l77 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3180 400 0 0 {name=l78 sig_type=std_logic lab=PDB}
 C {lab_pin.sym} 3220 430 0 1 {name=l79 sig_type=std_logic lab=U1}
 C {lab_pin.sym} 3220 400 0 1 {name=l80 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3600 400 0 0 {name=MU1B W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-T {2/0.5
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3600 400 0 0 {name=MU1B W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {1/0.5
 only once W is open, in step
 with N1's pull-down} 3655 435 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3620 370 0 1 {name=l81 sig_type=std_logic lab=U1}
@@ -237,8 +238,8 @@ C {lab_pin.sym} 1620 770 0 1 {name=l113 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1580 800 0 0 {name=l114 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 1620 830 0 1 {name=l115 sig_type=std_logic lab=RS}
 C {lab_pin.sym} 1620 800 0 1 {name=l116 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2000 800 0 0 {name=MSB W=17 L=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-T {17/2 nf=2
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2000 800 0 0 {name=MSB W=13.5 L=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {13.5/2 nf=2
 returns the image of MSA's current in M6
 to OUT; sized from the charge into a
 held line over the four corners} 2055 835 0 0 0.2 0.2 {}
@@ -260,26 +261,28 @@ C {lab_pin.sym} 2820 770 0 1 {name=l125 sig_type=std_logic lab=SH}
 C {lab_pin.sym} 2780 800 0 0 {name=l126 sig_type=std_logic lab=WB}
 C {lab_pin.sym} 2820 830 0 1 {name=l127 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 2820 800 0 1 {name=l128 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3200 800 0 0 {name=MNA W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-T {1/1
-holds N1 low while W is open and HEAD
-is low; weak, so the follower lifts N1
-close to threshold before HEAD} 3255 835 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3200 800 0 0 {name=MNA W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {0.42/1
+holds N1 low while W is open and HEAD is
+low; weak, so the follower lifts N1 close
+to threshold and M6's gate moves little
+when HEAD rises} 3255 835 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3220 770 0 1 {name=l129 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 3180 800 0 0 {name=l130 sig_type=std_logic lab=W}
 C {lab_pin.sym} 3220 830 0 1 {name=l131 sig_type=std_logic lab=NA}
 C {lab_pin.sym} 3220 800 0 1 {name=l132 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3600 800 0 0 {name=MNB W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-T {1/1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3600 800 0 0 {name=MNB W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {0.42/1
 same as MNA} 3655 835 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3620 770 0 1 {name=l133 sig_type=std_logic lab=NA}
 C {lab_pin.sym} 3580 800 0 0 {name=l134 sig_type=std_logic lab=HEADB}
 C {lab_pin.sym} 3620 830 0 1 {name=l135 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3620 800 0 1 {name=l136 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1200 0 0 {name=MFT W=60 L=2 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-T {60/2 nf=12
-twelve units, 60 uA, for a follower
-conductance near 1 mS} 55 1235 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1200 0 0 {name=MFT W=36 L=2 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {36/2 nf=12
+about 36 uA, so the loop through the
+follower keeps the gain to hold a line
+against the plate's restoring current} 55 1235 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 1170 0 1 {name=l137 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 1200 0 0 {name=l138 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 20 1230 0 1 {name=l139 sig_type=std_logic lab=FT}
