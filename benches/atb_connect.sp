@@ -18,9 +18,10 @@ vdd vdd 0 {vdd}
 xbias_source ibias bias_source
 
 * TM PINS
-* TM1 falls at 6 us and TM0 4 us later, so mode 01 outlasts t_q and the wake window.
+* TM1 falls at 6 us and TM0 6 us later, so mode 01 outlasts the release, the wake
+* window and t_q (3.9 us at ss_hot).
 vtm1 tm1_source 0 pwl(0 0 1u 0 1.002u {vdd} 6u {vdd} 6.002u 0)
-vtm0 tm0_source 0 pwl(0 0 1u 0 1.002u {vdd} 10u {vdd} 10.002u 0)
+vtm0 tm0_source 0 pwl(0 0 1u 0 1.002u {vdd} 12u {vdd} 12.002u 0)
 rtm1 tm1_source tm1 1k
 rtm0 tm0_source tm0 1k
 
@@ -39,19 +40,19 @@ xdut vdd 0 vref ibias tm1 tm0 out out atb matin_follower
 .control
 set num_threads=1
 save v(out) v(xdut.en_out) v(vdd)
-tran 5n 11u
+tran 5n 13u
 
 * S_OUT CLOSING
 let half = v(vdd)[0] / 2
-meas tran connect when v(xdut.en_out)=half rise=1 from=6u to=10u
+meas tran connect when v(xdut.en_out)=half rise=1 from=6u to=12u
 let connect_us = (connect - 6u) * 1e6
 echo "connect_us = $&connect_us"
 
 * BUMP UNTIL MODE 01 ENDS
 meas tran level_v find v(out) at=connect
-meas tran high_v max v(out) from=connect to=10u
-meas tran low_v min v(out) from=connect to=10u
-meas tran settled_v avg v(out) from=9.5u to=10u
+meas tran high_v max v(out) from=connect to=12u
+meas tran low_v min v(out) from=connect to=12u
+meas tran settled_v avg v(out) from=11.5u to=12u
 let bump_up_mv = (high_v - level_v) * 1e3
 let bump_down_mv = (level_v - low_v) * 1e3
 let bump_mv = bump_up_mv + (bump_down_mv - bump_up_mv) * (bump_down_mv gt bump_up_mv)
