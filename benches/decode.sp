@@ -56,7 +56,7 @@ linearize v(vdd) v(tm1) v(tm0) v(xdut.en_ref) v(xdut.en_ref_b) v(xdut.en_in) v(x
 compose codes values 0 1 0 2 3 2 0 1 3 1 0
 
 * COUNT
-* Each code is read 200 ns before the next TM edge. A value that can't be read keeps
+* Each code is read 250 ns before the next TM edge. A value that can't be read keeps
 * its preset, which fails the comparison, so a short or broken run counts as errors.
 * The RTL's own bit must be exactly 0 or 1, so an unknown from Icarus is an error too.
 let errors = 0

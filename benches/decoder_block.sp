@@ -22,10 +22,11 @@ xdut VDD 0 TM1 TM0 HEAD EN_REF EN_REF_B EN_IN EN_IN_B EN_OUT EN_OUT_B PD PDB W W
 
 * LOADS
 * The gates that each output drives: the switch bank with its channels at the 0.95 V
-* signal level (S_REF's charge-cancelling dummy on EN_REF_B), M8 and the bias mirror's
-* gate clamp on PD, the VBP pull-up and the bias input switch on PDB, and for W and WB a
-* 20/0.5 NMOS and a 10/0.5 PMOS of the core's wake switches. Each line also carries the
-* top level's 10 fF estimate of its wiring.
+* signal level (S_REF's charge-cancelling dummy on EN_REF_B), the wake circuit's
+* pull-downs, its branch switch and the bias mirror's gate clamp on PD, the VBP and M7
+* pull-ups, the tail keeper's four 0.42/20 um gates and the bias input switch on PDB, and
+* for W and WB a 20/0.5 NMOS and a 10/0.5 PMOS of the core's wake switches. Each line
+* also carries the top level's 10 fF estimate of its wiring.
 vsignal SIGNAL 0 0.95
 xload_ref SIGNAL EN_REF SIGNAL 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=10 nf=2
 + ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0
@@ -39,12 +40,16 @@ xload_out SIGNAL EN_OUT SIGNAL 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=4 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
 xload_out_b SIGNAL EN_OUT_B SIGNAL VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=8 nf=2
 + ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0
-xload_pd_core 0 PD 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=3 W=1 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
+xload_pd_core 0 PD 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=3 nf=1
++ ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.097 nrs=0.097 sa=0 sb=0 sd=0
+xload_pd_core_p VDD PD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=2 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 xload_pd_bias 0 PD 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
-xload_pdb VDD PDB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=1 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
+xload_pdb VDD PDB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=2 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+xload_pdb_keeper VDD PDB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=20 W=1.68 nf=1
++ ad=0.49 as=0.49 pd=3.94 ps=3.94 nrd=0.17 nrs=0.17 sa=0 sb=0 sd=0
 xload_pdb_bias SIGNAL PDB SIGNAL 0 sky130_fd_pr__nfet_g5v0d10v5 L=1 W=2 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 xload_w_n SIGNAL W SIGNAL 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=20 nf=2
@@ -91,7 +96,7 @@ compose codes values 0 1 0 2 3 2 0 1 3 1 0 0 1
 compose heads values 1 1 1 1 1 1 1 1 1 1 1 0 1
 
 * COUNT
-* Each code is read 200 ns before the next TM edge, and an output more than 10% of VDD
+* Each code is read 250 ns before the next TM edge, and an output more than 10% of VDD
 * away from its level is an error. A value that can't be read keeps its preset, which
 * fails, so a short or broken run counts as errors.
 let errors = 0

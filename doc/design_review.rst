@@ -1,12 +1,12 @@
 Design review
 =============
 
-The architecture was reviewed before any design work by readers who had only the specification and the plan. DR1 to DR10 come from the first review and were folded into the plan before the circuit was drawn. DR11 and DR12 come from a second reading of the plan and the specification. DR13 to DR18 come from a review of the landed circuit, which read the netlists, benches and scripts and ran single benches at single corners in a copy of the project. DR19 to DR24 and DR28 come from a review of the first release, rerun one bench at one corner in a copy with mf_core extracted, and of the plan for the second release.
+The architecture was reviewed before any design work by readers who had only the specification and the plan. DR1 to DR10 come from the first review and were folded into the plan before the circuit was drawn. DR11 and DR12 come from a second reading of the plan and the specification. DR13 to DR18 come from a review of the landed circuit, which read the netlists, benches and scripts and ran single benches at single corners in a copy of the project. DR19 to DR24 and DR28 come from a review of the first release, rerun one bench at one corner in a copy with mf_core extracted, and of the plan for the second release. DR29 to DR35 come from a review of the second release as it first landed, rerun with every leaf extracted, and of the changed plan for mode changes.
 
 Every figure in the status column names the run that produced it and says whether mf_core was its schematic or its extraction:
 
-- ``signoff run signoff/matin_follower.toml``, the CI run, at tt, ss_cold, ss_hot and ff_hot. mf_core is its Magic extraction with wire resistance and capacitance, and mf_bias, mf_switch and mf_decoder are schematics with their wire loads;
-- ``signoff run signoff/mf_core.toml``, also in CI, the core alone on its extraction;
+- ``signoff run signoff/matin_follower.toml``, the CI run, at tt, ss_cold, ss_hot and ff_hot. Every leaf is its Magic extraction, mf_bias and mf_switch with wire resistance and capacitance, mf_core and mf_decoder with capacitance (DR13 to DR28 figures that predate this were taken with mf_core's resistance too, and the others as schematics);
+- ``signoff run signoff/mf_core.toml``, also in CI, the core alone on its extraction with wire resistance and capacitance;
 - ``make records`` (``scripts/record_runs.sh``), outside CI, on the extraction unless marked schematic;
 - ``signoff sim signoff/matin_follower.toml BENCH --corner C``, one bench at one corner, with ``--schematic`` where the schematic is named.
 
@@ -134,7 +134,7 @@ Every figure in the status column names the run that produced it and says whethe
      - Leaving mode 11 with OUT floating, OUT peaks at 2.93 V at ss_cold (VREF 0.95 V), because M7 shares VBP with the tail and sources 180 uA before N1 reaches VGS6. Entering mode 11 drops an unheld 20 pF line from 1.30 to 0.98 V through Cc. A line held at 0.95 V takes 92 pC on exit. During a 10 us VDD ramp OUT sits at 1.83 V with VREF at 1.3 V. The wakeup and startup rows time settling only, so they pass.
      - M7 on its own gate node, released after the first stage holds N1 and ramped over about 1 us, off while the pair has no headroom, and an entry to mode 11 that does not move N1.
      - wakeup_overshoot, sleep_droop, pd_exit_charge and startup_overshoot rows, every corner
-     - Open. The four rows run on the landed core and miss: 956 mV, 322 mV, 91.6 pC and 305 mV at ss_cold against 20 mV, 20 mV, 5 pC and 100 mV (CI run, every block extracted). A first cut of the repair met the droop (8.2 mV) and the exit charge (1.2 pC) but left 117 to 444 mV of wake-up overshoot and 122 to 511 mV at start-up, and it broke the noise row at ss_cold and the model's fit, so it is not in this release. See doc/notes/mode-change-repair-first-cut.rst.
+     - Met by the wake window of DR29 to DR34. The four rows give 13.4 mV, 14.3 mV, 4.28 pC and 52.9 mV at worst (ss_cold, ss_hot, ss_cold and ss_cold) against 20 mV, 20 mV, 5 pC and 100 mV (CI run, every block extracted). The first cut of the repair and its three attempts are in doc/notes/mode-change-repair-first-cut.rst, and the design that replaced it in doc/notes/wake-window-of-mf-core.rst.
    * - DR20
      - serious
      - The datasheet advised a reservoir capacitor for SAR kicks, but the margin is 40 deg at 200 pF and 22 deg at 1 nF.
@@ -144,9 +144,9 @@ Every figure in the status column names the run that produced it and says whethe
    * - DR21
      - moderate
      - Every legal path from 00 to 11 passes 01 or 10. Through 10 with the ATB parked at 3.3 V, OUT reached 2.49 V on entry and 3.09 V on exit (tt).
-     - PD, EN_IN and EN_OUT assert only after their code has been present for t_q and deassert at once, so the TM pins may change in either order within 100 ns. Break-before-make is kept.
+     - PD, EN_IN and EN_OUT assert only after their code has been present for t_q, and since DR31 they also release only after another code has been present for the release time, so the TM pins may change in either order within 100 ns. Break-before-make is kept.
      - qualify_min and qualify_max rows (0.3 to 1.5 us) and transit_disturbance row (at most 5 mV), every corner; decode_skew record
-     - Met. t_q is 0.53 us at ss_cold and ff_hot, 0.55 us at tt and 0.76 us at ss_hot on the extracted decoder. The transit row gives 2.07 mV at ss_cold and at most 1.61 mV at the other corners (CI run, every block extracted). The lone NMOS S_REF of DR23 first gave 6.79 mV at ss_cold; a half-width dummy on INP driven by EN_REF_B cancels its charge (doc/notes/transit-kick-from-nmos-sref.rst).
+     - Met. t_q is 0.73 to 1.06 us on the extracted decoder, longest at ss_hot (qualify rows, CI run). The transit row gives 1.30 mV at worst (ss_cold), every block extracted (CI run). The lone NMOS S_REF of DR23 first gave 6.79 mV at ss_cold; a half-width dummy on INP driven by EN_REF_B cancels its charge (doc/notes/transit-kick-from-nmos-sref.rst).
    * - DR22
      - moderate
      - In mode 11 mf_bias shunted IBIAS to VSS, so an on-chip bias source kept delivering 5 uA (5186 nA measured at tt), hidden because the power-down row excludes the bench bias.
@@ -164,20 +164,62 @@ Every figure in the status column names the run that produced it and says whethe
      - With only PD and EN_IN qualified, a wake-up through 01 with the ATB at VDD turns S_OUT on while N1 is at VSS and M6 cannot sink, and OUT rises about 0.98 V through R_ISO.
      - EN_OUT is qualified too, and its timer starts only once PD has fallen at the decoder's pin.
      - wakeup_overshoot row, pin orders through 01 with the ATB at VDD; en_out_after_pd_us of the decode bench
-     - Decoder part met. EN_OUT rises 0.53 to 0.76 us after PD falls on 11 to 01 (decode bench, each corner, decoder extracted). A pass through 01 of 100 ns does not turn S_OUT on. The wakeup_overshoot row still misses because of DR19.
+     - Met. EN_OUT now waits for the wake window to close (DR35), so on 11 to 01 it rises 2.86 to 4.08 us after the pin edge (en_out_after_wake_us of the decode bench, CI run). The wake through 01 held 1 us with the ATB at VDD peaks 13.4 mV (wakeup_overshoot_01 row, CI run).
    * - DR28
      - moderate
      - An NMOS S_REF sized for 2 kOhm at ss_cold would be about 3.2 kOhm at ss_hot, because its mobility falls about 1.9 times while the body-lifted threshold drops only 0.12 V.
      - S_REF is sized at ss_hot, 3.15 V and VREF 1.3 V: 10/0.5 um, nf=2.
      - switch_ron record; noise rows, every corner
      - Met. 703 ohm at ss_hot and 1.3 V on the extraction, 426 to 482 ohm at the other corners (switch_ron). The noise density is 22.2 nV/rtHz at worst (ss_hot, 1.3 V), S_REF's share 3.7 nV/rtHz.
+   * - DR29
+     - serious
+     - The wake-up overshoot bench started from the operating point of mode 11, where leakage parks OUT at 6 to 9 mV at ss_hot and ff_hot, so those corners read 0 to 0.2 mV. Set at VREF 0.95 V, OUT peaked 788 mV above its final value at ss_hot.
+     - The benches set OUT (a bench switch at the pin, released 1 us before the wake) and Cc's top plate (.ic at VSS, or its own level after a real entry) and release them before the mode change. atb_high is gone.
+     - wakeup_overshoot (OUT at VREF and at 0 V, plate at VSS and at its level in each run, VREF 0.95 and 1.3 V, either pin order), wakeup_overshoot_01, sleep_droop and pd_exit_charge (plate at VSS and at its level), every corner
+     - Met. 13.4 mV, 13.4 mV, 14.3 mV and 4.28 pC at worst (CI run, every block extracted).
+   * - DR30
+     - serious
+     - The first cut's note had the mechanism backwards. A trace shows M7 reaching 130 uA within 150 ns of PD falling while N1 is still at VSS, and M6 conducting only after about 250 ns.
+     - The rule of the plan: M6's gate at its operating level when M7's current arrives, and no restoring charge into a floating OUT. The note is corrected with the trace, which also shows 124 mV of overshoot from OUT at 0 V (schematic, ss_cold).
+     - wakeup_overshoot row; the trace in doc/notes/mode-change-repair-first-cut.rst
+     - Met (see DR29).
+   * - DR31
+     - serious
+     - PD released at once, so a 20 ns TM glitch in mode 11 woke the core: OUT rose 788 mV and was left 303 mV low when PD returned.
+     - Every decoded output is qualified both ways by mf_hold, a timer that charges and empties through long devices. The release takes 0.29 to 0.50 us.
+     - glitch_ignored row (100 ns glitches from and to every code, every corner)
+     - Met. 0 outputs move at every corner (CI run, every block extracted). With Q11 on the old timer the same bench counts 6 moves (schematic, tt, in a copy).
+   * - DR32
+     - serious
+     - A diode slice of M6 fed from a current source charges N1 with a current that scales with M7's, so M7 pushes 3 to 4 times N1's charge into OUT before M6 conducts.
+     - During the wake window W a replica of M7 and M6 sets VR, and a transconductor of about 0.6 mS holds N1 at VR. M7 runs from its own diode through a 100 kOhm filter, so it ramps over about 0.5 us, and the replica keeps up. The loop in W is low-gain with its pole at OUT.
+     - wakeup_overshoot row; wake_stability record (Tian probe with W held open, 5 and 50 pF)
+     - Met at 20 pF (13.4 mV). The loop with W held open has 65 to 71 deg at 50 pF but only 21 to 27 deg at 5 pF (record, wake_stability), and a wake-up into 5 pF peaks 29 to 35 mV (the row's bench with 5 pF, one run a corner). That case is listed in signoff/pending.
+   * - DR33
+     - serious
+     - After a long sleep Cc's top plate leaks toward VSS, and closing Cc's path onto it shares N1's charge with Cc in series with the load.
+     - Cc's switch opens with W, before N1 is pulled down. During W a transconductor bounded at 20 uA brings the plate to N1's level, and the switch closes when W closes. W lasts three timer periods (1.59 to 2.28 us), because two left the plate 0.15 V short at ss_cold and OUT rose 121 mV.
+     - wakeup_overshoot and pd_exit_charge with the plate at VSS
+     - Met. 4.28 pC at worst (ss_cold, plate at VSS, CI run).
+   * - DR34
+     - serious
+     - An exact replica ratio lets OUT drift toward VGS6 while the pair cannot steer, and a fixed margin leaves current for the loop to cancel on every wake.
+     - M7 gets no current until the headroom detector sees the first stage steer, so OUT is not driven during a supply ramp or with no bias. N1 is held low until then. A tail keeper of about 0.3 uA in mode 11 keeps the pair's well near its level, which otherwise kicked OUT by 31 mV on the way in and out.
+     - startup_overshoot (bias present and 5 us late), pd_exit_charge, either sign
+     - Met. 52.9 mV at worst (ss_cold, VREF 0.6 V), pd_exit_charge within 4.28 pC of either sign. The keeper raises the power-down current to 266 to 426 nA (powerdown row, limit 1000 nA, CI run).
+   * - DR35
+     - moderate
+     - A wake through 01 held past t_q + t_w closes S_OUT with the ATB parked at VDD, which is mode 01's own behaviour.
+     - The overshoot case holds 01 for 1 us, less than t_q + t_w. EN_OUT asserts only after W has closed, and the connection bump is recorded apart.
+     - wakeup_overshoot_01 row; atb_connect record
+     - Met (13.4 mV). When S_OUT closes, 2.83 to 4.06 us after the edge, OUT moves 20 to 38 mV and settles 6 to 8 mV lower through R_ISO (record, atb_connect, every block extracted).
 
 Records
 -------
 
 The records run outside CI with ``make records`` and are kept in build/records. Every figure below is on the extracted core unless it says schematic.
 
-The crossing and mismatch tables below are from the first release, with mf_core extracted and the other leaves from their schematics. They were not rerun after mf_bias, mf_switch and mf_decoder were drawn and the bench bias became a mirror, because the whole record set no longer fits one session with every block extracted (decode_skew alone took over 30 minutes). mf_core itself is unchanged. The load_range, kick, switch_ron, decode_skew and pd_charge records were rerun with every block extracted, and their figures are in DR20, DR21, DR28 and the README.
+The crossing and mismatch tables below are from the first release, with mf_core extracted and the other leaves from their schematics. They were not rerun after mf_bias, mf_switch and mf_decoder were drawn and the bench bias became a mirror, because the whole record set no longer fits one session with every block extracted (decode_skew alone took over 30 minutes). mf_core has since gained its wake circuit (DR29 to DR34), and these tables were not rerun on it. The load_range, kick, switch_ron, decode_skew and pd_charge records were rerun with every block extracted, and their figures are in DR20, DR21, DR28 and the README.
 
 Crossings of the specification's ranges beyond the four locked corners (records, crossings, from records/crossings.toml). Noise is the worst over vbase 0.6, 0.95 and 1.3 V, and settling the worse of the two vbase steps at 20 pF. The supply current is taken at the corner's own supply and temperature, at vbase 0.6 V and 1.3 V. Every row of the specification that these benches hold was met at every crossing.
 

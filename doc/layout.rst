@@ -85,8 +85,11 @@ Labels
    * - G7
      - metal3, column beside M7
      - net label
+   * - HD
+     - metal3, detector column
+     - net label
 
-PD (port 7) moves to the top edge on metal3 with the other wake inputs. Benches can probe N1, MIR, NX, CP, TAIL and G7 on the extraction (``v(xdut.xcore.n1)``, ``v(xdut.xcore.g7)`` and so on). Every other inner net is renamed by the extraction.
+PD (port 7) moves to the top edge on metal3 with the other wake inputs. Benches can probe N1, MIR, NX, CP, TAIL and G7 on the extraction (``v(xdut.xcore.n1)``, ``v(xdut.xcore.g7)`` and so on). Every other inner net is renamed by the extraction. HD is labelled for the noise bench, which leaves out the kit's unusable terms of the two devices it gates.
 
 Results
 -------

@@ -56,7 +56,7 @@ The wake window W tells mf_core when to hold N1 on its replica. HEAD comes from 
      - output
      - W high (open) from PD's assertion, or from HEAD falling, until t_w after PD has fallen with HEAD high. WB is its complement. Each drives about 0.2 pF of the core's switch gates through an mf_inv_drive
 
-W is built from the asymmetric gate mf_qualify, which delays its output's rise by t_q and resets within a few nanoseconds. A NAND2 of PD_OFF and HEAD feeds two mf_qualify in series through an inverter, so t_w is about twice t_q. Their output READY is high once W has closed. W is its complement, and WB follows READY. While PD is high or HEAD is low, the NAND holds both timers reset, so W opens at once when PD asserts and stays open. At power-up every timer node starts discharged, and W is open.
+W is built from the asymmetric gate mf_qualify, which delays its output's rise by t_q and resets within a few nanoseconds. A NAND2 of PD_OFF and HEAD feeds three mf_qualify in series through inverters, so t_w is about three times t_q. Two were not enough: at ss_cold the core's plate restore needs more than 1.06 us. Their output READY is high once W has closed. W is its complement, and WB follows READY. While PD is high or HEAD is low, the NAND holds both timers reset, so W opens at once when PD asserts and stays open. At power-up every timer node starts discharged, and W is open.
 
 The rest of the cell keeps the interlock of the first release, with the qualified signals in place of the raw codes:
 
@@ -77,30 +77,30 @@ The delayed inverters (mf_inv_late) give the break-before-make in both direction
    * - tt
      - 0.76 us
      - 0.34 us
-     - 1.09 us
-     - 2.18 us
+     - 1.64 us
+     - 2.73 us
    * - ss_cold
      - 0.73 us
      - 0.29 us
-     - 1.06 us
-     - 2.08 us
+     - 1.59 us
+     - 2.61 us
    * - ss_hot
      - 1.06 us
      - 0.50 us
-     - 1.52 us
-     - 3.08 us
+     - 2.28 us
+     - 3.83 us
    * - ff_hot
      - 0.75 us
      - 0.36 us
-     - 1.06 us
-     - 2.16 us
+     - 1.59 us
+     - 2.69 us
 
 The figures come from the decoder_block bench in ``signoff run signoff/mf_decoder.toml``, which prints them beside its error count (tq_min_us and tq_max_us, release_min_us and release_max_us, tw_min_us and tw_max_us, en_out_after_wake_us).
 
 Layout
 ------
 
-mf_decoder is drawn by layout/mf_decoder.tcl, which ``make layout`` runs into build/layout/mf_decoder.gds. Each gate is a Magic cell drawn once (mf_inv_min, mf_inv_drive, mf_inv_late, mf_nand2, mf_nand3, and mf_qualify and mf_hold, which each place two mf_inv_min beside their timer), and the top cell places the 28 gates side by side in one row. The cell is 540.5 by 49.0 um.
+mf_decoder is drawn by layout/mf_decoder.tcl, which ``make layout`` runs into build/layout/mf_decoder.gds. Each gate is a Magic cell drawn once (mf_inv_min, mf_inv_drive, mf_inv_late, mf_nand2, mf_nand3, and mf_qualify and mf_hold, which each place two mf_inv_min beside their timer), and the top cell places the 30 gates side by side in one row. The cell is 620.0 by 51.0 um.
 
 - Every gate cell is 16.5 um high. The VSS p-tap and rail are at the bottom and the NMOS diffusion starts 1.6 um up. A middle band holds the gate lines on metal1, the input pads on metal2 and the output line on metal2. The PMOS diffusion starts at 9.0 um in an n-well that runs the length of the row, and the VDD n-tap and rail are on top. Each cell has its own tap bars.
 - In mf_qualify the capacitor (5/20 um) and the two charging PMOS (0.5/20 um) lie in the PMOS row, followed by the 0.5/1 um feedback PMOS. The reset NMOS sits below the second charging device. The timer node X runs on metal2 below the NMOS gate contacts, from the capacitor's gate to the first inverter.
@@ -114,7 +114,7 @@ The schematic has no estimated wire loads any more. The extraction gives 1.36 pF
 
 The picture is drawn by ``make layout-plot``.
 
-signoff/mf_decoder.toml holds DRC, LVS and the row decoder_block on the extraction. benches/decoder_block.sp drives the cell alone through the same sequence as the decode bench, 4 us a code, with HEAD high through 1 kOhm. It then holds 00 with HEAD low for one code and changes to 01 as HEAD returns. Each output is loaded by the kit devices whose gates it drives (S_REF, S_IN and S_OUT of the switch bank with their channels at 0.95 V, M8 and the bias shunt on PD, the VBP pull-up on PDB, and a 20/0.5 um NMOS and a 10/0.5 um PMOS on each of W and WB) and the top level's 10 fF of wiring. The bench counts each output that is more than 10% of VDD from the modes table, with W open in code 11 and wherever HEAD is low, and it counts W open at the operating point of code 00 as an error.
+signoff/mf_decoder.toml holds DRC, LVS and the row decoder_block on the extraction. benches/decoder_block.sp drives the cell alone through the same sequence as the decode bench, 5 us a code, with HEAD high through 1 kOhm. It then holds 00 with HEAD low for one code and changes to 01 as HEAD returns. Each output is loaded by the kit devices whose gates it drives (S_REF, S_IN and S_OUT of the switch bank with their channels at 0.95 V, the core's pull-downs and the bias shunt on PD, the VBP pull-up on PDB, and a 20/0.5 um NMOS and a 10/0.5 um PMOS on each of W and WB) and the top level's 10 fF of wiring. The bench counts each output that is more than 10% of VDD from the modes table, with W open in code 11 and wherever HEAD is low, and it counts W open at the operating point of code 00 as an error.
 
 Testbench
 ---------
@@ -134,7 +134,7 @@ Transistor decode bench
 
 benches/decode.sp drives TM through 1 kOhm sources with 2 ns edges on the whole buffer, as before. The expected outputs now come from the RTL. An XSPICE adc_bridge reads the two TM pins, rtl/mf_decoder_cosim.sv runs in Icarus through d_cosim (``simulation="ivlng"``), and a dac_bridge turns its outputs into bench nodes (want_en_ref and so on) at 0 or 1 V. The wrapper has one input vector and one output vector, because d_cosim can reorder scalar ports. The bridges only observe the pins and drive nodes of the bench, so no ideal element is added inside the IP. ``make rtl`` builds build/rtl/mf_decoder_cosim.vvp, and the deck finds it through $ROOT.
 
-Each of the eleven codes lasts 4 us, and is read 200 ns before the next TM edge. The longest wait is 11 to 01, where EN_OUT follows PD's release, t_w and t_q of 01 (3.1 us at ss_hot). An error is counted when the pins do not read the intended code, when the RTL bit is not exactly 0 or 1 (an unknown from Icarus), or when a transistor output is more than 10% of VDD away from the RTL level. A value that can't be read keeps a preset that fails.
+Each of the eleven codes lasts 5 us, and is read 250 ns before the next TM edge. The longest wait is 11 to 01, where EN_OUT follows PD's release, t_w and t_q of 01 (4.1 us at ss_hot on the whole buffer). An error is counted when the pins do not read the intended code, when the RTL bit is not exactly 0 or 1 (an unknown from Icarus), or when a transistor output is more than 10% of VDD away from the RTL level. A value that can't be read keeps a preset that fails.
 
 The bench also prints t_q. For every entry to 01, 10 and 11 that is one change of code, it takes the time from the pin edge to EN_OUT, EN_IN or PD crossing VDD/2, on the 2 ns grid of the comparison, and prints the shortest and the longest (tq_min_us, tq_max_us). Rows of the project configuration hold them between 0.3 and 1.5 us at every corner. 11 to 01 is left out of them and timed as en_out_after_wake_us, and PD's release on leaving 11 is printed as pd_release_us (the longer of 11 to 10 and 11 to 01).
 

@@ -1,5 +1,5 @@
 Mode-change repair of mf_core: first cut, not landed
-===================================================
+====================================================
 
 The landed core drives OUT far from the reference on every mode-11 change, because M7 shares VBP with the tail and sources 180 uA as soon as the bias returns. The rows wakeup_overshoot, sleep_droop, pd_exit_charge and startup_overshoot measure it, and they are unmet on the landed core (signoff/pending). A first cut of the repair was drawn and extracted, and it was kept out of the release because it broke two rows that the core met. The design that replaced it is in the note "Wake window of mf_core".
 

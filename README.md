@@ -11,17 +11,18 @@ The amplifier is a two-stage Miller design. A PMOS pair in its own n-well, with 
                  | mf_bias |<--------------| mf_core                              |
                  +---------+               |  mf_stage1  PMOS pair, NMOS mirror   |
                     ^ PD                   |  mf_stage2  NMOS CS, PMOS load       |
+                                           |  mf_wake    W follower, Cc restore   |
   VREF --[S_REF]--+----------- INP ------->|  mf_comp    Rz + Cc, N1 to OUT       |--+-- OUT
   ATB  --[S_IN ]--+                        |  INN <------------------------ SENSE |  |
   ATB  <---------[S_OUT]--[R_ISO]---------------------------------------------------+
-  TM1, TM0 --> mf_decoder --> EN_REF, EN_IN, EN_OUT, PD (and complements)
+  TM1, TM0 --> mf_decoder --> EN_REF, EN_IN, EN_OUT, PD, W (and complements); HEAD back from mf_core
 ```
 
 ## Results
 
 The datasheet (doc/datasheet.md) gives every row with its typical value and its minimum and maximum over the corners, the typical curves, the model's fitted parameters at each corner and the rules for changing modes. Its tables are written by doc/datasheet.py from the CI run.
 
-All four leaves are drawn and extracted (see Layout below), and every bench simulates the four extractions with wire resistance and capacitance (mf_decoder with capacitance) and the top level's estimated wire loads between them. Each figure names its run:
+All four leaves are drawn and extracted (see Layout below). Every bench simulates the four extractions, mf_bias and mf_switch with wire resistance and capacitance, mf_core and mf_decoder with capacitance, and the top level's estimated wire loads between them. mf_core's wake band splits its wiring into about 6000 resistors, which made each whole-buffer transient several times slower, so the whole buffer takes the core's capacitance extraction and mf_core's own configuration holds the core with its wire resistance. Each figure names its run:
 
 - Extracted, tt and Extracted, worst: ``signoff run signoff/matin_follower.toml``, the CI run, at tt, ss_cold, ss_hot and ff_hot.
 - Schematic, worst: ``signoff sim signoff/matin_follower.toml BENCH --corner tt,ss_cold,ss_hot,ff_hot --schematic`` with every cell from its schematic, for the four rows that the specification asks on the schematic. The offset sigma there is drawn with 30 fixed seeds at each corner.
@@ -30,38 +31,40 @@ The typical corner is tt at 3.3 V and 27 C, except where a row sets its own temp
 
 | Row | Limit | Extracted, tt | Extracted, worst | Schematic, worst |
 |---|---|---|---|---|
-| Tracking error after 0.6 to 1.3 V steps | at most 5000 uV | 54 uV | 176 uV (ff_hot) | |
-| Phase margin, 5 / 20 / 50 pF | at least 50 deg | 93.3 / 86.0 / 73.4 deg | 67.1 deg (ff_hot, 50 pF) | |
-| Settling to 0.5 mV into 20 pF, vbase 0.6 / 1.2 V | at most 500 ns | 226 / 229 ns | 312 ns (ss_hot, 1.2 V) | |
-| Noise density at 100 kHz, vbase 0.6 / 0.95 / 1.3 V | at most 40 nV/rtHz | 18.9 / 19.0 / 19.2 nV/rtHz | 22.2 nV/rtHz (ss_hot, 1.3 V) | |
-| Output error span, 0.6 to 1.3 V | at most 1000 uV | 12 uV | 34 uV (ss_hot) | 33 uV (ss_hot) |
-| Offset sigma, 30 mismatch samples | at most 2.5 mV | 1.23 mV | typical only | 1.16 mV (ss_cold; 1.16 mV at tt) |
-| Systematic offset, no mismatch | -0.5 to 0.5 mV | -0.051 mV | -0.148 mV (ff_hot) | |
-| Supply current at 3.3 V and 27 C, vbase 0.6 / 1.3 V | at most 260 uA | 214.5 / 210.1 uA | 227.3 uA (ss models, 0.6 V) | 227.6 uA (ss models, 0.6 V) |
-| Power-down current at 85 C, TM pins included | at most 1000 nA | 1.49 nA | 3.51 nA (ff_hot) | 3.36 nA (ff_hot) |
-| Start-up, VDD ramped in 10 us, after the ramp | at most 10 us | 0 us | 0 us | |
-| Wake-up from mode 11, worse pin order | at most 10 us | 0.93 us | 1.40 us (ss_cold) | |
-| Mode 01 ATB settling, 100 pF tester load | at most 20 us | 8.03 us | 9.53 us (ss_hot, 50 pF, 1.2 V) | |
-| Mode 10 settling from the ATB | at most 20 us | 0.58 us | 0.61 us (ss_hot) | |
-| Mode 10 step error | at most 1000 uV | 0.7 uV | 7.6 uV (ss_hot) | |
-| Mode 11 output leakage at 85 C | at most 100 nA | 1.40 nA | 2.32 nA (ff_hot) | |
+| Tracking error after 0.6 to 1.3 V steps | at most 5000 uV | 40 uV | 146 uV (ff_hot) | |
+| Phase margin, 5 / 20 / 50 pF | at least 50 deg | 93.2 / 86.3 / 74.2 deg | 68.4 deg (ff_hot, 50 pF) | |
+| Settling to 0.5 mV into 20 pF, vbase 0.6 / 1.2 V | at most 500 ns | 220 / 223 ns | 303 ns (ss_hot, 1.2 V) | |
+| Noise density at 100 kHz, vbase 0.6 / 0.95 / 1.3 V | at most 40 nV/rtHz | 18.9 / 19.0 / 19.1 nV/rtHz | 22.2 nV/rtHz (ss_hot, 1.3 V) | |
+| Output error span, 0.6 to 1.3 V | at most 1000 uV | 1.4 uV | 37 uV (ss_hot) | SCH_LIN |
+| Offset sigma, 30 mismatch samples | at most 2.5 mV | 1.36 mV | typical only | SCH_OFF |
+| Systematic offset, no mismatch | -0.5 to 0.5 mV | -0.039 mV | -0.125 mV (ff_hot) | |
+| Supply current at 3.3 V and 27 C, vbase 0.6 / 1.3 V | at most 260 uA | 233.1 / 228.6 uA | 247.2 uA (ss models, 0.6 V) | SCH_SUP |
+| Power-down current at 85 C, TM pins included | at most 1000 nA | 340 nA | 426 nA (ff_hot) | SCH_PD |
+| Start-up, VDD ramped in 10 us, after the ramp | at most 10 us | 0 us | 0.64 us (ss_cold) | |
+| Wake-up from mode 11, worse pin order | at most 10 us | 2.78 us | 3.77 us (ss_hot) | |
+| Mode 01 ATB settling, 100 pF tester load | at most 20 us | 7.86 us | 9.53 us (ss_hot, 50 pF, 1.2 V) | |
+| Mode 10 settling from the ATB | at most 20 us | 0.57 us | 0.60 us (ss_hot) | |
+| Mode 10 step error | at most 1000 uV | 0.3 uV | 7.4 uV (ss_hot) | |
+| Mode 11 output leakage at 85 C | at most 100 nA | 2.17 nA | 3.38 nA (ff_hot) | |
 | Decoder outputs against the truth table | 0 errors | 0 | 0 | |
-| Model settling time against the transistors, 20 pF (model) | at most 15 % | 1.92 % | 2.42 % (ff_hot) | |
-| Phase margin with 500 ohm of distributed line, SENSE at the pins | at least 50 deg | 75.8 deg (50 pF) | 69.8 deg (ff_hot, 50 pF) | |
+| Model settling time against the transistors, 20 pF (model) | at most 15 % | 0.29 % | 3.35 % (ss_cold) | |
+| Phase margin with 500 ohm of distributed line, SENSE at the pins | at least 50 deg | 76.4 deg (50 pF) | 70.9 deg (ff_hot, 50 pF) | |
 | Current into IBIAS in mode 11 at 85 C | at most 10 nA | 0.014 nA | 0.021 nA (ff_hot) | |
 | Current from VREF at 1.3 V with VDD at 0 V | at most 1000 nA | 0.0038 nA | 0.074 nA (ff_hot) | |
-| Qualification time t_q, shortest and longest | 0.3 to 1.5 us | 0.547 to 0.551 us | 0.531 us (ss_cold) and 0.765 us (ss_hot) | |
-| OUT moved by 01 to 10 and back, pins 100 ns apart | at most 5 mV | 1.61 mV | 2.07 mV (ss_cold) | |
-| Wake-up overshoot, OUT floating in mode 11 (not met) | at most 20 mV | 865 mV | 956 mV (ss_cold, VREF 1.3 V) | |
-| OUT moved in the first 5 us of mode 11, unheld line (not met) | at most 20 mV | 278 mV | 322 mV (ss_cold, VREF 0.6 V) | |
-| Charge pushed on exit into a held line (not met) | at most 5 pC | 71.7 pC | 91.6 pC (ss_cold) | |
-| OUT above VREF during a 10 us VDD ramp (not met) | at most 100 mV | 197 mV | 305 mV (ss_cold, VREF 0.6 V) | |
-| Integrated noise, 10 Hz to 1 MHz (stretch, estimate from .noise) | at most 40 uVrms | 18.8 uVrms | 21.9 uVrms (ss_hot) | |
-| PSRR at 100 kHz (stretch) | at least 40 dB | 81.2 dB | 70.7 dB (ss_hot) | |
+| Qualification time t_q, shortest and longest | 0.3 to 1.5 us | 0.761 to 0.763 us | 0.733 us (ss_cold) and 1.061 us (ss_hot) | |
+| Decoder outputs moved by 100 ns TM glitches, from and to every code | 0 outputs | 0 | 0 | |
+| OUT moved by 01 to 10 and back, pins 100 ns apart | at most 5 mV | 0.89 mV | 1.30 mV (ss_cold) | |
+| Wake-up overshoot from OUT at VREF or 0 V, Cc's plate at VSS or its level | at most 20 mV | 9.0 mV | 13.4 mV (ss_cold, VREF 0.95 V) | |
+| Wake-up overshoot through 01 held 1 us, ATB at VDD | at most 20 mV | 9.0 mV | 13.4 mV (ss_cold, VREF 0.95 V) | |
+| OUT moved in the first 5 us after PD asserts, unheld line | at most 20 mV | 7.6 mV | 14.3 mV (ss_hot, VREF 0.6 V) | |
+| Charge into a line held at 0.95 V on exit, either sign | at most 5 pC | 2.17 pC | 4.28 pC (ss_cold, plate at VSS) | |
+| OUT above VREF during a 10 us VDD ramp, bias present or 5 us late | at most 100 mV | 2.4 mV | 52.9 mV (ss_cold, VREF 0.6 V) | |
+| Integrated noise, 10 Hz to 1 MHz (stretch, estimate from .noise) | at most 40 uVrms | 18.9 uVrms | 21.9 uVrms (ss_hot) | |
+| PSRR at 100 kHz (stretch) | at least 40 dB | 79.5 dB | 70.6 dB (ss_hot) | |
 
-The four rows marked not met are the mode-change rows of the design review's DR19. They stand in signoff/pending, so the CI run of signoff/matin_follower.toml ends SIGNOFF OPEN. The repair of mf_core that they need is not in this release (doc/notes/mode-change-repair-first-cut.rst).
+Every row is met, and signoff/pending lists no row of the configurations. It keeps one project item: a wake-up into the lightest load, 5 pF, peaks 29 to 35 mV above VREF (the wake-up overshoot bench with 5 pF, one run a corner, every block extracted), against the 20 mV that the row holds at 20 pF. The charge that N1's rise couples through M6's gate to drain capacitance when the wake circuit releases N1 lands on a quarter of the load.
 
-OUT is already within 0.5 mV of its final value when VDD reaches its end value, 5.7 to 7.6 us into the 10 us ramp, so the start-up figure is zero at every corner. On the way it rises above VREF while the pair has no headroom (startup_overshoot row above).
+Start-up is timed from the end of the 10 us VDD ramp. At ss_cold OUT reaches its 0.5 mV band 0.64 us after the ramp has ended, and at the other corners it is already there when VDD reaches its end value. On the way OUT stays below VREF plus 53 mV (startup_overshoot row above).
 
 ![Loop gain at tt](doc/img/loop_gain.png)
 ![Settling at tt](doc/img/settle.png)
@@ -91,18 +94,18 @@ Every leaf is drawn by its own Magic Tcl script in layout/ and extracted, and ev
 
 | Cell | Size | Row on the block alone | Limit | Worst, extracted |
 |---|---|---|---|---|
-| mf_core | 171.0 by 68.9 um | Phase margin, 5 to 50 pF | at least 50 deg | 67.1 deg (ff_hot, 50 pF) |
+| mf_core | 172.4 by 130.9 um | Phase margin, 5 to 50 pF | at least 50 deg | CORE_PM |
 | mf_bias | 36.3 by 14.8 um | ICORE with 5 uA into IBIAS | 4.75 to 5.25 uA | 5.06 to 5.08 uA |
 | mf_switch | 24.1 by 28.7 um | Mode 01 ATB settling, 100 pF | at most 20 us | 9.47 us (ss_hot, 1.2 V) |
-| mf_decoder | 540.5 by 49.0 um | Outputs against the modes table | 0 errors | 0 at every corner |
+| mf_decoder | 620.0 by 51.0 um | Outputs against the modes table | 0 errors | 0 at every corner |
 
 The worst figures come from ``signoff run signoff/NAME.toml`` for each cell (CI run).
 
-mf_core is drawn by layout/mf_core.tcl, from the PDK's own device generators, with every wire placed by coordinates. The cell is 171 by 69 um. The first stage is on the left, with the input pair in one row of eight 60/1 um units in the order A B B A A B B A with a dummy at each end, in its own n-well on TAIL. The mirror row below it is dummy M3 M4 M4 M3 M3 M4 M4 M3 dummy, in 15/3 um units. M6, Rz and M8 sit beside the first stage's output so that N1 stays short (126 fF of wiring in all, 25 fF of it to OUT, in the extraction of ``signoff run signoff/mf_core.toml``), M7 is above M6, and Cc is a 3 by 3 array of 21 um MIM units on the right. N1 and MIR are labelled so that benches can probe them on the extraction. doc/layout.rst has the floorplan, the labels and the core's own results.
+mf_core is drawn by layout/mf_core.tcl, from the PDK's own device generators, with every wire placed by coordinates. The cell is 172 by 131 um. The first stage is on the left, with the input pair in one row of eight 60/1 um units in the order A B B A A B B A with a dummy at each end, in its own n-well on TAIL. The mirror row below it is dummy M3 M4 M4 M3 M3 M4 M4 M3 dummy, in 15/3 um units. M6, Rz and Cc's switch sit beside the first stage's output so that N1 stays short, M7 is above M6, and Cc is a 3 by 3 array of 21 um MIM units on the right. The wake circuit fills a band of two rows above them, with matched pairs side by side. N1, MIR, NX, CP, TAIL, G7 and HD are labelled so that benches can probe them on the extraction. doc/layout.rst has the floorplan, the labels and the core's own results.
 
 ![mf_core layout](doc/img/mf_core_layout.png)
 
-mf_bias has its mirror row as dummy M1 M2 M2 M1 dummy in 2.5/4 um halves, with the power-down clamp and the IBIAS switch above it. mf_switch has S_REF, its charge-cancelling dummy and the NMOS halves of S_IN and S_OUT in one row, the PMOS halves in their own n-well, and R_ISO in three segments beside them. mf_decoder draws each gate once as a Magic cell and places its 28 gates in one row. The qualification timers, the wake window and the decoder's own layout are described in doc/logic.rst.
+mf_bias has its mirror row as dummy M1 M2 M2 M1 dummy in 2.5/4 um halves, with the power-down clamp and the IBIAS switch above it. mf_switch has S_REF, its charge-cancelling dummy and the NMOS halves of S_IN and S_OUT in one row, the PMOS halves in their own n-well, and R_ISO in three segments beside them. mf_decoder draws each gate once as a Magic cell and places its 30 gates in one row. The qualification timers, the wake window and the decoder's own layout are described in doc/logic.rst.
 
 ![mf_bias layout](doc/img/mf_bias_layout.png)
 ![mf_switch layout](doc/img/mf_switch_layout.png)
@@ -138,20 +141,19 @@ xschem/matin_follower.sym carries the pins of the port table. Add the project's 
 | 10 | Input taken from the ATB | off | on | off | 0 |
 | 11 | Power-down, OUT high-impedance | on | off | off | 1 |
 
-PD, EN_IN and EN_OUT assert only after their code has been present on the pins for t_q, and they deassert only after another code has been present for the release time. On the extracted decoder t_q is 0.73 to 1.06 us and the release time 0.29 to 0.50 us, both longest at ss_hot where the timers' long devices carry least current (qualify_min and qualify_max rows, 0.3 to 1.5 us). A code held for less than either time does not act, so the TM pins may change in either order with up to 100 ns between them, a change between 01 and 10 may pass through 00 or 11, and a 100 ns glitch in any mode moves no decoder output (glitch_ignored row). The decoder breaks S_IN before it makes S_OUT, and S_REF before S_IN, in both directions. The decoder also gives mf_core a wake window W, which opens when PD asserts and closes t_w (1.06 to 1.52 us) after PD has fallen and the core reports headroom. EN_OUT asserts only after W has closed, so on leaving mode 11 for 01 it waits for PD's release, t_w and t_q (up to 3.1 us at ss_hot). doc/logic.rst has the details.
+PD, EN_IN and EN_OUT assert only after their code has been present on the pins for t_q, and they deassert only after another code has been present for the release time. On the extracted decoder t_q is 0.73 to 1.06 us and the release time 0.29 to 0.50 us, both longest at ss_hot where the timers' long devices carry least current (qualify_min and qualify_max rows, 0.3 to 1.5 us). A code held for less than either time does not act, so the TM pins may change in either order with up to 100 ns between them, a change between 01 and 10 may pass through 00 or 11, and a 100 ns glitch in any mode moves no decoder output (glitch_ignored row). The decoder breaks S_IN before it makes S_OUT, and S_REF before S_IN, in both directions. The decoder also gives mf_core a wake window W, which opens when PD asserts and closes t_w (1.59 to 2.28 us, three timer periods) after PD has fallen and the core reports headroom. EN_OUT asserts only after W has closed, so on leaving mode 11 for 01 it waits for PD's release, t_w and t_q (2.86 to 4.08 us, decode bench). doc/logic.rst has the details.
 
 The bias may arrive up to 5 us after VDD, and VREF may be driven while VDD is at 0 V (vref_unpowered row).
 
 ### Entering and leaving mode 11
 
-Power-down pulls N1 to VSS through M8, so Cc carries a step onto OUT on entry, and on exit M7 drives the line until N1 has recovered. A second driver that holds the reference line while this buffer sleeps takes that charge. The rows sleep_droop, pd_exit_charge, wakeup_overshoot and startup_overshoot measure these cases and are not met in this release, because the repair of mf_core (design review, DR19) is not in it. doc/notes/mode-change-repair-first-cut.rst describes the first cut of the repair and why it was left out. The pd_charge record holds OUT at 0.95 V through 1 kOhm with 20 pF on the line (``make records``, every block extracted):
+Every mode change stays inside the loop's linear range, so a line that another driver holds while this buffer sleeps takes almost no charge, and a floating line barely moves. mf_wake, a leaf of mf_core, does this with the decoder's wake window W:
 
-| Corner | Entry charge | Entry dip | Exit charge | Exit peak |
-|---|---|---|---|---|
-| ss_cold | -9.6 pC | -45 mV | +91.6 pC | +206 mV |
-| ff_hot | -7.1 pC | -43 mV | +57.8 pC | +200 mV |
+- On entry, W opens with PD. Cc's switch opens, and only then are N1 pulled down and M7's gate pulled up, in step, so Cc keeps its charge and OUT is not dragged. A keeper of about 0.3 uA holds the input pair's well near its level through mode 11.
+- On exit, PD releases t_q after the pins leave 11. The bias returns, and a headroom detector waits until the first stage can steer. M7 then ramps from its own diode over about 0.5 us, while a replica of M7 and M6 and a transconductor hold N1 at M6's gate voltage for M7's present current. A bounded current brings Cc's floating plate to N1's level. When W closes, the follower lets go and Cc's switch closes.
+- During a supply ramp or with no bias, M7 gets no current until the first stage has headroom, so OUT is not driven above VREF. The bias may arrive up to 5 us after VDD.
 
-A positive charge is pushed onto the line by the buffer. With OUT left floating in mode 11, it rests where leakage puts it (0 to 2 V over the corners), and on wake-up it first rises by up to 0.96 V above that level before it settles (wakeup_overshoot row, CI run). The reference is not valid until the wake-up time in the results table has passed.
+The rows above measure these cases from starting states that the benches set, because leakage parks a floating OUT and Cc's plate differently at each corner. The design and the failures met on the way are in doc/notes/wake-window-of-mf-core.rst. The reference is valid once the wake-up time in the results table has passed.
 
 ## Building and checking
 
@@ -171,11 +173,12 @@ There are five configurations. signoff/matin_follower.toml (kind models) holds e
 - Cc built as one column of its array (signoff/matin_follower.toml), which the phase margin row catches.
 - The tail built from two of its four units (signoff/matin_follower.toml), which the settling row catches. It also halves the model's fitted GBW and slew rates.
 - EN_IN and EN_OUT swapped in the decoder RTL (signoff/matin_follower.toml), which the logic bench catches.
+- The wake follower's output left off N1 (signoff/matin_follower.toml), which the wake-up overshoot row catches (about 0.3 V at ss_hot).
 - A via left out of the mirror gate (signoff/mf_core.toml), which LVS catches.
 
-`make records` reruns the design-review records into build/records: switch on-resistance, mode changes with pin skew, mode 11 charge, settling at ss_hot, the phase margin at 100 and 200 pF and the recovery from a 2 pC kick (load_range and kick, every corner), the crossings (records/crossings.toml), mismatch at ss_cold and ff_hot (records/mismatch.toml), and the loop with a short nulling resistor. Their figures are in the design review. `make model-records` fits the model at the four corners and runs it under a SAR kick train into build/model-records (doc/model.rst). `.ci/run` installs the Python packages it needs (pytest, NumPy, Matplotlib) into a virtual environment in build/venv, because the system's python3 refuses pip, and runs `make test`. The venv sees the system's own packages, and the Makefile puts its bin folder first on PATH. ngspice (with its Icarus library for d_cosim), OpenVAF, Icarus, Yosys, OpenROAD with the stock flow under FLOW_HOME, xschem, Magic, Netgen, KLayout and the sky130A kit under PDK_ROOT come with the machine image.
+`make records` reruns the design-review records into build/records: switch on-resistance, mode changes with pin skew, mode 11 charge, settling at ss_hot, the phase margin at 100 and 200 pF the recovery from a 2 pC kick (load_range and kick, every corner), the bump when S_OUT closes on a wake through 01 (atb_connect), the loop with the wake window held open at 5 and 50 pF (wake_stability), the crossings (records/crossings.toml), mismatch at ss_cold and ff_hot (records/mismatch.toml), and the loop with a short nulling resistor. Their figures are in the design review. `make model-records` fits the model at the four corners and runs it under a SAR kick train into build/model-records (doc/model.rst). `.ci/run` installs the Python packages it needs (pytest, NumPy, Matplotlib) into a virtual environment in build/venv, because the system's python3 refuses pip, and runs `make test`. The venv sees the system's own packages, and the Makefile puts its bin folder first on PATH. ngspice (with its Icarus library for d_cosim), OpenVAF, Icarus, Yosys, OpenROAD with the stock flow under FLOW_HOME, xschem, Magic, Netgen, KLayout and the sky130A kit under PDK_ROOT come with the machine image.
 
-The project needs `signoff`, the sign-off tool installed on the machine. Only its last line SIGNOFF PASS is a sign-off. In the CI run signoff/matin_follower.toml ends SIGNOFF OPEN, with only the rows and parts of signoff/pending open, and the four configurations of the leaves end SIGNOFF PASS. CI also prints signoff/pending, the one list of what is not met or not built.
+The project needs `signoff`, the sign-off tool installed on the machine. Only its last line SIGNOFF PASS is a sign-off. CI_VERDICT CI also prints signoff/pending, the one list of what is not met or not built.
 
 ## Layout of the sources
 
