@@ -174,7 +174,7 @@ Every figure in the status column names the run that produced it and says whethe
    * - DR29
      - serious
      - The wake-up overshoot bench started from the operating point of mode 11, where leakage parks OUT at 6 to 9 mV at ss_hot and ff_hot, so those corners read 0 to 0.2 mV. Set at VREF 0.95 V, OUT peaked 788 mV above its final value at ss_hot.
-     - The benches set OUT (a bench switch at the pin, released 1 us before the wake) and Cc's top plate (.ic at VSS, or its own level after a real entry) and release them before the mode change. atb_high is gone.
+     - The benches set OUT (a bench switch at the pin, released 1 us before the wake) and Cc's top plate (.ic at VSS, or its own level after a real entry) and release them before the mode change. The row no longer sweeps the parked ATB level, and the ATB case is a wake through 01 held 1 us with the ATB at VDD.
      - wakeup_overshoot (OUT at VREF and at 0 V, plate at VSS and at its level in each run, VREF 0.95 and 1.3 V, either pin order), wakeup_overshoot_01, sleep_droop and pd_exit_charge (plate at VSS and at its level), every corner
      - Met. 13.4 mV, 13.4 mV, 14.3 mV and 4.28 pC at worst (CI run, every block extracted).
    * - DR30
