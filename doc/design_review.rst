@@ -140,7 +140,7 @@ Every figure in the status column names the run that produced it and says whethe
      - The datasheet advised a reservoir capacitor for SAR kicks, but the margin is 40 deg at 200 pF and 22 deg at 1 nF.
      - The load is 5 to 50 pF, and the datasheet gives no reservoir advice. It states the margin at 100 and 200 pF and the recovery from a 2 pC kick on 20 pF.
      - load_range and kick records at every corner; datasheet text
-     - Recorded. The phase margin at 100 pF is 59.5 deg at tt and 53.4 deg at ff_hot, and at 200 pF 45.2 and 40.2 deg (68.1 and 52.7 deg at ss_cold). After a 2 pC kick on 20 pF OUT dips by about 90 mV and is back within 0.5 mV in 0.17 to 0.23 us, slowest at ss_hot (records, load_range and kick, every block extracted). The datasheet gives both tables and no reservoir advice.
+     - Recorded. The phase margin at 100 pF is 60.5 deg at tt and 54.8 deg at ff_hot, and at 200 pF 46.1 and 41.3 deg (68.7 and 53.3 deg at ss_cold). After a 2 pC kick on 20 pF OUT dips by about 90 mV and is back within 0.5 mV in 0.17 to 0.22 us, slowest at ss_hot (records, load_range and kick, every block extracted, mf_core with capacitance, rerun on the core with its wake circuit). The datasheet gives both tables and no reservoir advice.
    * - DR21
      - moderate
      - Every legal path from 00 to 11 passes 01 or 10. Through 10 with the ATB parked at 3.3 V, OUT reached 2.49 V on entry and 3.09 V on exit (tt).
@@ -200,7 +200,7 @@ Every figure in the status column names the run that produced it and says whethe
      - After a long sleep Cc's top plate leaks toward VSS, and closing Cc's path onto it shares N1's charge with Cc in series with the load.
      - Cc's switch opens with W, before N1 is pulled down. During W a transconductor bounded at 20 uA brings the plate to N1's level, and the switch closes when W closes. W lasts three timer periods (1.59 to 2.28 us), because two left the plate 0.15 V short at ss_cold and OUT rose 121 mV.
      - wakeup_overshoot and pd_exit_charge with the plate at VSS
-     - Met. 4.28 pC at worst (ss_cold, plate at VSS, CI run).
+     - Met. 4.28 pC at worst (ss_cold, plate at VSS, CI run). The switch's 200 ohm is counted in Rz (4.6 um in place of 5.38 um), and the model fit of the CI run puts the zero at 3.2 GBW at ss_cold.
    * - DR34
      - serious
      - An exact replica ratio lets OUT drift toward VGS6 while the pair cannot steer, and a fixed margin leaves current for the loop to cancel on every wake.

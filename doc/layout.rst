@@ -94,11 +94,9 @@ PD (port 7) moves to the top edge on metal3 with the other wake inputs. Benches 
 Results
 -------
 
-Figures are from ``signoff run signoff/mf_core.toml`` on the extracted layout, with wire resistance (``parasitics = "rc"``). DRC finds no error in the KLayout deck or in Magic's full rules, and LVS matches 73 devices and 11 ports. The extraction adds 2260 fF of wiring capacitance and 5967 wire resistors. The cell covers 22556 um2.
+Figures are from ``signoff run signoff/mf_core.toml`` on the extracted layout, with wire resistance (``parasitics = "rc"``). DRC finds no error in the KLayout deck or in Magic's full rules, and LVS matches 73 devices and 11 ports. The extraction adds 2257 fF of wiring capacitance and 5966 wire resistors (CI run). The cell covers 22556 um2.
 
-The phase margins below were measured before the wake band was added and the ports grew to eleven. They are to be measured again once the core_stability bench drives the new ports.
-
-Phase margin of the core alone as a follower (core_stability, Tian probe), in degrees:
+Phase margin of the core alone as a follower (core_stability, Tian probe, W closed), in degrees:
 
 .. list-table::
    :header-rows: 1
@@ -108,23 +106,23 @@ Phase margin of the core alone as a follower (core_stability, Tian probe), in de
      - 20 pF
      - 50 pF
    * - tt
-     - 93.3
-     - 86.0
-     - 73.4
+     - 93.5
+     - 86.4
+     - 74.1
    * - ss_cold
-     - 100.0
+     - 99.9
      - 93.6
-     - 82.1
+     - 82.2
    * - ss_hot
-     - 94.2
-     - 87.9
-     - 76.7
+     - 94.7
+     - 88.6
+     - 77.6
    * - ff_hot
-     - 88.3
-     - 80.3
-     - 67.1
+     - 88.9
+     - 81.2
+     - 68.2
 
-The whole-buffer stability bench gives 73.3 deg at tt and 50 pF on the schematic and 73.4 deg with the extracted core (``signoff sim signoff/matin_follower.toml stability --corner tt``, with and without ``--schematic``).
+The whole-buffer stability bench gives 74.2 deg at tt and 68.4 deg at ff_hot with 50 pF, with the core's capacitance extraction (CI run).
 
 Planted fault
 -------------

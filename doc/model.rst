@@ -107,6 +107,8 @@ Results
 
 From ``signoff sim signoff/matin_follower.toml model --corner tt,ss_cold,ss_hot,ff_hot --out build/sim-model -j 2``. The transistor side is mf_core extracted (wire resistance and capacitance) with mf_bias, mf_switch and mf_decoder from their schematics. Every model figure is the model fitted at that corner.
 
+The model was refitted by the CI run of the second release, on the core with its wake circuit and Cc's switch in series with a shorter Rz, every block extracted (mf_core with capacitance). settle_error_pct is 0.29, 3.35, 0.68 and 1.36 % at tt, ss_cold, ss_hot and ff_hot, the GBW 3.67, 4.01, 2.82 and 3.57 MHz and the zero 17.1, 12.9, 12.7 and 23.4 MHz, so z/GBW is 3.2 at ss_cold. The datasheet gives every fitted parameter of that run. The table below is from the first release's core and was not rerun.
+
 .. list-table::
    :header-rows: 1
 

@@ -160,7 +160,8 @@ def atb_settling(runs, images):
 
 
 def mode_11(runs, images):
-    path = runs / "pd_charge" / "tt" / "pd_charge.txt"
+    # The run with Cc's plate at its own level, the plate parameter's first value.
+    path = runs / "pd_charge" / "tt_plate_1" / "pd_charge.txt"
     times, outputs, currents, first_stage = read_columns(path, ("time", "v(out)", "i(vhold)", "v(xdut.xcore.n1)"))
 
     # The run wakes from mode 11 first to set its starting state, which is left out.

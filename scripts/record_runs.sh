@@ -25,7 +25,7 @@ record switch_ron "$config" switch_ron --corner tt,ss_cold,ss_hot,ff_hot
 record decode_skew "$config" decode_skew --corner tt,ss_cold,ff_hot
 
 # MODE 11 ENTRY AND EXIT ON A HELD OUTPUT
-record pd_charge "$config" pd_charge --corner ss_cold,ff_hot
+record pd_charge "$config" pd_charge --corner ss_cold,ff_hot --at plate=1
 
 # WAKE-UP THROUGH MODE 01 AND THE LOOP DURING THE WAKE WINDOW
 record atb_connect "$config" atb_connect --corner tt,ss_cold,ss_hot,ff_hot

@@ -35,11 +35,11 @@ The typical corner is tt at 3.3 V and 27 C, except where a row sets its own temp
 | Phase margin, 5 / 20 / 50 pF | at least 50 deg | 93.2 / 86.3 / 74.2 deg | 68.4 deg (ff_hot, 50 pF) | |
 | Settling to 0.5 mV into 20 pF, vbase 0.6 / 1.2 V | at most 500 ns | 220 / 223 ns | 303 ns (ss_hot, 1.2 V) | |
 | Noise density at 100 kHz, vbase 0.6 / 0.95 / 1.3 V | at most 40 nV/rtHz | 18.9 / 19.0 / 19.1 nV/rtHz | 22.2 nV/rtHz (ss_hot, 1.3 V) | |
-| Output error span, 0.6 to 1.3 V | at most 1000 uV | 1.4 uV | 37 uV (ss_hot) | SCH_LIN |
-| Offset sigma, 30 mismatch samples | at most 2.5 mV | 1.36 mV | typical only | SCH_OFF |
+| Output error span, 0.6 to 1.3 V | at most 1000 uV | 1.4 uV | 37 uV (ss_hot) | 36 uV (ss_hot) |
+| Offset sigma, 30 mismatch samples | at most 2.5 mV | 1.36 mV | typical only | 1.26 mV (ss_cold; 1.25 mV at tt) |
 | Systematic offset, no mismatch | -0.5 to 0.5 mV | -0.039 mV | -0.125 mV (ff_hot) | |
-| Supply current at 3.3 V and 27 C, vbase 0.6 / 1.3 V | at most 260 uA | 233.1 / 228.6 uA | 247.2 uA (ss models, 0.6 V) | SCH_SUP |
-| Power-down current at 85 C, TM pins included | at most 1000 nA | 340 nA | 426 nA (ff_hot) | SCH_PD |
+| Supply current at 3.3 V and 27 C, vbase 0.6 / 1.3 V | at most 260 uA | 233.1 / 228.6 uA | 247.2 uA (ss models, 0.6 V) | 245.6 uA (ss models, 0.6 V) |
+| Power-down current at 85 C, TM pins included | at most 1000 nA | 340 nA | 426 nA (ff_hot) | 426 nA (ff_hot) |
 | Start-up, VDD ramped in 10 us, after the ramp | at most 10 us | 0 us | 0.64 us (ss_cold) | |
 | Wake-up from mode 11, worse pin order | at most 10 us | 2.78 us | 3.77 us (ss_hot) | |
 | Mode 01 ATB settling, 100 pF tester load | at most 20 us | 7.86 us | 9.53 us (ss_hot, 50 pF, 1.2 V) | |
@@ -94,7 +94,7 @@ Every leaf is drawn by its own Magic Tcl script in layout/ and extracted, and ev
 
 | Cell | Size | Row on the block alone | Limit | Worst, extracted |
 |---|---|---|---|---|
-| mf_core | 172.4 by 130.9 um | Phase margin, 5 to 50 pF | at least 50 deg | CORE_PM |
+| mf_core | 172.4 by 130.9 um | Phase margin, 5 to 50 pF | at least 50 deg | 68.2 deg (ff_hot, 50 pF) |
 | mf_bias | 36.3 by 14.8 um | ICORE with 5 uA into IBIAS | 4.75 to 5.25 uA | 5.06 to 5.08 uA |
 | mf_switch | 24.1 by 28.7 um | Mode 01 ATB settling, 100 pF | at most 20 us | 9.47 us (ss_hot, 1.2 V) |
 | mf_decoder | 620.0 by 51.0 um | Outputs against the modes table | 0 errors | 0 at every corner |
@@ -178,7 +178,7 @@ There are five configurations. signoff/matin_follower.toml (kind models) holds e
 
 `make records` reruns the design-review records into build/records: switch on-resistance, mode changes with pin skew, mode 11 charge, settling at ss_hot, the phase margin at 100 and 200 pF the recovery from a 2 pC kick (load_range and kick, every corner), the bump when S_OUT closes on a wake through 01 (atb_connect), the loop with the wake window held open at 5 and 50 pF (wake_stability), the crossings (records/crossings.toml), mismatch at ss_cold and ff_hot (records/mismatch.toml), and the loop with a short nulling resistor. Their figures are in the design review. `make model-records` fits the model at the four corners and runs it under a SAR kick train into build/model-records (doc/model.rst). `.ci/run` installs the Python packages it needs (pytest, NumPy, Matplotlib) into a virtual environment in build/venv, because the system's python3 refuses pip, and runs `make test`. The venv sees the system's own packages, and the Makefile puts its bin folder first on PATH. ngspice (with its Icarus library for d_cosim), OpenVAF, Icarus, Yosys, OpenROAD with the stock flow under FLOW_HOME, xschem, Magic, Netgen, KLayout and the sky130A kit under PDK_ROOT come with the machine image.
 
-The project needs `signoff`, the sign-off tool installed on the machine. Only its last line SIGNOFF PASS is a sign-off. CI_VERDICT CI also prints signoff/pending, the one list of what is not met or not built.
+The project needs `signoff`, the sign-off tool installed on the machine. Only its last line SIGNOFF PASS is a sign-off. In the CI run all five configurations end SIGNOFF PASS. CI also prints signoff/pending, the one list of what is not met or not built.
 
 ## Layout of the sources
 
