@@ -137,17 +137,20 @@ def cell_lines(path, cell):
     raise MeasureError(f"{path} holds no subcircuit {cell}")
 
 
-def channel_devices(path, instance, cell, nets):
-    """Noise names of the MOS devices of CELL whose drain and source lie on the two nets.
-    Extraction splits a net into pieces named NET__something, which count as NET."""
-    found = []
+def mos_devices(path, cell):
+    """Name, drain, gate, source and model of each MOS device of CELL, nets cut at "__",
+    which extraction appends to the pieces of a net."""
     for words in cell_lines(path, cell):
         positional = [word for word in words[1:] if "=" not in word]
-        if not words[0].lower().startswith("x") or len(positional) != 5 or "fet_" not in positional[4]:
-            continue
-        drain, source = (positional[k].lower().split("__")[0] for k in (0, 2))
-        if {drain, source} == nets:
-            found.append(f"m.{instance}.{words[0].lower()}.m{positional[4].lower()}")
+        if words[0].lower().startswith("x") and len(positional) == 5 and "fet_" in positional[4]:
+            drain, gate, source = (positional[k].lower().split("__")[0] for k in (0, 1, 2))
+            yield words[0].lower(), drain, gate, source, positional[4].lower()
+
+
+def channel_devices(path, instance, cell, nets):
+    """Noise names of the MOS devices of CELL whose drain and source lie on the two nets."""
+    found = [f"m.{instance}.{name}.m{model}"
+             for name, drain, _, source, model in mos_devices(path, cell) if {drain, source} == nets]
     if not found:
         raise MeasureError(f"{path}: no transistor of {cell} joins {' and '.join(sorted(nets))}")
     return found
@@ -160,15 +163,11 @@ def gate_devices(path, quiet_gates):
     found = []
     for line in quiet_gates:
         try:
-            lines = cell_lines(path, line["cell"])
+            devices = list(mos_devices(path, line["cell"]))
         except MeasureError:
             continue
-        for words in lines:
-            positional = [word for word in words[1:] if "=" not in word]
-            if not words[0].lower().startswith("x") or len(positional) != 5 or "fet_" not in positional[4]:
-                continue
-            if positional[1].lower().split("__")[0] == line["gate"]:
-                found.append(f"m.{line['instance']}.{words[0].lower()}.m{positional[4].lower()}")
+        found += [f"m.{line['instance']}.{name}.m{model}"
+                  for name, _, gate, _, model in devices if gate == line["gate"]]
     if quiet_gates and not found:
         raise MeasureError(f"{path}: no transistor is gated by a quiet line's net")
     return found
