@@ -7,11 +7,11 @@ CONFIG := signoff/matin_follower.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DRAWN := $(filter-out draw,$(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl)))
 GDS := $(foreach cell,$(DRAWN),build/layout/$(cell).gds)
-LEAVES := mf_bias mf_stage1 mf_stage2 mf_comp mf_wake mf_switch mf_decoder
+LEAVES := mf_bias mf_stage1 mf_stage2 mf_comp mf_wake mf_switch mf_decoder mf_clock
 GATES := mf_inv_min mf_inv_drive mf_inv_late mf_nand2 mf_nand3 mf_qualify mf_hold
 NETLISTS := $(foreach leaf,$(LEAVES) $(GATES),build/xschem/$(leaf).spice)
 CELLS := build/netlist/mf_bias.spice build/netlist/mf_core.spice \
-	build/netlist/mf_switch.spice build/netlist/mf_decoder.spice
+	build/netlist/mf_switch.spice build/netlist/mf_decoder.spice build/netlist/mf_clock.spice
 XSCHEM_HOME := $(CURDIR)/build/home
 XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
