@@ -185,11 +185,11 @@ C {lab_pin.sym} 20 1170 0 1 {name=l89 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 1200 0 0 {name=l90 sig_type=std_logic lab=P1}
 C {lab_pin.sym} 20 1230 0 1 {name=l91 sig_type=std_logic lab=H1}
 C {lab_pin.sym} 20 1200 0 1 {name=l92 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 1200 0 0 {name=M1L W=0.42 L=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-T {0.42/12
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 1200 0 0 {name=M1L W=0.42 L=7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {0.42/7
 gate on VSS; its own channel is the
 delay line, so no gate charge is switched.
-Sets the dead time, 9 to 15 ns} 455 1235 0 0 0.2 0.2 {}
+Sets the dead time with the wiring} 455 1235 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 1170 0 1 {name=l93 sig_type=std_logic lab=H1}
 C {lab_pin.sym} 380 1200 0 0 {name=l94 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 1230 0 1 {name=l95 sig_type=std_logic lab=K1}
@@ -274,8 +274,8 @@ C {lab_pin.sym} 20 1970 0 1 {name=l137 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 2000 0 0 {name=l138 sig_type=std_logic lab=P2}
 C {lab_pin.sym} 20 2030 0 1 {name=l139 sig_type=std_logic lab=H2}
 C {lab_pin.sym} 20 2000 0 1 {name=l140 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 2000 0 0 {name=M2L W=0.42 L=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-T {0.42/12
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 2000 0 0 {name=M2L W=0.42 L=7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {0.42/7
 as M1L} 455 2035 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 1970 0 1 {name=l141 sig_type=std_logic lab=H2}
 C {lab_pin.sym} 380 2000 0 0 {name=l142 sig_type=std_logic lab=VSS}
