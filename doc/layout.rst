@@ -128,3 +128,62 @@ Planted fault
 -------------
 
 tests/faults/layout_mirror_gate_open.patch leaves out the via1 between the mirror gate bar and the MIR pad. LVS then finds the mirror gates and the M3 drains on a net of their own, apart from the M2 drains.
+
+Chopper clock
+-------------
+
+mf_clock is drawn by layout/mf_clock.tcl into build/layout/mf_clock.gds as one row of 38 devices, 90.5 um by 16.7 um. The row follows the gate cells of mf_decoder: the VSS p-tap and rail at the bottom, NMOS diffusion from 1.6 um, a middle band for the gate lines and input pads, PMOS diffusion from 9.0 um in one n-well along the row, and the VDD n-tap and rail on top. The devices are drawn flat in the top cell.
+
+- From the left stand the MID inverter, the RUN NOR, the RUNB inverter, the clock NAND and its inverter. The phase loop follows in the order P2 delay, P1 NAND, P1 and O2 drivers, P1 delay, P2 NAND, P2 and O1 drivers.
+- Each delay stands just left of the NAND that it feeds. Its switch, its 0.42/7 um PMOS and its 0.42/0.5 um PMOS lie in series in the PMOS row, and the reset NMOS sits below the last one, so P1_OFF and P2_OFF are one short column each.
+- The two VSS gates of a delay share one metal1 bar along their contacts, which drops to the rail under the long device, where the NMOS row is empty.
+- Every pin is a metal2 pad on a strip or at the input pad level. It climbs on metal3 to a metal4 track in the middle band (3, 4, 5, 6 or 8 um up), and nets share a track where their spans leave 1 um between them. The script stops if two nets' metal3 columns come closer than 0.9 um.
+
+The loop closes from the P2 driver at the right end back to the P2 delay, and CLK runs from the clock inverter to the P2 NAND, so P2 (16 fF) and CLK (11 fF) carry the most wiring. The delayed nodes carry 5.9 fF each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Index
+   * - VDD, VSS
+     - metal1 rails, left end
+     - 1, 2
+   * - CHOPCLK, CHOPEN, PD
+     - metal4 track, its left end
+     - 3 to 5
+   * - P1, P2, O1, O2
+     - metal4 track, its left end
+     - 6 to 9
+   * - RUN, RUNB, MID
+     - metal4 track, its left end
+     - 10 to 12
+
+``signoff run signoff/mf_clock.toml`` finds no DRC error in the KLayout deck or in Magic's full rules, and LVS matches 38 devices and 12 ports. The extraction (``parasitics = "rc"``) adds 171 fF of wiring, 93 fF of it on signal nets. The clock_phases figures on the extraction at 10 MHz are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Dead time
+     - O1 and O2 overlap, least
+     - Supply current
+   * - tt
+     - 10.46 to 10.78 ns
+     - 10.31 ns
+     - 11.7 uA
+   * - ss_cold
+     - 10.52 to 10.82 ns
+     - 10.35 ns
+     - 10.8 uA
+   * - ss_hot
+     - 14.72 to 15.15 ns
+     - 14.61 ns
+     - 11.1 uA
+   * - ff_hot
+     - 9.99 to 10.32 ns
+     - 9.89 ns
+     - 12.9 uA
+
+At 8 and 12 MHz the dead time stays within 9.98 to 15.19 ns at tt, ss_hot and ff_hot. The schematic alone gives 5.9 to 9.0 ns, because the delayed nodes then carry no wiring. The 200 fF of bench loads draw 6.6 uA at 3.3 V and 10 MHz by themselves, so the supply current cannot come down to 6 uA with these loads. The cell's own gates and wiring add about 5 uA at tt.

@@ -226,3 +226,37 @@ Planted fault
 -------------
 
 tests/faults/logic_enables_swapped.patch swaps EN_IN and EN_OUT in the RTL. It is the [[fault]] fault_logic of signoff/matin_follower.toml and must fail the logic_bench row. In a patched copy of the project, ``signoff sim signoff/matin_follower.toml rtl --out build/sim-rtl-fault`` gave 56 failures and 0 unknowns. The decode bench, which takes its expected outputs from the same RTL, gave 20 errors there at tt (``--out build/sim-decode-fault``), since codes 01 and 10 are read five times with four wrong bits each.
+
+Chopper clock
+-------------
+
+mf_clock makes the chopping phases from the CHOPCLK pin for the chopped mode. It is a 3.3 V transistor leaf of its own, apart from the decoder, and takes PD from it. EN is CHOPEN and not PD, and it gates CHOPCLK into the clock CLK. Two cross-coupled NAND gates turn CLK into P1 and P2, and each phase may rise only once the other has been low for the delay of its own chain. P1 is high while CLK is low and P2 while it is high. O1 and O2 are the complements of P2 and P1 through their own inverters, so both are high during each dead time. While EN is low the phases rest in chopper state 1 (P1 and O1 high, P2 and O2 low).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Level
+   * - CHOPCLK
+     - input
+     - 8 to 12 MHz from a pin, or held at VSS through 1 kOhm
+   * - CHOPEN, PD
+     - input
+     - static enable pin, and the decoder's PD
+   * - P1, P2
+     - output
+     - input chopper phases, never high together
+   * - O1, O2
+     - output
+     - output chopper phases, O1 = not P2 and O2 = not P1, both high in each dead time
+   * - RUN, RUNB
+     - output
+     - EN and its complement
+   * - MID
+     - output
+     - not CHOPEN
+
+The dead time (P1 and P2 both below VDD/2) must be 5 to 20 ns on both transitions at every corner, and O1 and O2 must overlap above VDD/2 on both. Each delay chain is a switch PMOS gated by its phase, a 0.42/7 um PMOS with its gate on VSS whose channel is the delay line, and a 0.42/0.5 um PMOS with its gate on VSS, which passes little until the long channel's far end is a threshold above the output. A reset NMOS clears the delayed node within a nanosecond when its phase rises, so only the break is delayed. The NAND input on the delayed node has 2 um devices, which lower the current through the gate while that node ramps. No current flows when the clock stops.
+
+benches/clock_phases.sp drives CHOPCLK with 2 ns edges through 1 kOhm and loads the outputs with 40 fF on P1 and P2, 60 fF on O1 and O2 and 10 fF on RUN, RUNB and MID. CHOPEN rises at 1 us and PD at 3.5 us. The bench prints the shortest and the longest dead time over 20 cycles from 1.5 us as dead_ns, which the dead_time row of signoff/mf_clock.toml holds, and the same as dead_min_ns and dead_max_ns. It also prints the least overlap of O1 and O2 (overlap_min_ns), the average supply current from 2 to 3 us (idd_ua), and the number of outputs more than 10% of VDD away from state 1 with CHOPEN low at 0.9 us and with PD high at 4.4 us (wrong_chopen_low, wrong_pd_high). The figures are given in Amplifier core layout, section Chopper clock.

@@ -236,11 +236,11 @@ foreach first $columns {
 }
 
 # ROUTING
-# Each net climbs on metal3 from its pads to one metal4 track in or near the middle
-# band. Nets share a track where their spans leave 1 um between them, so the wires stay
-# a few microns long; tracks running the length of the row loaded every net with 10 to
-# 20 fF (see the note Wiring load on the chopper phases).
-set track_ys {3.0 4.0 5.0 6.0 8.0 7.0 11.0 12.0 13.0}
+# Each net climbs on metal3 from its pads to one metal4 track in the middle band, and
+# nets share a track where their spans leave 1 um between them. Tracks above the row,
+# one a net, loaded every net with 10 to 20 fF (see the note Wiring load on the chopper
+# phases).
+set track_ys {3.0 4.0 5.0 6.0 8.0}
 set spans {}
 dict for {net points} $net_pins {
     set xs {}

@@ -128,8 +128,8 @@ C {lab_pin.sym} 20 800 0 1 {name=l60 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 800 0 0 {name=M1PB W=0.84 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 T {0.84/2
 P2_OFF ramps slowly; L of 2 um
-cuts the current through the gate
-during the ramp by about 0.5 uA} 455 835 0 0 0.2 0.2 {}
+lowers the current through the
+gate during the ramp} 455 835 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 770 0 1 {name=l61 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 380 800 0 0 {name=l62 sig_type=std_logic lab=P2_OFF}
 C {lab_pin.sym} 420 830 0 1 {name=l63 sig_type=std_logic lab=P1_B}
@@ -150,8 +150,8 @@ C {lab_pin.sym} 1220 830 0 1 {name=l71 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 800 0 1 {name=l72 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 800 0 0 {name=M1PD W=0.84 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 T {0.84/0.5
-drives P1, about 1 ns edges into 40 fF
-and two gates} 1655 835 0 0 0.2 0.2 {}
+drives the 40 fF of P1 and
+three gates} 1655 835 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1620 770 0 1 {name=l73 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1580 800 0 0 {name=l74 sig_type=std_logic lab=P1_B}
 C {lab_pin.sym} 1620 830 0 1 {name=l75 sig_type=std_logic lab=P1}
@@ -198,7 +198,7 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 1200 0 0 {name=M1T W=0.42 L=0.5 nf=1 mul
 T {0.42/0.5
 gate on VSS; passes little until K1
 is a threshold above P1_OFF, which
-adds about 4 ns} 855 1235 0 0 0.2 0.2 {}
+lengthens the delay at no cost in charge} 855 1235 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 1170 0 1 {name=l97 sig_type=std_logic lab=K1}
 C {lab_pin.sym} 780 1200 0 0 {name=l98 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 1230 0 1 {name=l99 sig_type=std_logic lab=P1_OFF}
