@@ -7,7 +7,7 @@ CONFIG := signoff/matin_follower.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DRAWN := $(filter-out draw,$(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl)))
 GDS := $(foreach cell,$(DRAWN),build/layout/$(cell).gds)
-LEAVES := mf_bias mf_stage1 mf_stage2 mf_comp mf_wake mf_switch mf_decoder mf_clock
+LEAVES := mf_bias mf_stage1 mf_stage2 mf_comp mf_wake mf_chop mf_rrl mf_switch mf_decoder mf_clock
 GATES := mf_inv_min mf_inv_drive mf_inv_late mf_nand2 mf_nand3 mf_qualify mf_hold
 NETLISTS := $(foreach leaf,$(LEAVES) $(GATES),build/xschem/$(leaf).spice)
 CELLS := build/netlist/mf_bias.spice build/netlist/mf_core.spice \
@@ -35,7 +35,7 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 # xschem writes the gate subcircuits into the decoder's own netlist
 build/xschem/mf_decoder.spice: $(foreach gate,$(GATES),xschem/$(gate).sch xschem/$(gate).sym)
 
-build/netlist/mf_core.spice: spice/mf_core.spice build/xschem/mf_stage1.spice build/xschem/mf_stage2.spice build/xschem/mf_comp.spice build/xschem/mf_wake.spice
+build/netlist/mf_core.spice: spice/mf_core.spice build/xschem/mf_stage1.spice build/xschem/mf_stage2.spice build/xschem/mf_comp.spice build/xschem/mf_wake.spice build/xschem/mf_chop.spice build/xschem/mf_rrl.spice
 	@mkdir -p build/netlist
 	cat $^ > $@
 

@@ -1,6 +1,6 @@
-* mf_core: two-stage Miller amplifier with its VBP diode and wake circuit
+* mf_core: two-stage Miller amplifier with its VBP diode, wake circuit and chopper
 
-.subckt mf_core VDD VSS INP INN OUT ICORE PD PDB HEAD W WB
+.subckt mf_core VDD VSS INP INN OUT ICORE PD PDB HEAD W WB P1 P2 O1 O2 RUN RUNB MID
 
 * VBP DIODE
 * One unit of M5; ICORE from mf_bias sets every PMOS current source but M7,
@@ -13,7 +13,7 @@ xmpu ICORE PDB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=1 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
 
 * STAGES AND COMPENSATION
-x1 VDD VSS ICORE INP INN N1 MIR TAIL mf_stage1
+x1 VDD VSS ICORE GP GN DP DN TAIL DA DB MIR mf_stage1
 x2 VDD VSS G7 N1 OUT mf_stage2
 x3 N1 NX CP OUT VSS mf_comp
 
@@ -22,6 +22,10 @@ x3 N1 NX CP OUT VSS mf_comp
 * sits in series with Rz, whose length allows for its 200 ohm.
 xmsc NX WB CP VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=20 nf=2
 + ad=2.9 as=5.8 pd=21.16 ps=42.32 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0
+
+* CHOPPER AND RIPPLE-REDUCTION LOOP
+x5 VSS INP INN GP GN DP DN DA DB MIR N1 P1 P2 O1 O2 mf_chop
+x6 VDD VSS ICORE N1 MIR DP DN P1 P2 RUN RUNB MID mf_rrl
 
 * WAKE WINDOW
 x4 VDD VSS ICORE G7 INP N1 CP OUT TAIL PD PDB HEAD W WB mf_wake
