@@ -21,7 +21,11 @@ rref vref_source vref 1k
 catb atb 0 100p
 cload out 0 {cload}
 
-xdut vdd 0 vref ibias tm1 tm0 out out atb matin_follower
+* CHOPPER OFF
+vchopen chopen 0 0
+rchopclk chopclk 0 1k
+
+xdut vdd 0 vref ibias tm1 tm0 out out atb chopen chopclk matin_follower
 
 .control
 set num_threads=1

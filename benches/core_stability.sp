@@ -21,7 +21,8 @@ vinp inp_source 0 dc 0.95
 rinp inp_source inp 1k
 
 * DEVICE UNDER TEST
-xcore vdd 0 inp inn out icore pd pdb head w wb mf_core
+* Chopper at rest in P1, ripple-reduction loop off
+xcore vdd 0 inp inn out icore pd pdb head w wb vdd 0 vdd 0 0 vdd vdd mf_core
 cload out 0 {cload}
 
 * LOOP BREAK

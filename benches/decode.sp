@@ -24,7 +24,11 @@ vtm0 TM0_SRC 0 PWL(0 0 5u 0 5.002u {vdd} 10u {vdd} 10.002u 0 20u 0 20.002u {vdd}
 rtm1 TM1_SRC TM1 1k
 rtm0 TM0_SRC TM0 1k
 
-xdut VDD 0 VREF IBIAS TM1 TM0 OUT OUT ATB matin_follower
+* CHOPPER OFF
+vchopen CHOPEN 0 0
+rchopclk CHOPCLK 0 1k
+
+xdut VDD 0 VREF IBIAS TM1 TM0 OUT OUT ATB CHOPEN CHOPCLK matin_follower
 
 * EXPECTED OUTPUTS
 * The decoder RTL runs in Icarus beside the transistors and reads the same TM pins. It

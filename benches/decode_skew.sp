@@ -29,7 +29,11 @@ vtm0 TM0_SRC 0 PWL(0 {vdd} 10.1u {vdd} 10.102u 0 30.1u 0 30.102u {vdd} 50u {vdd}
 rtm1 TM1_SRC TM1 1k
 rtm0 TM0_SRC TM0 1k
 
-xdut VDD 0 VREF IBIAS TM1 TM0 OUT OUT ATB matin_follower
+* CHOPPER OFF
+vchopen CHOPEN 0 0
+rchopclk CHOPCLK 0 1k
+
+xdut VDD 0 VREF IBIAS TM1 TM0 OUT OUT ATB CHOPEN CHOPCLK matin_follower
 
 .save v(out) v(atb) v(vref) v(xdut.inp) v(xdut.xswitch.xo) v(xdut.en_ref)
 + v(xdut.en_in) v(xdut.en_in_b) v(xdut.en_out) v(xdut.en_out_b)

@@ -30,7 +30,11 @@ vtm0 TM0_SRC 0 PWL(0 0 5u 0 5.002u {vdd} 5.1u {vdd} 5.102u 0 9u 0 9.002u {vdd} 9
 rtm1 TM1_SRC TM1 1k
 rtm0 TM0_SRC TM0 1k
 
-xdut VDD 0 VREF IBIAS TM1 TM0 OUT OUT ATB matin_follower
+* CHOPPER OFF
+vchopen CHOPEN 0 0
+rchopclk CHOPCLK 0 1k
+
+xdut VDD 0 VREF IBIAS TM1 TM0 OUT OUT ATB CHOPEN CHOPCLK matin_follower
 
 .save v(vdd) v(tm1) v(tm0) v(xdut.en_ref) v(xdut.en_ref_b) v(xdut.en_in) v(xdut.en_in_b)
 + v(xdut.en_out) v(xdut.en_out_b) v(xdut.pd) v(xdut.pdb) v(xdut.w) v(xdut.wb)

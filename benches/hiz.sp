@@ -23,7 +23,11 @@ ratb atb_level atb 1k
 * FORCED OUTPUT
 vforce out 0 pwl(0 0.6 10u 0.6 10.002u 1.3 20u 1.3)
 
-xdut vdd 0 vref ibias tm1 tm0 out out atb matin_follower
+* CHOPPER OFF
+vchopen chopen 0 0
+rchopclk chopclk 0 1k
+
+xdut vdd 0 vref ibias tm1 tm0 out out atb chopen chopclk matin_follower
 
 .control
 set num_threads=1

@@ -25,7 +25,11 @@ ratb atb_level atb 1k
 cload out 0 20p
 ikick out 0 pwl(0 0 2u 0 2.0005u {kick} 2.002u {kick} 2.0025u 0)
 
-xdut vdd 0 vref ibias tm1 tm0 out out atb matin_follower
+* CHOPPER OFF
+vchopen chopen 0 0
+rchopclk chopclk 0 1k
+
+xdut vdd 0 vref ibias tm1 tm0 out out atb chopen chopclk matin_follower
 
 .control
 set num_threads=1

@@ -18,7 +18,11 @@ vref vref_source 0 dc 0.95
 rref vref_source vref 1k
 
 * DEVICE UNDER TEST
-xdut vdd 0 vref ibias tm1 tm0 out sense atb matin_follower
+* CHOPPER OFF
+vchopen chopen 0 0
+rchopclk chopclk 0 1k
+
+xdut vdd 0 vref ibias tm1 tm0 out sense atb chopen chopclk matin_follower
 cload out 0 {cload}
 
 * TEST BUS

@@ -49,7 +49,11 @@ rref vref_source vref 1k
 rref_far vref_source vref_far 1k
 
 * SENSE AT THE NEAR END
-xdut vdd 0 vref ibias tm1 tm0 out sense atb matin_follower
+* CHOPPER OFF
+vchopen chopen 0 0
+rchopclk chopclk 0 1k
+
+xdut vdd 0 vref ibias tm1 tm0 out sense atb chopen chopclk matin_follower
 xline out line_end rc_line total_cap={cload}
 vatb atb_level 0 0.95
 ratb atb_level atb 1k
@@ -58,7 +62,7 @@ iprobe 0 out dc 0 ac 0
 
 * SENSE AT THE FAR END
 * A second, independent buffer, so one pair of AC runs serves both probes.
-xdut_far vdd 0 vref_far ibias_far tm1_far tm0_far out_far sense_far atb_far matin_follower
+xdut_far vdd 0 vref_far ibias_far tm1_far tm0_far out_far sense_far atb_far chopen chopclk matin_follower
 xline_far out_far line_end_far rc_line total_cap={cload}
 ratb_far atb_level atb_far 1k
 vprobe_far sense_far line_end_far dc 0 ac 1

@@ -22,7 +22,11 @@ vatb atb_level 0 0.95
 ratb atb_level atb 1k
 cload out 0 20p
 
-xdut vdd 0 vref ibias tm1 tm0 out out atb matin_follower
+* CHOPPER OFF
+vchopen chopen 0 0
+rchopclk chopclk 0 1k
+
+xdut vdd 0 vref ibias tm1 tm0 out out atb chopen chopclk matin_follower
 
 .control
 set num_threads=1

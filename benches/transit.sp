@@ -26,7 +26,11 @@ vtm0 TM0_SRC 0 PWL(0 {vdd * (2 - start_code)} {5u + 100n * tm1_first} {vdd * (2 
 rtm1 TM1_SRC TM1 1k
 rtm0 TM0_SRC TM0 1k
 
-xdut VDD 0 VREF IBIAS TM1 TM0 OUT OUT ATB matin_follower
+* CHOPPER OFF
+vchopen CHOPEN 0 0
+rchopclk CHOPCLK 0 1k
+
+xdut VDD 0 VREF IBIAS TM1 TM0 OUT OUT ATB CHOPEN CHOPCLK matin_follower
 
 .save v(out)
 

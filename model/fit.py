@@ -336,9 +336,11 @@ rtm1 tm1 0 1k
 rtm0 tm0 0 1k
 vatb atb_level 0 0.95
 ratb atb_level atb 1k
+vchopen chopen 0 0
+rchopclk chopclk 0 1k
 """
 
-TRANSISTORS = SUPPLIES + "xdut vdd 0 vref ibias tm1 tm0 out {sense} atb matin_follower\n"
+TRANSISTORS = SUPPLIES + "xdut vdd 0 vref ibias tm1 tm0 out {sense} atb chopen chopclk matin_follower\n"
 MODEL = "vdd vdd 0 {{vdd}}\nndut vdd 0 vref out {sense} matin_follower_fitted\n"
 
 

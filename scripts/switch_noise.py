@@ -258,12 +258,24 @@ def output_power(noise_path, switch_path, cells_path=None, quiet=()):
     if quiet_gates:
         cells_path = cells_path or cells_file(switch_path)
         quiet_devices = set(gate_devices(cells_path, quiet_gates))
+    # A switch inside a leaf is named once as the schematic has it and once as the
+    # extraction flattens it. Each group needs one form that finds its devices.
+    found, missing = [], {}
     for switch in switches:
         if "device" in switch:
             switch["devices"] = [switch["device"]]
         else:
             cells_path = cells_path or cells_file(switch_path)
-            switch["devices"] = channel_devices(cells_path, switch["instance"], switch["cell"], switch["nets"])
+            try:
+                switch["devices"] = channel_devices(cells_path, switch["instance"], switch["cell"], switch["nets"])
+            except MeasureError as error:
+                missing.setdefault(switch["group"], error)
+                continue
+        found.append(switch)
+    for group, error in missing.items():
+        if not any(switch["group"] == group for switch in found):
+            raise error
+    switches = found
 
     # Every listed device and its probe must be in the noise run.
     removed = set()

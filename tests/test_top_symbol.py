@@ -7,7 +7,8 @@ from support import CASES, ROOT
 # The placing schematic wires each pin of the symbol to a net named after it, with
 # OUT and SENSE joined at the pins.
 WIRED = {"VDD": "AVDD", "VSS": "AVSS", "VREF": "REF_IN", "IBIAS": "BIAS_5U", "TM1": "TEST1",
-         "TM0": "TEST0", "OUT": "REF_OUT", "SENSE": "REF_OUT", "ATB": "ATB_BUS"}
+         "TM0": "TEST0", "OUT": "REF_OUT", "SENSE": "REF_OUT", "ATB": "ATB_BUS", "CHOPEN": "CHOP_EN",
+         "CHOPCLK": "CHOP_CLK"}
 
 
 def subcircuits(text):

@@ -36,5 +36,11 @@ T {SENSE} 95 -26 0 1 0.2 0.2 {}
 B 5 117.5 57.5 122.5 62.5 {name=ATB dir=inout}
 L 4 100 60 120 60 {}
 T {ATB} 95 54 0 1 0.2 0.2 {}
+B 5 117.5 17.5 122.5 22.5 {name=CHOPEN dir=in}
+L 4 100 20 120 20 {}
+T {CHOPEN} 95 14 0 1 0.2 0.2 {}
+B 5 117.5 97.5 122.5 102.5 {name=CHOPCLK dir=in}
+L 4 100 100 120 100 {}
+T {CHOPCLK} 95 94 0 1 0.2 0.2 {}
 T {@symname} 0 125 0 0 0.25 0.25 {hcenter=true}
 T {@name} 0 -145 0 0 0.25 0.25 {hcenter=true}
