@@ -125,12 +125,14 @@ The pictures are drawn by `make layout-plot` (scripts/plot_layout.py, KLayout) f
 | OUT | output | 0.6 to 1.3 V | Buffered reference, force side |
 | SENSE | input | 0.6 to 1.3 V | Feedback input. It must join OUT at the buffer's own pins, not at the far end of the load |
 | ATB | inout | 0 to VDD | Analog test bus |
+| CHOPEN | input | 0 or VDD | Static enable of the chopped mode, always driven. Low gives the unchopped buffer of every row above |
+| CHOPCLK | input | 8 to 12 MHz, 0 to VDD | Chopping clock. It must run whenever CHOPEN is high, and may be held at VSS while CHOPEN is low |
 
 The load may be spread along its wire. With 500 ohm of line between the pins and the last capacitor, the phase margin stays above 70 deg at every corner when SENSE joins OUT at the pins. Tying SENSE at the far end puts the line inside the loop. That case is printed by the same bench as pm_far_deg (56.7 deg at ff_hot and 50 pF, against 70.5 deg at the pins) and is not a supported connection.
 
 ### Placing the IP in a schematic
 
-xschem/matin_follower.sym carries the pins of the port table. Add the project's xschem folder to XSCHEM_LIBRARY_PATH (xschem/xschemrc does this and sources the kit's own settings), place the symbol and join SENSE to OUT at the symbol's pins. The symbol netlists as one instance of the subcircuit matin_follower and includes build/netlist/matin_follower.spice, which `make netlists` writes from the SPICE top level and the four leaf netlists. That file holds the schematics of the leaves. A simulation on the extracted leaves takes the netlists that `signoff extract` writes into build/extracted. tests/cases/place_top.sch is a small example that the checks netlist.
+xschem/matin_follower.sym carries the pins of the port table. Add the project's xschem folder to XSCHEM_LIBRARY_PATH (xschem/xschemrc does this and sources the kit's own settings), place the symbol and join SENSE to OUT at the symbol's pins. The symbol netlists as one instance of the subcircuit matin_follower and includes build/netlist/matin_follower.spice, which `make netlists` writes from the SPICE top level and the five leaf netlists. That file holds the schematics of the leaves. A simulation on the extracted leaves takes the netlists that `signoff extract` writes into build/extracted. tests/cases/place_top.sch is a small example that the checks netlist.
 
 ## Modes
 
