@@ -11,6 +11,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import matplotlib.ticker  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import chop_ripple  # noqa: E402
 import switch_noise  # noqa: E402
 import tian_margin  # noqa: E402
 from waveform import WaveformError, read_columns  # noqa: E402
@@ -187,19 +188,72 @@ def mode_11(runs, images):
 PLOTS = [loop_gain, step_response, noise_spectrum, output_error, supply_rejection, atb_settling, mode_11]
 
 
+# CHOPPED MODE
+# From the chopped configuration's own run, at tt.
+
+def chopped_noise(runs, images):
+    path = runs / "chop_noise" / "tt" / "chop_noise_spectrum.txt"
+    frequency, chopped, unchopped = read_columns(path, ("frequency", "chopped_v", "unchopped_v"), scale="frequency")
+
+    figure, axis = plt.subplots(figsize=SIZE)
+    axis.loglog(frequency, [value * 1e9 for value in unchopped], label="chopper held in one state, flicker kept")
+    axis.loglog(frequency, [value * 1e9 for value in chopped], label="chopped (estimate)")
+    axis.plot([1e5], [25], "rv", label="chopped limit at 100 kHz")
+    axis.axvspan(10, 1e4, color="grey", alpha=0.1, label="10 Hz to 10 kHz")
+    axis.yaxis.set_major_locator(matplotlib.ticker.LogLocator(subs=(1, 2, 5)))
+    axis.yaxis.set_major_formatter(matplotlib.ticker.ScalarFormatter())
+    axis.yaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("output noise (nV/rtHz)")
+    axis.legend()
+    axis.set_title(f"Output noise estimate from .noise, worse static chopper state, 1.2 V, 20 pF ({SOURCE})",
+                   fontsize=9)
+    save(figure, images / "chop_noise.png")
+
+
+def chopped_ripple(runs, images):
+    path = runs / "chop_sequence" / "tt" / "chop_sequence.txt"
+    try:
+        record = chop_ripple.Record(path, chop_ripple.COLUMNS)
+        end = record.quiet_end()
+        mean = chop_ripple.window_mean(record.times, record.output, end - 2e-6, end)
+    except chop_ripple.ChopError as error:
+        raise PlotError(str(error)) from None
+
+    start = [k for k, t in enumerate(record.times) if t <= end]
+    tail = [k for k, t in enumerate(record.times) if end - 0.5e-6 <= t <= end]
+    figure, (whole, detail) = plt.subplots(2, 1, figsize=SIZE)
+    whole.plot([record.times[k] * 1e6 for k in start], [(record.output[k] - mean) * 1e3 for k in start])
+    whole.axvline(record.chop_on * 1e6, color="grey", linewidth=0.5)
+    whole.set_ylabel("OUT - mean (mV)")
+    whole.set_xlabel("time (us), CHOPEN rising at the grey line")
+    detail.plot([(record.times[k] - end) * 1e9 for k in tail], [(record.output[k] - mean) * 1e3 for k in tail])
+    for level in (-0.25, 0.25):
+        detail.axhline(level, color="red", linewidth=0.8, linestyle="--")
+    detail.set_ylabel("OUT - mean (mV)")
+    detail.set_xlabel("time before the first reference step (ns); dashed: 0.5 mV peak to peak")
+    whole.set_title(f"Ripple at OUT, chopped at 10 MHz, 1.2 V, 20 pF ({SOURCE})", fontsize=9)
+    save(figure, images / "chop_ripple.png")
+
+
+CHOPPED_PLOTS = [chopped_noise, chopped_ripple]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Typical-curve plots for the datasheet, from a run at tt.")
     parser.add_argument("--runs", default=str(ROOT / "build" / "characterise" / "spec"),
                         help="the spec folder of the run")
+    parser.add_argument("--chopped-runs", default=str(ROOT / "build" / "signoff" / "matin_follower_chopped" / "spec"),
+                        help="the spec folder of the chopped configuration's run")
     parser.add_argument("--images", default=str(ROOT / "doc" / "img"))
     arguments = parser.parse_args(argv)
 
-    runs, images = Path(arguments.runs), Path(arguments.images)
+    runs, chopped, images = Path(arguments.runs), Path(arguments.chopped_runs), Path(arguments.images)
     images.mkdir(parents=True, exist_ok=True)
     failed = 0
-    for plot in PLOTS:
+    for plot, folder in [(plot, runs) for plot in PLOTS] + [(plot, chopped) for plot in CHOPPED_PLOTS]:
         try:
-            plot(runs, images)
+            plot(folder, images)
         except (PlotError, WaveformError) as error:
             print(f"plot_curves: {plot.__name__}: {error}", file=sys.stderr)
             failed += 1

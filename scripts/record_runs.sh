@@ -48,6 +48,11 @@ record offset_mismatch "$config" offset --corner ss_cold,ff_hot
 record track_mismatch records/mismatch.toml track --corner ss_cold,ff_hot
 record stability_mismatch records/mismatch.toml stability --corner ff_hot
 
+# CHOPPED MODE OVER 30 SAMPLES
+# The ripple row holds 6 seeds in CI. Here all 30 seeds of the offset row run the 32 us
+# transient, each giving its ripple, start time and offset over the last 2 us.
+record chop_mismatch signoff/matin_follower_chopped.toml chop_quiet --corner tt --samples 30 --at full=0
+
 # WHAT THE ZERO CARRIES
 # A copy of the project with Rz cut from 5.38 um to 1 um, which puts it near 1/gm6 and
 # the zero beyond 10 GBW, against the same benches. The extraction would not see a
