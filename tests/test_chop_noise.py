@@ -79,7 +79,8 @@ def write_state(folder, name, resistor=4e-9, pair_flicker=2e-6, second_flicker=1
     write_raw(folder / f"noise_{name}.raw", freq, vectors)
     (folder / f"switch_{name}.txt").write_text(
         f"probe_ohms {PROBE_OHMS:g}\n"
-        f"channel chin xdut.xcore.x5 mf_chop INP GP {1 / SWITCH_OHMS:.6e} rprobe_gp\n")
+        f"channel chin xdut.xcore.x5 mf_chop INP GP {1 / SWITCH_OHMS:.6e} rprobe_gp\n"
+        f"channel chin xdut.xcore mf_core INP GP {1 / SWITCH_OHMS:.6e} rprobe_gp\n")
 
 
 def write_run(folder, first=None, second=None):
@@ -168,6 +169,14 @@ def test_missing_flicker_term_fails(tmp_path, capsys):
     raw.write_text(raw.read_text().replace(f"onoise.{MIRROR}.1overf", f"onoise.{MIRROR}.1overf_gone"))
     code, captured = run(tmp_path, capsys)
     assert code == 1 and captured.out == ""
+
+
+def test_switch_found_in_neither_view_fails(tmp_path, capsys):
+    write_run(tmp_path)
+    switches = tmp_path / "switch_state1.txt"
+    switches.write_text(switches.read_text().replace("INP GP", "INN GP"))
+    code, captured = run(tmp_path, capsys)
+    assert code == 1 and "switch chin" in captured.err
 
 
 def test_missing_state_fails(tmp_path, capsys):
