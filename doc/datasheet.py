@@ -457,7 +457,27 @@ def render(template, tables):
     return PLACEHOLDER.sub(replace, template)
 
 
-def build(root, run, config_path, pending_path, template_path, records, command=None):
+def chopped_tables(root, run, config_path, pending_path, command=None):
+    """Rows of the chopped mode's own configuration from its sign-off run, with the run named."""
+    config = read_config(root, config_path)
+    pending_rows, _ = read_pending(root / pending_path, Path(config_path).stem)
+    values = read_values(run / "spec" / "values.csv")
+    cells = read_cells(run)
+    report = read_report(run)
+    verdict = report["verdict"] if report else None
+    command, folder = describe_run(run, root, command, config_path, verdict)
+    strangers = sorted(set(values) - {row["name"] for row in config["rows"]})
+    if strangers:
+        raise DatasheetError(f"the chopped run has rows that {config_path} does not define: {', '.join(strangers)}")
+    ended = f"The run ended SIGNOFF {verdict}." if verdict else "The run was not judged (a signoff sim run)."
+    return {
+        "chopped": rows_table(config["rows"], values, pending_rows, config, cells),
+        "chopped_run": f"From `{command}` ({folder}), with {cells_text(cells, config)}. {ended}",
+        "chopped_corners": corners_table(config),
+    }
+
+
+def build(root, run, config_path, pending_path, template_path, records, command=None, chopped=None):
     config = read_config(root, config_path)
     name = Path(config_path).stem
     pending_rows, pending_items = read_pending(root / pending_path, name)
@@ -496,6 +516,10 @@ def build(root, run, config_path, pending_path, template_path, records, command=
         template = (root / template_path).read_text()
     except OSError as error:
         raise DatasheetError(f"cannot read {template_path}: {error.strerror}") from None
+    if any("{{" + key + "}}" in template for key in ("chopped", "chopped_run", "chopped_corners")):
+        if chopped is None:
+            raise DatasheetError("the template asks for the chopped mode's rows, and no chopped run is given")
+        tables.update(chopped_tables(root, *chopped))
     for bench, wanted in RECORDS.items():
         if "{{" + bench + "}}" in template or "{{" + bench + "_run}}" in template:
             tables[bench], places = record_table(records, bench, config, wanted)
@@ -512,15 +536,21 @@ def main(argv=None):
     parser.add_argument("--output", default="doc/datasheet.md")
     parser.add_argument("--records", default="build/records", help="the folder of make records")
     parser.add_argument("--command", help="the command line of the run, needed for a signoff sim run")
+    parser.add_argument("--chopped-run", default="build/signoff/matin_follower_chopped",
+                        help="the chopped configuration's run folder")
+    parser.add_argument("--chopped-config", default="signoff/matin_follower_chopped.toml")
+    parser.add_argument("--chopped-command", help="the command line of the chopped run, for a signoff sim run")
     parser.add_argument("--root", default=".", help="the project's root")
     arguments = parser.parse_args(argv)
 
     root = Path(arguments.root).resolve()
     run = (root / arguments.run).resolve()
     records = (root / arguments.records).resolve()
+    chopped = ((root / arguments.chopped_run).resolve(), arguments.chopped_config, arguments.pending,
+               arguments.chopped_command)
     try:
         page = build(root, run, arguments.config, arguments.pending, arguments.template, records,
-                     arguments.command)
+                     arguments.command, chopped)
     except DatasheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

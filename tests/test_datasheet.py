@@ -338,3 +338,46 @@ def test_record_of_plain_corners_has_no_sweep():
 def test_record_folder_that_names_no_run_fails(places):
     with pytest.raises(datasheet.DatasheetError):
         datasheet.record_command("signoff/buffer.toml", "load_range", places, CORNERS)
+
+
+# CHOPPED MODE
+
+CHOPPED_CASE = ROOT / "tests" / "cases" / "chop_datasheet"
+CHOPPED = ["--chopped-run", "chopped_run", "--chopped-config", "signoff/chopped.toml"]
+
+
+@pytest.fixture
+def chopped_project(project):
+    shutil.copytree(CHOPPED_CASE, project, dirs_exist_ok=True)
+    template = project / "doc" / "datasheet.md.in"
+    template.write_text(template.read_text() + "\n{{chopped_run}}\n\n{{chopped_corners}}\n\n{{chopped}}\n")
+    return project
+
+
+def test_chopped_rows_come_from_their_own_run(chopped_project):
+    status, page = generate(chopped_project, *CHOPPED)
+    assert status == 0
+    start = row_cells(page, "chop_start")
+    assert start[3] == "8.25"
+    assert start[4] == "8.25 (tt full=0)" and start[5] == "12.5 (ss_hot full=0)"
+    assert row_cells(page, "chop_ripple")[5] == "0.34 (ss_hot full=0)"
+    assert "signoff run signoff/chopped.toml" in page and "SIGNOFF FAIL" in page
+    assert "| ss_hot | ss | 3.15 | 85 |" in page
+
+
+def test_chopped_run_missing_fails(chopped_project):
+    shutil.rmtree(chopped_project / "chopped_run")
+    status, _ = generate(chopped_project, *CHOPPED)
+    assert status == 1
+
+
+def test_chopped_row_of_another_configuration_fails(chopped_project):
+    values = chopped_project / "chopped_run" / "spec" / "values.csv"
+    values.write_text(values.read_text() + "margin,tt cload=5p,80.5,deg,extracted\n")
+    status, _ = generate(chopped_project, *CHOPPED)
+    assert status == 1
+
+
+def test_template_without_chopped_rows_needs_no_chopped_run(project):
+    status, page = generate(project, "--chopped-run", "nowhere")
+    assert status == 0 and "chop_" not in page
