@@ -37,7 +37,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(chopclk) v(chopen) v(source) v(tm1) v(tm0) v(out)
-tran 1n 5u 0 2n
+tran 1n 3.5u 0 2n
 wrdata chop_offset.txt v(chopclk) v(chopen) v(source) v(tm1) v(tm0) v(out)
 .endc
 
