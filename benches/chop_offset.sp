@@ -3,8 +3,10 @@ MATIN-FOLLOWER chopped-mode offset at 0.95 V, mode 00
 .include ../spice/matin_follower.spice
 
 * The RRL removes only the ripple, so the mean of OUT over whole periods is the chopped
-* offset from the first microseconds of chopping, long before the RRL has settled.
-.param vbase=0.95 fch=10meg t_chop=0.5u
+* offset from the first microsecond of chopping, long before the RRL has settled. At tt
+* the mean over each period stays within 5 uV of its final value from 0.6 us after
+* CHOPEN rises.
+.param vbase=0.95 fch=10meg t_chop=0.3u
 
 * SUPPLIES AND BIAS
 vdd vdd 0 {vdd}
@@ -37,7 +39,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(chopclk) v(chopen) v(source) v(tm1) v(tm0) v(out)
-tran 1n 3.5u 0 2n
+tran 1n 2.3u 0 2n
 wrdata chop_offset.txt v(chopclk) v(chopen) v(source) v(tm1) v(tm0) v(out)
 .endc
 

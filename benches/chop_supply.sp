@@ -33,12 +33,12 @@ xdut vdd 0 vref ibias tm1 tm0 out out atb chopen chopclk matin_follower
 .control
 set num_threads=1
 save i(vdd) v(out)
-tran 1n 8u 0 2n
+tran 1n 4u 0 2n
 
-* Twenty whole clock periods, starting on a clock edge, so the edge currents of the
-* clock generator and the switches are counted in full.
-meas tran supply avg i(vdd) from=6u to=8u
-meas tran output avg v(out) from=6u to=8u
+* Ten whole clock periods, starting on a clock edge, so the edge currents of the clock
+* generator and the switches are counted in full.
+meas tran supply avg i(vdd) from=3u to=4u
+meas tran output avg v(out) from=3u to=4u
 let idd_ua = -supply*1e6
 echo "idd_ua = $&idd_ua"
 echo "out_v = $&output"
