@@ -4,8 +4,8 @@ MATIN-FOLLOWER chopped-mode offset at 0.95 V, mode 00
 
 * The RRL removes only the ripple, so the mean of OUT over whole periods is the chopped
 * offset from the first microsecond of chopping, long before the RRL has settled. At tt
-* the mean over each period stays within 5 uV of its final value from 0.6 us after
-* CHOPEN rises.
+* the mean over each period stays within 10 uV of its final value from 1 us after CHOPEN
+* rises, where the window starts.
 .param vbase=0.95 fch=10meg t_chop=0.3u
 
 * SUPPLIES AND BIAS
