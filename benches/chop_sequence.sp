@@ -2,12 +2,13 @@ MATIN-FOLLOWER chopped mode: start, ripple, reference steps and a wake from mode
 
 .include ../spice/matin_follower.spice
 
-* CHOPEN rises at t_chop, and the reference steps only after the RRL has had its 30 us
-* to settle, so the quiet window before the first step also times the start. With
-* full=0 the run ends at that step, for the mismatch samples of ripple.
+* CHOPEN rises at t_chop, and the reference steps 11 us later, once the loop has settled
+* (about 8 us at every corner on the schematic), so the quiet window before the first
+* step also times the start. A start later than that window gets no figure. With full=0
+* the run ends at that step, for the mismatch samples of ripple.
 .param full=1
 .param vbase=1.2 fch=10meg
-.param t_chop=1u t_step=32u plateau=3u
+.param t_chop=1u t_step=12u plateau=3u
 .param t_sleep={t_step+2*plateau} t_wake={t_sleep+20.1u}
 .csparam stop={full > 0.5 ? t_wake+12u : t_step}
 

@@ -144,9 +144,9 @@ def measure_start(record, budget, ripple_span, hold_periods):
     notes = []
     settled = settled_from(profile, budget, hold_periods)
     if settled is None:
-        figures.append(("start_us", (end - record.chop_on) * 1e6))
-        notes.append(f"the ripple is not within {budget * 1e3:g} mV by the end of the "
-                     f"{(end - record.chop_on) * 1e6:.4g} us window, so the start time is at least that")
+        # No figure: a start later than a short window is not a measured time.
+        notes.append(f"no start_us: the ripple is not within {budget * 1e3:g} mV by the end of the "
+                     f"{(end - record.chop_on) * 1e6:.4g} us window")
     else:
         figures.append(("start_us", max(0.0, settled - record.chop_on) * 1e6))
     return figures, notes

@@ -105,20 +105,20 @@ def test_ripple_is_taken_at_the_end_of_the_quiet_window(tmp_path):
     assert values["ripple_mv"] == pytest.approx(expected, rel=0.05)
 
 
-def test_ripple_never_in_budget_fails_with_the_window_length(tmp_path):
+def test_ripple_never_in_budget_gives_no_start(tmp_path):
     write_record(tmp_path / "run.txt", 8e-6, decaying_ripple(0.0, 1e-6, floor_pp=0.8e-3))
     values, text = measured("--ripple", "run.txt", folder=tmp_path)
-    assert values["start_us"] == pytest.approx(7.0, abs=0.01)
+    assert "start_us" not in values
     assert values["ripple_mv"] == pytest.approx(0.8, abs=0.005)
-    assert "at least" in text
+    assert "no start_us" in text
 
 
 def test_start_needs_periods_in_budget_before_the_window_ends(tmp_path):
     # In budget only for the last 5 periods: not enough to call it settled.
     write_record(tmp_path / "run.txt", 8e-6, decaying_ripple(4e-3, 6.5e-6 / math.log(8)))
     values, text = measured("--ripple", "--hold-periods", "10", "run.txt", folder=tmp_path)
-    assert values["start_us"] == pytest.approx(7.0, abs=0.01)
-    assert "at least" in text
+    assert "start_us" not in values
+    assert "no start_us" in text and "ripple_mv" in values
 
 
 # SETTLING
