@@ -1,7 +1,7 @@
 Amplifier core layout
 =====================
 
-mf_core is drawn by one Magic Tcl script, layout/mf_core.tcl, which places the PDK's own device generators (``magic::gencell sky130::...``) and draws every wire by coordinates. ``make layout`` runs it in batch and writes build/layout/mf_core.gds. The cell is 172 um by 131 um.
+mf_core is drawn by one Magic Tcl script, layout/mf_core.tcl, which places the PDK's own device generators (``magic::gencell sky130::...``) and draws every wire by coordinates. ``make layout`` runs it in batch and writes build/layout/mf_core.gds. The cell is 206 um by 170 um.
 
 .. image:: img/mf_core_layout.png
 
@@ -10,20 +10,25 @@ The picture is drawn by ``make layout-plot`` (scripts/plot_layout.py, KLayout) f
 Floorplan
 ---------
 
-The first stage is on the left, the second stage in the middle and the compensation capacitor on the right. The wake devices fill a band of two rows above all three.
+The first stage is on the left with the input chopper CH_IN at its left end and the output chopper CH_OUT at its right end. The second stage is in the middle and the compensation capacitor on the right. The ripple-reduction loop is the lowest row of a band above all of these, and the wake devices fill the two rows above it.
 
-- The input pair is one row of eight units of 60/1 um (four fingers each) in the order A B B A A B B A, where A is M1 (gate INP) and B is M2 (gate INN). A one-finger dummy sits at each end with its gate, source and drain on TAIL. The row has its own n-well and n-tap ring on TAIL.
-- The mirror is one row below the pair, ten units of 15/3 um in the order dummy M3 M4 M4 M3 M3 M4 M4 M3 dummy. The dummies have gate, source and drain on VSS, so LVS drops them. A p-tap ring on VSS surrounds the row.
+- The input pair is one row of eight units of 60/1 um (four fingers each) in the order A B B A A B B A, where A is M1 (gate GP, drains DP) and B is M2 (gate GN, drains DN). A one-finger dummy sits at each end with its gate, source and drain on TAIL. The row has its own n-well and n-tap ring on TAIL.
+- The mirror is one row below the pair, ten units of 15/3 um in the order dummy M3 M4 M4 M3 M3 M4 M4 M3 dummy. M3 drains on DA and M4 on DB, and all eight gates are on MIR. The dummies have gate, source and drain on VSS, so LVS drops them. A p-tap ring on VSS surrounds the row.
+- CH_IN stands left of the pair in its own p-tap ring, mirrored about the pair's centre line (y = 22 um). MI1 (INP to GP, P1) stands over MI3 (INP to GN, P2), and MI4 (INN to GP, P2) over MI2 (INN to GN, P1), so the P1 and P2 switch of each input are mirror images. The gates face away from the axis and reach the P1 and P2 verticals between CH_IN and the pair.
+- CH_OUT stands between the pair and Rz in its own p-tap ring, as two rows of ten devices mirrored about the same centre line. The upper row holds the P1 switches, the O1 ties and the O1 dummies, with their gates on top. The lower row holds the P2 switches and the O2 devices, with their gates underneath, and each device stands over its mirror image. The two ties of each drain node join on their TD strips by one metal1 bar across the axis.
 - The tail M5, the VBP diode and the power-down pull-up sit above the pair in a VDD n-well with its own ring. TAIL comes down to the pair on metal3 at the row centre.
-- M6 (twenty fingers of 20/1 um) sits beside the mirror. Rz (4.6 um long) and the plate switch XSCC (two fingers of 10/0.5 um) stand one above the other in the gap between the first stage and M6, each in its own p-tap ring. M7 is three rows of twelve fingers above M6 in a VDD n-well, and its gate bars climb to the G7 column on metal3 at the left end of the rows.
+- M6 (twenty fingers of 20/1 um) sits right of the mirror, beyond CH_OUT. Rz (4.6 um long) and the plate switch XSCC (two fingers of 10/0.5 um) stand one above the other in the gap between the first stage and M6, each in its own p-tap ring. M7 is three rows of twelve fingers above M6 in a VDD n-well, and its gate bars climb to the G7 column on metal3 at the left end of the rows.
 - Cc is a 3 by 3 array of 21 by 21 um MIM units beside the second stage. One metal3 sheet joins the bottom plates on OUT, and a metal4 bar above the array joins the top plates on CP.
+- The loop row holds its NMOS devices in a p-tap ring and its PMOS devices in a VDD n-well, followed by four 8 by 8 um MIM units: CS1, CS2 and the two units of the integrator capacitor CI. The matched pairs (MS1 and MS2, MA1 and MA2, MC1 and MC2, MMA and MMB) stand side by side with the same orientation. Tap bars stand before MA1 and before MS1 so that no diffusion is more than 15 um from a tap.
 - The lower wake row holds three groups side by side: XHP alone in an n-well and n-tap ring on HT, the NMOS devices in a p-tap ring, and the large PMOS devices (the follower, the replica and the plate restore) in a VDD n-well. The upper row holds the small PMOS devices and the tail keeper XK1 to XK4 in one VDD n-well. Matched pairs stand side by side with the same orientation. A tap bar stands beside XR6 and beside XFB so that no diffusion is more than 15 um from a tap.
 
-In each row of the amplifier the sources and drains are strapped by metal2 bands that run across every finger, with a via only where the finger belongs to the band's net. The gates of one unit are joined by a metal1 bar over their contacts (top for A, bottom for B), and each bar drops to the INP or INN line.
+In each row of the amplifier the sources and drains are strapped by metal2 bands that run across every finger, with a via only where the finger belongs to the band's net. The gates of one unit are joined by a metal1 bar over their contacts (top for A, bottom for B), and each bar drops to the GP or GN line. The GP and GN lines run left to CH_IN. The DP and DN bands leave the pair on the right at 0.8 um above and below the centre line and continue into CH_OUT's middle channel, and the DA and DB bands of the mirror run right under CH_OUT and climb into it on metal3.
 
-The wake devices have gate contacts on their top ends only. Each strip drops on metal1 to a metal2 track below its row, each gate bar rises to a track above, and a metal3 column joins the tracks of one net from row to row. The script lists the tracks of each row and the x of each column. The columns of ICORE, PDB, TAIL, INP, N1, G7, WB, CP and OUT come up from the amplifier, so the wake band adds no wire inside the amplifier's rows. VDD reaches the band on a metal1 strap from the M7 ring, and VSS on one from the XSCC ring.
+The devices of the loop and wake rows have gate contacts on their top ends only. Each strip drops on metal1 to a metal2 track below its row, each gate bar rises to a track above, and a metal3 column joins the tracks of one net from row to row. The script lists the tracks of each row and the x of each column, and it stops if two nets on one track line or two columns come too close. CH_OUT uses the same tracks and columns, with its middle channel shared by both rows. Each row of CH_OUT reaches N1 and MIR on lines on its own side of the drain lines, because in CH_OUT a strip on N1 stands over one on MIR and the reverse. The columns of ICORE, PDB, TAIL, INP, N1, MIR, DP, DN, G7, WB, CP and OUT come up from the amplifier, and P1, P2, O1, O2, RUN, RUNB and MID run from their tracks to the top edge. P1 and P2 also run on metal2 above the pair to the verticals of CH_IN. VDD reaches the loop's PMOS ring on a metal1 strap from the M7 ring, and VSS reaches its NMOS ring on one from the CH_IN ring, which is tied to the VSS rail. Further straps carry both up to the wake rows.
 
-N1 leaves the pair on its metal2 band, comes down on metal3 at the right end of the rows to the M4 drains, and runs on metal2 to Rz and the gate bar of M6. The same metal3 column rises to the wake band, where the follower output (XFB and XFN2) joins it through one via2 on a track of its own. NX runs on metal2 from Rz to the middle strip of XSCC, and CP climbs from the outer strips to the metal4 bar.
+Each MIM unit of the loop meets its bottom-plate net (GS1, GS2 or X) at the plate's left edge, where that net's column stands. The top plates rise on metal4 and run left above the units to the N1, MIR and VI columns.
+
+N1 leaves CH_OUT on its column and runs on metal2 below CH_OUT to Rz and the gate bar of M6, so the N1 switches of CH_OUT sit between the first stage and M6. The same metal3 column rises to the wake band, where the follower output (XFB and XFN2) joins it through one via2 on a track of its own. MIR leaves the mirror gate bar through one via1 and runs on metal2 to its column in CH_OUT. NX runs on metal2 from Rz to the middle strip of XSCC, and CP climbs from the outer strips to the metal4 bar.
 
 Labels
 ------
@@ -44,7 +49,7 @@ Labels
      - metal2, left edge
      - port 3
    * - INN
-     - metal2, left edge
+     - metal3, left edge
      - port 4
    * - OUT
      - metal3, strap beside M7
@@ -67,11 +72,35 @@ Labels
    * - WB
      - metal3, top edge
      - port 11
+   * - P1, P2
+     - metal3, top edge
+     - ports 12, 13
+   * - O1, O2
+     - metal3, top edge
+     - ports 14, 15
+   * - RUN, RUNB, MID
+     - metal3, top edge
+     - ports 16 to 18
    * - N1
      - metal2, line to M6
      - net label
    * - MIR
-     - metal3, between the rows
+     - metal2, line from the mirror gates
+     - net label
+   * - GP, GN
+     - metal2, gate lines left of the pair
+     - net label
+   * - DP, DN
+     - metal2, drain bands of the pair
+     - net label
+   * - DA, DB
+     - metal2, drain bands of the mirror
+     - net label
+   * - VI
+     - metal3, loop column at the CI route
+     - net label
+   * - X
+     - metal3, loop column at CI
      - net label
    * - NX
      - metal2, between Rz and XSCC
@@ -89,14 +118,16 @@ Labels
      - metal3, detector column
      - net label
 
-PD (port 7) moves to the top edge on metal3 with the other wake inputs. Benches can probe N1, MIR, NX, CP, TAIL and G7 on the extraction (``v(xdut.xcore.n1)``, ``v(xdut.xcore.g7)`` and so on). Every other inner net is renamed by the extraction. HD is labelled for the noise bench, which leaves out the kit's unusable terms of the two devices it gates.
+PD (port 7) moves to the top edge on metal3 with the other wake inputs. Benches can probe N1, MIR, NX, CP, TAIL, G7, GP, GN, DP, DN, DA, DB, VI and X on the extraction (``v(xdut.xcore.n1)``, ``v(xdut.xcore.g7)`` and so on). Every other inner net is renamed by the extraction. HD is labelled for the noise bench, which leaves out the kit's unusable terms of the two devices it gates.
 
 Results
 -------
 
-Figures are from ``signoff run signoff/mf_core.toml`` on the extracted layout, with wire resistance (``parasitics = "rc"``). DRC finds no error in the KLayout deck or in Magic's full rules, and LVS matches 73 devices and 11 ports. The extraction adds 2257 fF of wiring capacitance and 5966 wire resistors (CI run). The cell covers 22556 um2.
+Figures are from ``signoff run signoff/mf_core.toml --only drc,lvs`` and from the core_stability deck on the extracted layout, with wire resistance (``parasitics = "rc"``). DRC finds no error in the KLayout deck or in Magic's full rules, and LVS matches 136 devices (parallel ones as one), 74 nets and 18 ports. The cell covers 35047 um2.
 
-Phase margin of the core alone as a follower (core_stability, Tian probe, W closed), in degrees:
+The core_stability deck still instantiates mf_core with its first eleven ports, so the core_phase_margin row cannot run on the chopped core until the deck drives P1 to MID. The figures below are from the same deck with those seven ports added and held static: P1 high and P2 low, O1 and O2 low, RUN and MID high, RUNB low. With P1 low and P2 high every figure is within 0.1 deg of these.
+
+Phase margin of the core alone as a follower (Tian probe, W closed, chopper held), in degrees:
 
 .. list-table::
    :header-rows: 1
@@ -106,28 +137,28 @@ Phase margin of the core alone as a follower (core_stability, Tian probe, W clos
      - 20 pF
      - 50 pF
    * - tt
-     - 93.5
-     - 86.4
-     - 74.1
+     - 89.9
+     - 82.5
+     - 70.0
    * - ss_cold
-     - 99.9
-     - 93.6
-     - 82.2
+     - 96.0
+     - 89.5
+     - 77.9
    * - ss_hot
-     - 94.7
-     - 88.6
-     - 77.6
+     - 91.0
+     - 84.7
+     - 73.5
    * - ff_hot
-     - 88.9
-     - 81.2
-     - 68.2
+     - 85.4
+     - 77.4
+     - 64.4
 
-The whole-buffer stability bench gives 74.2 deg at tt and 68.4 deg at ff_hot with 50 pF, with the core's capacitance extraction (CI run).
+The worst case is 64.4 deg at ff_hot with 50 pF, against 68.2 deg before the chopper. The whole-buffer stability bench was not rerun.
 
 Planted fault
 -------------
 
-tests/faults/layout_mirror_gate_open.patch leaves out the via1 between the mirror gate bar and the MIR pad. LVS then finds the mirror gates and the M3 drains on a net of their own, apart from the M2 drains.
+tests/faults/layout_mirror_gate_open.patch leaves out the via1 between the mirror gate bar and the MIR line. LVS then finds the eight mirror gates on a net of their own, apart from MIR, where CH_OUT and the loop meet them.
 
 Chopper clock
 -------------
