@@ -123,11 +123,9 @@ PD (port 7) moves to the top edge on metal3 with the other wake inputs. Benches 
 Results
 -------
 
-Figures are from ``signoff run signoff/mf_core.toml --only drc,lvs`` and from the core_stability deck on the extracted layout, with wire resistance (``parasitics = "rc"``). DRC finds no error in the KLayout deck or in Magic's full rules, and LVS matches 136 devices (parallel ones as one), 74 nets and 18 ports. The cell covers 35047 um2.
+Figures are from ``signoff run signoff/mf_core.toml`` on the extracted layout, with wire resistance (``parasitics = "rc"``). DRC finds no error in the KLayout deck or in Magic's full rules, and LVS matches 136 devices (parallel ones as one), 74 nets and 18 ports. The extraction adds 3093 fF of wiring capacitance. The cell covers 35047 um2.
 
-The core_stability deck still instantiates mf_core with its first eleven ports, so the core_phase_margin row cannot run on the chopped core until the deck drives P1 to MID. The figures below are from the same deck with those seven ports added and held static: P1 high and P2 low, O1 and O2 low, RUN and MID high, RUNB low. With P1 low and P2 high every figure is within 0.1 deg of these.
-
-Phase margin of the core alone as a follower (Tian probe, W closed, chopper held), in degrees:
+Phase margin of the core alone as a follower (core_stability, Tian probe, W closed, chopper at rest in P1, loop off), in degrees:
 
 .. list-table::
    :header-rows: 1
@@ -137,23 +135,23 @@ Phase margin of the core alone as a follower (Tian probe, W closed, chopper held
      - 20 pF
      - 50 pF
    * - tt
-     - 89.9
-     - 82.5
-     - 70.0
+     - 89.4
+     - 82.1
+     - 69.6
    * - ss_cold
-     - 96.0
-     - 89.5
-     - 77.9
+     - 95.6
+     - 89.1
+     - 77.5
    * - ss_hot
-     - 91.0
-     - 84.7
-     - 73.5
+     - 90.5
+     - 84.3
+     - 73.2
    * - ff_hot
-     - 85.4
-     - 77.4
-     - 64.4
+     - 84.9
+     - 76.9
+     - 64.0
 
-The worst case is 64.4 deg at ff_hot with 50 pF, against 68.2 deg before the chopper. The whole-buffer stability bench was not rerun.
+The worst case is 64.0 deg at ff_hot with 50 pF, against 68.2 deg before the chopper. The same deck with the loop running (RUN high) or the chopper at rest in P2 moved no figure by more than 0.5 deg. The whole-buffer stability bench was not rerun.
 
 Planted fault
 -------------
