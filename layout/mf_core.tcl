@@ -22,7 +22,7 @@ set wake {
     XI2N {w 1 l 0.5 nf 1}
     XU4 {w 1 l 0.5 nf 1}
     XB2 {w 5 l 4 nf 1}
-    XB3 {w 5 l 4 nf 1}
+    XB3 {w 4.75 l 4 nf 1}
     XRD1 {w 1 l 0.5 nf 1}
     XR6 {w 22.2 l 1 nf 2}
     XNB {w 0.42 l 1 nf 1}

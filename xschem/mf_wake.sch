@@ -140,9 +140,11 @@ C {lab_pin.sym} 1620 370 0 1 {name=l61 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 1580 400 0 0 {name=l62 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 1620 430 0 1 {name=l63 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1620 400 0 1 {name=l64 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2000 400 0 0 {name=MB3 W=5 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-T {5/4
-sinks 5 uA from M7's diode} 2055 435 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2000 400 0 0 {name=MB3 W=4.75 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {4.75/4
+sinks 4.75 uA from M7's diode, 5 %
+under MB2's copy to leave the chopper's
+clock and loop inside the supply row} 2055 435 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2020 370 0 1 {name=l65 sig_type=std_logic lab=VBP7}
 C {lab_pin.sym} 1980 400 0 0 {name=l66 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 2020 430 0 1 {name=l67 sig_type=std_logic lab=VSS}
