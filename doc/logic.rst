@@ -246,10 +246,10 @@ mf_clock makes the chopping phases from the CHOPCLK pin for the chopped mode. It
      - static enable pin, and the decoder's PD
    * - P1, P2
      - output
-     - input chopper phases, never high together
+     - chopper phases for CH_IN, CH_OUT and the ripple-reduction loop's demodulator, never high together
    * - O1, O2
      - output
-     - output chopper phases, O1 = not P2 and O2 = not P1, both high in each dead time
+     - O1 = not P2 and O2 = not P1, both high only in each dead time, when their series pairs tie the first stage's drains to MIR
    * - RUN, RUNB
      - output
      - EN and its complement

@@ -157,6 +157,17 @@ Every mode change stays inside the loop's linear range, so a line that another d
 
 The rows above measure these cases from starting states that the benches set, because leakage parks a floating OUT and Cc's plate differently at each corner. The design and the failures met on the way are in doc/notes/wake-window-of-mf-core.rst. The reference is valid once the wake-up time in the results table has passed.
 
+## Chopped mode
+
+With CHOPEN high and CHOPCLK running at 8 to 12 MHz, the first stage is chopped. CH_IN swaps the pair's gates, and CH_OUT swaps the pair's drains and the mirror's diode side between N1 and MIR, so the offset and flicker of the thick-oxide pair and mirror leave the first stage as a square wave at f_ch. A ripple-reduction loop in mf_core senses N1 against MIR, demodulates on the chopping phases, integrates, and feeds a correcting current into the pair drains ahead of CH_OUT. mf_clock, a leaf of its own, makes the phases:
+
+- P1 and P2 are non-overlapping (10 to 15 ns dead time at 10 MHz on the extraction) and drive CH_IN, CH_OUT and the loop's demodulator.
+- O1 and O2 are their complements and both high only in the dead time, when their series pairs tie the four drains of the first stage to MIR, so the pair's drain current always has a path and N1 is never joined to MIR.
+- While CHOPEN is low, or in mode 11, the phases rest in the state that gives the unchopped buffer. The loop's integrator is emptied while CHOPEN is low and keeps its charge in mode 11, and its currents are off in both.
+- CHOPCLK must run whenever CHOPEN is high. A clock that stops with CHOPEN high is a misuse.
+
+The chopped mode adds the clock's current and the loop's 5.5 uA to the supply, so M7's current was cut by 5 % to keep the supply row. The chopped rows are held in signoff/matin_follower_chopped.toml, and the design, its attempts and what is left are in doc/notes/chopper-transitions-and-ripple.rst.
+
 ## Building and checking
 
 ```
