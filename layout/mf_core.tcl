@@ -416,7 +416,9 @@ rect m1 $out_right -11.0 [expr {$out_right + 0.5}] [expr {2 * $yp - $out_top}]
 
 # Columns of CH_OUT's nets
 # DA and DB share one line, so each column stands inside its own net's span.
-set out_columns [dict create DP 52.4 DN 53.3 MIR 54.2 P2 55.1 O2 56.0 N1 57.8 P1 58.7 O1 59.6 \
+# N1 and MIR stand left of a VSS shield column and the phases right of it,
+# because a phase column beside N1 or MIR kicks it at every chopper edge.
+set out_columns [dict create MIR 52.4 DP 53.3 DN 54.2 N1 55.1 P2 57.8 P1 58.7 O2 59.6 O1 60.5 \
     DA [expr {$out_x(5) + 0.625}] DB [expr {$out_x(7) + 0.625}]]
 
 # DRAINS INTO CH_OUT
@@ -433,10 +435,21 @@ rect m2 4.9 [lindex $mir_y 0] [expr {$x + 0.3}] [lindex $mir_y 1]
 via via2 [expr {$x - 0.3}] [lindex $mir_y 0] [expr {$x + 0.3}] [lindex $mir_y 1]
 
 # P1 AND P2 TO CH_IN
-foreach gate {P1 P2} {
+# The two lines swap heights halfway along the GP line, so that GP sees each
+# phase on the near line for half its length. P1 steps up on metal2 and P2
+# hops over it on metal3.
+set twist_x 18.0
+rect m2 [expr {$p1_x - 0.3}] [expr {$p1_y - 0.25}] [expr {$twist_x + 0.3}] [expr {$p1_y + 0.25}]
+rect m2 [expr {$twist_x - 0.3}] [expr {$p1_y - 0.25}] [expr {$twist_x + 0.3}] [expr {$p2_y + 0.25}]
+rect m2 [expr {$twist_x - 0.3}] [expr {$p2_y - 0.25}] [expr {[dict get $out_columns P1] + 0.3}] [expr {$p2_y + 0.25}]
+rect m2 [expr {$p2_x - 0.3}] [expr {$p2_y - 0.25}] [expr {$twist_x - 1.0}] [expr {$p2_y + 0.25}]
+via via2 [expr {$twist_x - 1.6}] [expr {$p2_y - 0.25}] [expr {$twist_x - 1.0}] [expr {$p2_y + 0.25}]
+rect m3 [expr {$twist_x - 1.6}] [expr {$p1_y - 0.25}] [expr {$twist_x - 1.0}] [expr {$p2_y + 0.25}]
+rect m3 [expr {$twist_x - 1.6}] [expr {$p1_y - 0.25}] [expr {$twist_x + 1.6}] [expr {$p1_y + 0.25}]
+via via2 [expr {$twist_x + 1.0}] [expr {$p1_y - 0.25}] [expr {$twist_x + 1.6}] [expr {$p1_y + 0.25}]
+rect m2 [expr {$twist_x + 1.0}] [expr {$p1_y - 0.25}] [expr {[dict get $out_columns P2] + 0.3}] [expr {$p1_y + 0.25}]
+foreach gate {P1 P2} y [list $p2_y $p1_y] {
     set x [dict get $out_columns $gate]
-    set y [set [string tolower $gate]_y]
-    rect m2 [expr {[set [string tolower $gate]_x] - 0.3}] [expr {$y - 0.25}] [expr {$x + 0.3}] [expr {$y + 0.25}]
     via via2 [expr {$x - 0.3}] [expr {$y - 0.25}] [expr {$x + 0.3}] [expr {$y + 0.25}]
 }
 
@@ -660,7 +673,9 @@ set rows {
 
 # Track lines nearest the devices first; nets on one line share its height.
 set lines(loop,sd) {{VSS MIR} {XA XB SA} {RVR VI ST} X RSB AL GS1 GS2 {CA SE} {DN AT} CB DP VDD CT}
-set lines(loop,gate) {{P1 X} {P2 GS1} {RVR GS2} {AL RUN VBP} {MID VI MIR} RUNB}
+# RVR runs between the P1 and P2 lines so that it sees both alike, and MIR
+# is kept off the RUNB line.
+set lines(loop,gate) {{P1 X} {RVR GS2} {P2 GS1} RUNB {AL RUN VBP} {MID VI MIR}}
 set lines(tall,sd) {{HT HB HEADB NB N1 OT FS RS SB OUT} {HEAD NA OS FT SH} {HD OD} {VBP7 FD} N1F {VSS VDD} VR CP}
 set lines(tall,gate) {{INP HB NB W FD OD G7} {HD CP} {PD N1} VR WB VBP HEADB}
 set lines(short,sd) {{HT U2 U1 B1 NB K3 K2 K1} {HEAD VBP7 G1} {HB TAIL} HEADB G7 VDD}
@@ -677,6 +692,10 @@ dict set columns G7 $g7_x
 dict set columns OUT [expr {144.4 + $east}]
 set entries [dict create INP $inp_y TAIL 42.5 PDB 46.0 VBP 43.6 WB 37.7 CP 34.5 G7 22.1 OUT 55.0 \
     N1 [expr {[tcl::mathfunc::max {*}$n1_line] - 0.22}] MIR [expr {$ym + 7.93}] DA $da_y DB $db_y]
+# P1 and O1 run down past the axis channel like P2 and O2 rise past it, so
+# that every track crossing the channel passes both phases of a pair.
+dict set entries P1 $track(chop,lower,P2)
+dict set entries O1 $track(chop,lower,O2)
 set ports [dict create PD 7 HEAD 9 W 10 WB 11 P1 12 P2 13 O1 14 O2 15 RUN 16 RUNB 17 MID 18]
 
 # PLACEMENT
@@ -826,6 +845,12 @@ foreach {net x} $columns {
     set reach($net) [list $x [expr {[tcl::mathfunc::min {*}$ys] - 0.25}] [expr {[tcl::mathfunc::max {*}$ys] + 0.25}]]
     rect m3 [expr {$x - 0.3}] [lindex $reach($net) 1] [expr {$x + 0.3}] [lindex $reach($net) 2]
 }
+# VSS shield between N1 and the phase columns, from the VSS rail up past N1
+set shield_x 56.0
+climb $shield_x -11.0 2
+set reach(SHIELD) [list $shield_x -10.3 [lindex $reach(N1) 2]]
+rect m3 [expr {$shield_x - 0.3}] -10.3 [expr {$shield_x + 0.3}] [lindex $reach(N1) 2]
+
 # The script stops if two nets' columns come closer than 0.9 um.
 foreach net [array names reach] {
     lassign $reach($net) x bottom top
