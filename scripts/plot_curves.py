@@ -28,6 +28,15 @@ class PlotError(Exception):
     pass
 
 
+
+def label_noise_axes(axis):
+    axis.yaxis.set_major_locator(matplotlib.ticker.LogLocator(subs=(1, 2, 5)))
+    axis.yaxis.set_major_formatter(matplotlib.ticker.ScalarFormatter())
+    axis.yaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("output noise (nV/rtHz)")
+    axis.legend()
+
 def save(figure, path):
     figure.tight_layout()
     figure.savefig(path, dpi=DPI)
@@ -94,12 +103,7 @@ def noise_spectrum(runs, images):
     figure, axis = plt.subplots(figsize=SIZE)
     axis.loglog(frequency, [math.sqrt(value) * 1e9 for value in power])
     axis.plot([1e5], [40], "rv", label="limit at 100 kHz")
-    axis.yaxis.set_major_locator(matplotlib.ticker.LogLocator(subs=(1, 2, 5)))
-    axis.yaxis.set_major_formatter(matplotlib.ticker.ScalarFormatter())
-    axis.yaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
-    axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("output noise (nV/rtHz)")
-    axis.legend()
+    label_noise_axes(axis)
     axis.set_title(f"Output noise, 0.95 V, 20 pF, switches at 4kT gds ({SOURCE})", fontsize=9)
     save(figure, images / "noise.png")
 
@@ -200,12 +204,7 @@ def chopped_noise(runs, images):
     axis.loglog(frequency, [value * 1e9 for value in chopped], label="chopped (estimate)")
     axis.plot([1e5], [25], "rv", label="chopped limit at 100 kHz")
     axis.axvspan(10, 1e4, color="grey", alpha=0.1, label="10 Hz to 10 kHz")
-    axis.yaxis.set_major_locator(matplotlib.ticker.LogLocator(subs=(1, 2, 5)))
-    axis.yaxis.set_major_formatter(matplotlib.ticker.ScalarFormatter())
-    axis.yaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
-    axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("output noise (nV/rtHz)")
-    axis.legend()
+    label_noise_axes(axis)
     axis.set_title(f"Output noise estimate from .noise, worse static chopper state, 1.2 V, 20 pF ({SOURCE})",
                    fontsize=9)
     save(figure, images / "chop_noise.png")

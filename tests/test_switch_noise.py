@@ -346,23 +346,14 @@ def test_cells_without_the_switch_cell_fails(tmp_path, capsys):
     assert code == 1 and "no subcircuit mf_switch" in captured.err
 
 
-def test_a_channel_named_in_both_forms_counts_once(tmp_path, capsys):
+@pytest.mark.parametrize("extra", ["xdut.xsw.xleaf mf_leaf VREF INP", "xdut.xsw mf_switch VREF ATB"])
+def test_a_channel_form_that_finds_no_switch_is_skipped(tmp_path, capsys, extra):
+    # The first names a leaf missing from the netlist, the second a cell with no switch on those nets.
     bare_switch(tmp_path)
     code, captured = run(tmp_path, capsys)
     single = figures(captured.out)
     op = tmp_path / "switch_op.txt"
-    op.write_text(op.read_text() + f"channel sref xdut.xsw.xleaf mf_leaf VREF INP {1 / SWITCH_OHMS:.6e} rprobe_sw\n")
-    code, captured = run(tmp_path, capsys)
-    assert code == 0
-    assert figures(captured.out) == single
-
-
-def test_a_channel_form_whose_cell_lacks_the_switch_is_skipped(tmp_path, capsys):
-    bare_switch(tmp_path)
-    code, captured = run(tmp_path, capsys)
-    single = figures(captured.out)
-    op = tmp_path / "switch_op.txt"
-    op.write_text(op.read_text() + f"channel sref xdut.xsw mf_switch VREF ATB {1 / SWITCH_OHMS:.6e} rprobe_sw\n")
+    op.write_text(op.read_text() + f"channel sref {extra} {1 / SWITCH_OHMS:.6e} rprobe_sw\n")
     code, captured = run(tmp_path, capsys)
     assert code == 0
     assert figures(captured.out) == single
