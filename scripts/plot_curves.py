@@ -28,7 +28,6 @@ class PlotError(Exception):
     pass
 
 
-
 def label_noise_axes(axis):
     axis.yaxis.set_major_locator(matplotlib.ticker.LogLocator(subs=(1, 2, 5)))
     axis.yaxis.set_major_formatter(matplotlib.ticker.ScalarFormatter())
