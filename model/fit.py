@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 
 from settle_time import find_edges, settle_times, window_mean  # noqa: E402
-from switch_noise import DECODER_DEVICES, MeasureError, output_power  # noqa: E402
+from switch_noise import LOGIC_DEVICES, MeasureError, output_power  # noqa: E402
 from waveform import WaveformError, read_columns  # noqa: E402
 
 OSDI = ROOT / "build" / "model" / "matin_follower.osdi"
@@ -600,7 +600,7 @@ def fit(folder, header, netlist):
     run_deck(folder, "transistor_noise", transistor_noise_deck(transistor_includes),
              ["noise_density.raw", "switch_op.txt"])
     noise_frequencies, noise_power, devices, *_ = output_power(
-        folder / "noise_density.raw", folder / "switch_op.txt", quiet=(DECODER_DEVICES,))
+        folder / "noise_density.raw", folder / "switch_op.txt", quiet=LOGIC_DEVICES)
     if "rref" not in devices:
         raise FitError("the noise run has no term for its source resistor rref")
     source_power = np.array(devices["rref"]) ** 2

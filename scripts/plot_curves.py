@@ -95,7 +95,7 @@ def noise_spectrum(runs, images):
     folder = runs / "noise" / "tt_vbase_0.95"
     try:
         frequency, power, *_ = switch_noise.output_power(
-            folder / "noise_density.raw", folder / "switch_op.txt", quiet=(switch_noise.DECODER_DEVICES,))
+            folder / "noise_density.raw", folder / "switch_op.txt", quiet=switch_noise.LOGIC_DEVICES)
     except switch_noise.MeasureError as error:
         raise PlotError(str(error)) from None
 

@@ -232,6 +232,10 @@ def integrate_power(freq, power, start, stop):
 # only through the switch gates.
 DECODER_DEVICES = "m.xdut.xdecoder."
 
+# The chopping clock's devices, the same kind of logic, static while CHOPEN is low.
+CLOCK_DEVICES = "m.xdut.xclock."
+LOGIC_DEVICES = (DECODER_DEVICES, CLOCK_DEVICES)
+
 
 def cells_file(switch_path):
     """The cell netlists of a run: cells.spice beside the switch list, which signoff writes
