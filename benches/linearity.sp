@@ -32,12 +32,10 @@ save v(vref) v(out)
 * The timers and keepers of the wake circuit leave nodes between off devices, where
 * the sweep falls back to gmin stepping at many points: slow on the extraction, and a
 * few microvolts of solver noise. More Newton steps and a 1 Tohm shunt on every node
-* (1 pA per volt) let it converge. With the chopper in the core most points need
-* ngspice's transient fallback, about 15 s each on the extraction, so the sweep takes
-* 50 mV steps.
+* (1 pA per volt) let it converge.
 option itl2=300
 option rshunt=1e12
-dc vsource 0.6 1.3 0.05
+dc vsource 0.6 1.3 0.01
 
 let error = v(out)-v(vref)
 set wr_singlescale

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any design work by readers who had only the specification and the plan. DR1 to DR10 come from the first review and were folded into the plan before the circuit was drawn. DR11 and DR12 come from a second reading of the plan and the specification. DR13 to DR18 come from a review of the landed circuit, which read the netlists, benches and scripts and ran single benches at single corners in a copy of the project. DR19 to DR24 and DR28 come from a review of the first release, rerun one bench at one corner in a copy with mf_core extracted, and of the plan for the second release. DR29 to DR35 come from a review of the second release as it first landed, rerun with every leaf extracted, and of the changed plan for mode changes.
+The architecture was reviewed before any design work by readers who had only the specification and the plan. DR1 to DR10 come from the first review and were folded into the plan before the circuit was drawn. DR11 and DR12 come from a second reading of the plan and the specification. DR13 to DR18 come from a review of the landed circuit, which read the netlists, benches and scripts and ran single benches at single corners in a copy of the project. DR19 to DR28 come from a review of the first release, rerun one bench at one corner in a copy with mf_core extracted, and of the plan for the second release. DR29 to DR35 come from a review of the second release as it first landed, rerun with every leaf extracted, and of the changed plan for mode changes.
 
 Every figure in the status column names the run that produced it and says whether mf_core was its schematic or its extraction:
 
@@ -165,12 +165,30 @@ Every figure in the status column names the run that produced it and says whethe
      - EN_OUT is qualified too, and its timer starts only once PD has fallen at the decoder's pin.
      - wakeup_overshoot row, pin orders through 01 with the ATB at VDD; en_out_after_pd_us of the decode bench
      - Met. EN_OUT now waits for the wake window to close (DR35), so on 11 to 01 it rises 2.86 to 4.08 us after the pin edge (en_out_after_wake_us of the decode bench, CI run). The wake through 01 held 1 us with the ATB at VDD peaks 13.4 mV (wakeup_overshoot_01 row, CI run).
+   * - DR25
+     - serious
+     - A 5 to 20 ns dead time on CH_OUT leaves each 10 uA drain current nowhere to go, storing 50 to 200 fC and dumping it at the next phase, which moves OUT at 2 f_ch where the RRL does not demodulate.
+     - CH_IN takes the non-overlapping phases. The plan's make-before-break CH_OUT joined N1 to MIR through the drains in every overlap and pulled N1 toward MIR, 5 to 13 mV above it (2.08 mV of ripple at tt, schematic, loop off). CH_OUT takes the non-overlapping phases too, and series pairs on O1 and O2, both high only in the dead time, tie the four drains to MIR then, so the drain current always has a path and N1 floats for the dead time instead (0.70 mV in the same run). The phase lines in the layout are shielded from N1 and MIR and seen equally from both phases.
+     - chop_ripple at every corner, chop_ripple_mismatch on 6 seeds at tt
+     - Not met, pending. 1.8 to 3.3 mV peak to peak at the four corners and 2.1 to 3.6 mV on the seeds, every block extracted (``signoff run signoff/matin_follower_chopped.toml``), against 0.5 mV. The loop settles, but it nulls the transitions' demodulated area with the offset (doc/notes/chopper-transitions-and-ripple.rst).
+   * - DR26
+     - serious
+     - With CHOPCLK at VSS and the RRL enabled, its integrator winds up to a rail on its own offset, and every clock start begins with about 16 mV of ripple that needs about 38 us to reach 0.5 mV.
+     - CHOPEN is a static pin. While it is low, mf_clock holds the chopper in P1 and gives MID, which empties the integrator CI, ties the sense gates to MIR and keeps the loop's output open, and RUNB turns the loop's currents off. In mode 11 RUN is low, so the output opens and CI keeps its charge.
+     - the first release's rows with CHOPEN low; chop_start and chop_wakeup
+     - The first release's configuration holds CHOPEN low and CHOPCLK at VSS in every bench (CI run). From CHOPEN rising the loop settles within about 10 us at every corner on the schematic (mismatch seed 5), but chop_start gets no figure and chop_wakeup reads the whole 12 us record, because the ripple stays above 0.5 mV (DR25).
+   * - DR27
+     - serious
+     - At f_ch of 4 MHz the loop gain at f_ch is about 0.99 at ff_hot, so the RRL's notch leaves a tone after a 100 mV step and settling to 0.5 mV takes about 6 us. The clock, the RRL and M7 must also fit the 260 uA row.
+     - f_ch is 10 MHz (8 to 12 MHz on CHOPCLK). The loop takes 5.5 uA and the clock about 6 uA at 10 MHz in place (11.2 uA together at tt, schematic). M7's diode current was cut by 5 % (MB3 4.75/4 um) to make room.
+     - chop_settling at every corner; chop_supply
+     - chop_supply met: 256.8 uA at worst (ss, 0.6 V), every block extracted. chop_settling not met: the ripple alone is wider than the 0.5 mV band, so the figure is the whole plateau (DR25).
    * - DR28
      - moderate
      - An NMOS S_REF sized for 2 kOhm at ss_cold would be about 3.2 kOhm at ss_hot, because its mobility falls about 1.9 times while the body-lifted threshold drops only 0.12 V.
      - S_REF is sized at ss_hot, 3.15 V and VREF 1.3 V: 10/0.5 um, nf=2.
      - switch_ron record; noise rows, every corner
-     - Met. 703 ohm at ss_hot and 1.3 V on the extraction, 426 to 482 ohm at the other corners (switch_ron). The noise density is 22.2 nV/rtHz at worst (ss_hot, 1.3 V), S_REF's share 3.7 nV/rtHz.
+     - Met. 703 ohm at ss_hot and 1.3 V on the extraction, 426 to 482 ohm at the other corners (switch_ron). CH_IN (3/0.5 um) adds 2.2 kOhm there (one device, operating point, schematic), so S_REF and CH_IN give 2.9 kOhm against 3.5 kOhm. The unchopped noise density is 23.4 nV/rtHz at worst with CH_IN in the path (ss_hot, CI run), and the chopped estimate 22.6 nV/rtHz.
    * - DR29
      - serious
      - The wake-up overshoot bench started from the operating point of mode 11, where leakage parks OUT at 6 to 9 mV at ss_hot and ff_hot, so those corners read 0 to 0.2 mV. Set at VREF 0.95 V, OUT peaked 788 mV above its final value at ss_hot.

@@ -329,13 +329,14 @@ port_label GN m2 -5.0 [lindex $gn_y 0] -4.5 [lindex $gn_y 1]
 ring p $in_left [expr {2 * $yp - $in_top}] $in_right $in_top
 
 # OUTPUT CHOPPER CH_OUT
-# Two rows of ten right of the pair, mirrored about the pair's centre line. The
-# upper row holds the P1 switches and the O1 ties and dummies with their gates on
-# top, the lower row the P2 and O2 devices with their gates underneath. Each
+# Two rows of eight right of the pair, mirrored about the pair's centre line. The
+# upper row holds the P1 switches and the O1 ties with their gates on top, the lower
+# row the P2 and O2 devices with their gates underneath. The dummies on N1 and MIR
+# were taken out of the circuit, and their places at the row ends are left empty. Each
 # device stands over its mirror image, so the two switches of a drain node match,
 # and each pair of ties joins on its TD strips straight across the axis.
 set out_upper {
-    MD3 DUMMY {MIR MIR} O1
+    - SPACE {} {}
     MT1A TIE {DP TDP} O1
     MO1 CH_OUT {DP N1} P1
     MT2A TIE {DN TDN} O1
@@ -344,10 +345,10 @@ set out_upper {
     MO5 CH_OUT {DA MIR} P1
     MT4A TIE {DB TDB} O1
     MO6 CH_OUT {DB N1} P1
-    MD1 DUMMY {N1 N1} O1
+    - SPACE {} {}
 }
 set out_lower {
-    MD4 DUMMY {MIR MIR} O2
+    - SPACE {} {}
     MT1B TIE {MIR TDP} O2
     MO3 CH_OUT {DP MIR} P2
     MT2B TIE {MIR TDN} O2
@@ -356,7 +357,7 @@ set out_lower {
     MO7 CH_OUT {DA N1} P2
     MT4B TIE {MIR TDB} O2
     MO8 CH_OUT {DB MIR} P2
-    MD2 DUMMY {N1 N1} O2
+    - SPACE {} {}
 }
 set out_left 53.0
 set out_w 0
@@ -381,7 +382,7 @@ foreach {row side} {upper 1 lower -1} {
     set x [expr {$out_left + 1.0}]
     set index 0
     foreach {name kind strips gate} [set out_$row] {
-        set size [dict get $chop $kind]
+        set size [dict get $chop [expr {$kind eq "SPACE" ? "DUMMY" : $kind}]]
         if {![dict exists $out_cells $kind$side]} {
             set contacts [expr {$side > 0 ? {botc 0} : {topc 0}}]
             dict set out_cells $kind$side [generate nfet_g5v0d10v5 [concat $size {guard 0} $contacts]]
@@ -389,6 +390,11 @@ foreach {row side} {upper 1 lower -1} {
         set half [expr {([dict get $size nf] * ([dict get $size l] + 0.29) + 0.29) / 2.0 + 0.185}]
         set x [expr {$x + $half}]
         set out_x($index) $x
+        if {$kind eq "SPACE"} {
+            set x [expr {$x + $half + 0.6}]
+            incr index
+            continue
+        }
         set y [expr {$yp + $side * ($out_base - $yp + [dict get $size w] / 2.0)}]
         place [dict get $out_cells $kind$side] chop_[string tolower $name] $x $y
         foreach k {0 1} net $strips {

@@ -7,7 +7,9 @@ E {}
 T {mf_chop: input chopper CH_IN at the pair gates and output chopper CH_OUT between the pair, the mirror, MIR and N1} -600 -400 0 0 0.4 0.4 {}
 T {CH_IN and CH_OUT switch on the non-overlapping phases P1 and P2. In the dead time between them the four drains
 are tied to MIR through the series pairs on O1 and O2, which are both high only then, so the 10 uA of each drain
-always has a path and N1 is never shorted to MIR. P1 is the resting state: INP on GP, DP and DB on N1, DA the diode.} -600 2350 0 0 0.25 0.25 {}
+always has a path and N1 is never shorted to MIR. P1 is the resting state: INP on GP, DP and DB on N1, DA the diode.
+CH_OUT has no dummy switches on N1 and MIR: with drain and source on one high-impedance node they made
+most operating points of the whole buffer fall back to a transient, and they cancelled little charge.} -600 2350 0 0 0.25 0.25 {}
 C {iopin.sym} -600 -200 0 1 {name=p1 lab=VSS}
 C {ipin.sym} -600 -160 0 0 {name=p2 lab=INP}
 C {ipin.sym} -600 -120 0 0 {name=p3 lab=INN}
@@ -174,33 +176,3 @@ C {lab_pin.sym} 1220 1570 0 1 {name=l77 sig_type=std_logic lab=TDB}
 C {lab_pin.sym} 1180 1600 0 0 {name=l78 sig_type=std_logic lab=O2}
 C {lab_pin.sym} 1220 1630 0 1 {name=l79 sig_type=std_logic lab=MIR}
 C {lab_pin.sym} 1220 1600 0 1 {name=l80 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 2000 0 0 {name=MD1 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-T {1/0.5
-dummy on N1, one CH_OUT width:
-takes back on O1 the charge the
-P switches leave on N1} 55 2035 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 1970 0 1 {name=l81 sig_type=std_logic lab=N1}
-C {lab_pin.sym} -20 2000 0 0 {name=l82 sig_type=std_logic lab=O1}
-C {lab_pin.sym} 20 2030 0 1 {name=l83 sig_type=std_logic lab=N1}
-C {lab_pin.sym} 20 2000 0 1 {name=l84 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 2000 0 0 {name=MD2 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-T {1/0.5
-dummy on N1 for O2} 455 2035 0 0 0.2 0.2 {}
-C {lab_pin.sym} 420 1970 0 1 {name=l85 sig_type=std_logic lab=N1}
-C {lab_pin.sym} 380 2000 0 0 {name=l86 sig_type=std_logic lab=O2}
-C {lab_pin.sym} 420 2030 0 1 {name=l87 sig_type=std_logic lab=N1}
-C {lab_pin.sym} 420 2000 0 1 {name=l88 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 2000 0 0 {name=MD3 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-T {1/0.5
-dummy on MIR for O1} 855 2035 0 0 0.2 0.2 {}
-C {lab_pin.sym} 820 1970 0 1 {name=l89 sig_type=std_logic lab=MIR}
-C {lab_pin.sym} 780 2000 0 0 {name=l90 sig_type=std_logic lab=O1}
-C {lab_pin.sym} 820 2030 0 1 {name=l91 sig_type=std_logic lab=MIR}
-C {lab_pin.sym} 820 2000 0 1 {name=l92 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 2000 0 0 {name=MD4 W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-T {1/0.5
-dummy on MIR for O2} 1255 2035 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 1970 0 1 {name=l93 sig_type=std_logic lab=MIR}
-C {lab_pin.sym} 1180 2000 0 0 {name=l94 sig_type=std_logic lab=O2}
-C {lab_pin.sym} 1220 2030 0 1 {name=l95 sig_type=std_logic lab=MIR}
-C {lab_pin.sym} 1220 2000 0 1 {name=l96 sig_type=std_logic lab=VSS}

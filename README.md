@@ -22,7 +22,7 @@ The amplifier is a two-stage Miller design. A PMOS pair in its own n-well, with 
 
 The datasheet (doc/datasheet.md) gives every row with its typical value and its minimum and maximum over the corners, the typical curves, the model's fitted parameters at each corner and the rules for changing modes. Its tables are written by doc/datasheet.py from the CI run.
 
-All four leaves are drawn and extracted (see Layout below). Every bench simulates the four extractions, mf_bias and mf_switch with wire resistance and capacitance, mf_core and mf_decoder with capacitance, and the top level's estimated wire loads between them. mf_core's wake band splits its wiring into about 6000 resistors, which made each whole-buffer transient several times slower, so the whole buffer takes the core's capacitance extraction and mf_core's own configuration holds the core with its wire resistance. Each figure names its run:
+All five leaves are drawn and extracted (see Layout below). Every bench of the unchopped configuration simulates the five extractions, mf_bias and mf_switch with wire resistance and capacitance, mf_core, mf_decoder and mf_clock with capacitance, and the top level's estimated wire loads between them. The chopped configuration takes every leaf with capacitance only, for the run time of its long transients. mf_core's wake band splits its wiring into about 6000 resistors, which made each whole-buffer transient several times slower, so the whole buffer takes the core's capacitance extraction and mf_core's own configuration holds the core with its wire resistance. Each figure names its run:
 
 - Extracted, tt and Extracted, worst: ``signoff run signoff/matin_follower.toml``, the CI run, at tt, ss_cold, ss_hot and ff_hot.
 - Schematic, worst: ``signoff sim signoff/matin_follower.toml BENCH --corner tt,ss_cold,ss_hot,ff_hot --schematic`` with every cell from its schematic, for the four rows that the specification asks on the schematic. The offset sigma there is drawn with 30 fixed seeds at each corner.
@@ -90,7 +90,7 @@ The routed decoder has 16 cells (six gates and ten port buffers) of 136.4 um2 in
 
 ## Layout
 
-Every leaf is drawn by its own Magic Tcl script in layout/ and extracted, and every bench simulates the four extractions with the top level's estimated wire loads between them. Each leaf also has its own configuration of kind analog, which holds DRC, LVS and one row on the block alone:
+Every leaf is drawn by its own Magic Tcl script in layout/ and extracted, and every bench simulates the five extractions with the top level's estimated wire loads between them. Each leaf also has its own configuration of kind analog, which holds DRC, LVS and one row on the block alone:
 
 | Cell | Size | Row on the block alone | Limit | Worst, extracted |
 |---|---|---|---|---|
@@ -98,18 +98,20 @@ Every leaf is drawn by its own Magic Tcl script in layout/ and extracted, and ev
 | mf_bias | 36.3 by 14.8 um | ICORE with 5 uA into IBIAS | 4.75 to 5.25 uA | 5.06 to 5.08 uA |
 | mf_switch | 24.1 by 28.7 um | Mode 01 ATB settling, 100 pF | at most 20 us | 9.47 us (ss_hot, 1.2 V) |
 | mf_decoder | 620.0 by 51.0 um | Outputs against the modes table | 0 errors | 0 at every corner |
+| mf_clock | 90.5 by 16.7 um | Dead time between P1 and P2 at 10 MHz | 5 to 20 ns | MF_CLOCK_DEAD |
 
 The worst figures come from ``signoff run signoff/NAME.toml`` for each cell (CI run).
 
-mf_core is drawn by layout/mf_core.tcl, from the PDK's own device generators, with every wire placed by coordinates. The cell is 172 by 131 um. The first stage is on the left, with the input pair in one row of eight 60/1 um units in the order A B B A A B B A with a dummy at each end, in its own n-well on TAIL. The mirror row below it is dummy M3 M4 M4 M3 M3 M4 M4 M3 dummy, in 15/3 um units. M6, Rz and Cc's switch sit beside the first stage's output so that N1 stays short, M7 is above M6, and Cc is a 3 by 3 array of 21 um MIM units on the right. The wake circuit fills a band of two rows above them, with matched pairs side by side. N1, MIR, NX, CP, TAIL, G7 and HD are labelled so that benches can probe them on the extraction. doc/layout.rst has the floorplan, the labels and the core's own results.
+mf_core is drawn by layout/mf_core.tcl, from the PDK's own device generators, with every wire placed by coordinates. The cell is 206 by 170 um. The first stage is on the left, with the input pair in one row of eight 60/1 um units in the order A B B A A B B A with a dummy at each end, in its own n-well on TAIL. The mirror row below it is dummy M3 M4 M4 M3 M3 M4 M4 M3 dummy, in 15/3 um units. CH_IN stands at the pair's left end and CH_OUT between the pair and Rz, each with its P1 and P2 devices mirrored about the pair's centre line, and a grounded metal3 column keeps the phase lines away from N1 and MIR. M6, Rz and Cc's switch sit beside CH_OUT so that N1 stays short, M7 is above M6, and Cc is a 3 by 3 array of 21 um MIM units on the right. The ripple-reduction loop is the lowest row of a band above them, with its MIM units at its end, and the wake circuit fills the two rows above it, with matched pairs side by side. N1, MIR, NX, CP, TAIL, G7, HD, GP, GN, DP, DN, DA, DB, VI and X are labelled so that benches can probe them on the extraction (VI and X as x6_vi and x6_x). doc/layout.rst has the floorplan, the labels and the core's own results.
 
 ![mf_core layout](doc/img/mf_core_layout.png)
 
-mf_bias has its mirror row as dummy M1 M2 M2 M1 dummy in 2.5/4 um halves, with the power-down clamp and the IBIAS switch above it. mf_switch has S_REF, its charge-cancelling dummy and the NMOS halves of S_IN and S_OUT in one row, the PMOS halves in their own n-well, and R_ISO in three segments beside them. mf_decoder draws each gate once as a Magic cell and places its 30 gates in one row. The qualification timers, the wake window and the decoder's own layout are described in doc/logic.rst.
+mf_bias has its mirror row as dummy M1 M2 M2 M1 dummy in 2.5/4 um halves, with the power-down clamp and the IBIAS switch above it. mf_switch has S_REF, its charge-cancelling dummy and the NMOS halves of S_IN and S_OUT in one row, the PMOS halves in their own n-well, and R_ISO in three segments beside them. mf_decoder draws each gate once as a Magic cell and places its 30 gates in one row. mf_clock is one row of 38 devices in the same style, with its nets on shared tracks in the middle band. The qualification timers, the wake window, the chopping phases and the two logic cells' layouts are described in doc/logic.rst and doc/layout.rst.
 
 ![mf_bias layout](doc/img/mf_bias_layout.png)
 ![mf_switch layout](doc/img/mf_switch_layout.png)
 ![mf_decoder layout](doc/img/mf_decoder_layout.png)
+![mf_clock layout](doc/img/mf_clock_layout.png)
 
 The pictures are drawn by `make layout-plot` (scripts/plot_layout.py, KLayout) from the GDS files in build/layout.
 
