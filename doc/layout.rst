@@ -15,7 +15,7 @@ The first stage is on the left with the input chopper CH_IN at its left end and 
 - The input pair is one row of eight units of 60/1 um (four fingers each) in the order A B B A A B B A, where A is M1 (gate GP, drains DP) and B is M2 (gate GN, drains DN). A one-finger dummy sits at each end with its gate, source and drain on TAIL. The row has its own n-well and n-tap ring on TAIL.
 - The mirror is one row below the pair, ten units of 15/3 um in the order dummy M3 M4 M4 M3 M3 M4 M4 M3 dummy. M3 drains on DA and M4 on DB, and all eight gates are on MIR. The dummies have gate, source and drain on VSS, so LVS drops them. A p-tap ring on VSS surrounds the row.
 - CH_IN stands left of the pair in its own p-tap ring, mirrored about the pair's centre line (y = 22 um). MI1 (INP to GP, P1) stands over MI3 (INP to GN, P2), and MI4 (INN to GP, P2) over MI2 (INN to GN, P1), so the P1 and P2 switch of each input are mirror images. The gates face away from the axis and reach the P1 and P2 verticals between CH_IN and the pair.
-- CH_OUT stands between the pair and Rz in its own p-tap ring, as two rows of ten devices mirrored about the same centre line. The upper row holds the P1 switches, the O1 ties and the O1 dummies, with their gates on top. The lower row holds the P2 switches and the O2 devices, with their gates underneath, and each device stands over its mirror image. The two ties of each drain node join on their TD strips by one metal1 bar across the axis.
+- CH_OUT stands between the pair and Rz in its own p-tap ring, as two rows of eight devices mirrored about the same centre line, with an empty place at each row end where dummies on N1 and MIR stood before they were taken out of the circuit. The upper row holds the P1 switches and the O1 ties, with their gates on top. The lower row holds the P2 switches and the O2 devices, with their gates underneath, and each device stands over its mirror image. The two ties of each drain node join on their TD strips by one metal1 bar across the axis.
 - The tail M5, the VBP diode and the power-down pull-up sit above the pair in a VDD n-well with its own ring. TAIL comes down to the pair on metal3 at the row centre.
 - M6 (twenty fingers of 20/1 um) sits right of the mirror, beyond CH_OUT. Rz (4.6 um long) and the plate switch XSCC (two fingers of 10/0.5 um) stand one above the other in the gap between the first stage and M6, each in its own p-tap ring. M7 is three rows of twelve fingers above M6 in a VDD n-well, and its gate bars climb to the G7 column on metal3 at the left end of the rows.
 - Cc is a 3 by 3 array of 21 by 21 um MIM units beside the second stage. One metal3 sheet joins the bottom plates on OUT, and a metal4 bar above the array joins the top plates on CP.

@@ -6,7 +6,7 @@ The chopped mode moves the pair's and the mirror's offset and flicker to f_ch, b
 Design as built
 ---------------
 
-- mf_chop. CH_IN (MI1 to MI4, 3/0.5) switches INP and SENSE onto the pair gates GP and GN on P1 and P2. CH_OUT (MO1 to MO8, 1/0.5) joins the pair drains DP and DN and the mirror drains DA and DB to N1 and MIR on P1 and P2, so the mirror's diode side swaps with the pair. In the dead time the four drains are tied to MIR by series pairs on O1 and O2 (MT1A to MT4B), which are both high only then. Dummies on N1 and MIR (MD1 to MD4) take back the charge of the P switches.
+- mf_chop. CH_IN (MI1 to MI4, 3/0.5) switches INP and SENSE onto the pair gates GP and GN on P1 and P2. CH_OUT (MO1 to MO8, 1/0.5) joins the pair drains DP and DN and the mirror drains DA and DB to N1 and MIR on P1 and P2, so the mirror's diode side swaps with the pair. In the dead time the four drains are tied to MIR by series pairs on O1 and O2 (MT1A to MT4B), which are both high only then. Dummies on N1 and MIR, gated by O1 and O2, were tried and taken out (below).
 - mf_rrl. A PMOS pair (MS1, MS2) senses N1 against MIR through 8 by 8 um MIM couplings, so their standing difference does not reach the loop. Its drain currents are demodulated on P1 and P2 into a virtual ground X and a mirror diode VR, with the mirror halves swapped on the same phases. An amplifier (MA1, MA2) holds X at VR and CI (2 x 8 by 8 um) integrates. The correction pair (MC1, MC2, 2/8 on 2.5 uA) feeds DN and DP ahead of CH_OUT. MID empties CI and ties the sense gates to MIR while CHOPEN is low, and RUN low turns the loop's 5.5 uA off and opens its output.
 
 CH_OUT on the make-before-break phases
@@ -25,6 +25,7 @@ Dead-time ties
 - The ties inject their own charge into MIR, and the 2 f_ch ripple grows with their width: 0.27, 0.51, 1.82 and 4.1 mV at 2 f_ch for ties of 1, 2, 4 and 8 um. They are 1 um wide.
 - CH_IN width moves the charge on the pair gates: 2 f_ch ripple 0.15, 0.27 and 0.39 mV for 3, 4 and 5 um with 1 um ties. CH_IN is 3 um, 2.2 kOhm at ss_hot, 3.15 V and VREF 1.3 V (one device, operating point), so with S_REF's 650 Ohm the input path is 2.85 kOhm against its 3.5 kOhm.
 - PMOS cascodes between the pair and CH_OUT were tried against the drains' level swap. They changed the 2 f_ch ripple by less than 10 % and were left out.
+- Dummies on N1 and MIR (drain and source on the node, gates on O1 and O2) cut the 2 f_ch ripple from 0.53 to 0.51 mV and the 4 f_ch part from 0.23 to 0.17 mV (tt, schematic, loop off, 2 um ties). On the whole buffer they made most operating points fall back to ngspice's transient, in every bench of both configurations. The first release's linearity sweep then read 2.06 mV of span at ss_cold, from points that had not settled (VREF off by up to 1.2 mV at the divider), and the model's open-loop fit failed at ss_cold. The linearity figure came from the bench in 50 mV steps. An operating point of the schematic at tt and VREF 0.85 V, with signoff's ngspice settings, took 10 s and eight stepping or fallback notes with them and 2.6 s and two without, so they were taken out of the schematic and the layout.
 
 Ripple-reduction loop
 ---------------------

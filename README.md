@@ -25,44 +25,48 @@ The datasheet (doc/datasheet.md) gives every row with its typical value and its 
 All five leaves are drawn and extracted (see Layout below). Every bench of the unchopped configuration simulates the five extractions, mf_bias and mf_switch with wire resistance and capacitance, mf_core, mf_decoder and mf_clock with capacitance, and the top level's estimated wire loads between them. The chopped configuration takes every leaf with capacitance only, for the run time of its long transients. mf_core's wake band splits its wiring into about 6000 resistors, which made each whole-buffer transient several times slower, so the whole buffer takes the core's capacitance extraction and mf_core's own configuration holds the core with its wire resistance. Each figure names its run:
 
 - Extracted, tt and Extracted, worst: ``signoff run signoff/matin_follower.toml``, the CI run, at tt, ss_cold, ss_hot and ff_hot.
-- Schematic, worst: ``signoff sim signoff/matin_follower.toml BENCH --corner tt,ss_cold,ss_hot,ff_hot --schematic`` with every cell from its schematic, for the four rows that the specification asks on the schematic. The offset sigma there is drawn with 30 fixed seeds at each corner.
+- Schematic, worst: ``signoff sim signoff/matin_follower.toml BENCH --corner tt --schematic`` with every cell from its schematic. With the chopper in the core, only the offset (30 fixed seeds) and the supply were rerun on the schematic, at tt alone; the linearity and power-down rows that the specification also asks on the schematic were not rerun.
+- Chopped, worst: ``signoff run signoff/matin_follower_chopped.toml`` on this checkout with every leaf's capacitance extraction, made just before the CI run's last circuit change, which took the dummy switches on N1 and MIR out of CH_OUT. Its limits, where they differ, are in the Limit column.
 
 The typical corner is tt at 3.3 V and 27 C, except where a row sets its own temperature. The model agreement row compares the Verilog-A model with the transistors; the model's own figures are in doc/model.rst.
 
-| Row | Limit | Extracted, tt | Extracted, worst | Schematic, worst |
-|---|---|---|---|---|
-| Tracking error after 0.6 to 1.3 V steps | at most 5000 uV | 40 uV | 146 uV (ff_hot) | |
-| Phase margin, 5 / 20 / 50 pF | at least 50 deg | 93.2 / 86.3 / 74.2 deg | 68.4 deg (ff_hot, 50 pF) | |
-| Settling to 0.5 mV into 20 pF, vbase 0.6 / 1.2 V | at most 500 ns | 220 / 223 ns | 303 ns (ss_hot, 1.2 V) | |
-| Noise density at 100 kHz, vbase 0.6 / 0.95 / 1.3 V | at most 40 nV/rtHz | 18.9 / 19.0 / 19.1 nV/rtHz | 22.2 nV/rtHz (ss_hot, 1.3 V) | |
-| Output error span, 0.6 to 1.3 V | at most 1000 uV | 1.4 uV | 37 uV (ss_hot) | 36 uV (ss_hot) |
-| Offset sigma, 30 mismatch samples | at most 2.5 mV | 1.36 mV | typical only | 1.26 mV (ss_cold; 1.25 mV at tt) |
-| Systematic offset, no mismatch | -0.5 to 0.5 mV | -0.039 mV | -0.125 mV (ff_hot) | |
-| Supply current at 3.3 V and 27 C, vbase 0.6 / 1.3 V | at most 260 uA | 233.1 / 228.6 uA | 247.2 uA (ss models, 0.6 V) | 245.6 uA (ss models, 0.6 V) |
-| Power-down current at 85 C, TM pins included | at most 1000 nA | 340 nA | 426 nA (ff_hot) | 426 nA (ff_hot) |
-| Start-up, VDD ramped in 10 us, after the ramp | at most 10 us | 0 us | 0.64 us (ss_cold) | |
-| Wake-up from mode 11, worse pin order | at most 10 us | 2.78 us | 3.77 us (ss_hot) | |
-| Mode 01 ATB settling, 100 pF tester load | at most 20 us | 7.86 us | 9.53 us (ss_hot, 50 pF, 1.2 V) | |
-| Mode 10 settling from the ATB | at most 20 us | 0.57 us | 0.60 us (ss_hot) | |
-| Mode 10 step error | at most 1000 uV | 0.3 uV | 7.4 uV (ss_hot) | |
-| Mode 11 output leakage at 85 C | at most 100 nA | 2.17 nA | 3.38 nA (ff_hot) | |
-| Decoder outputs against the truth table | 0 errors | 0 | 0 | |
-| Model settling time against the transistors, 20 pF (model) | at most 15 % | 0.29 % | 3.35 % (ss_cold) | |
-| Phase margin with 500 ohm of distributed line, SENSE at the pins | at least 50 deg | 76.4 deg (50 pF) | 70.9 deg (ff_hot, 50 pF) | |
-| Current into IBIAS in mode 11 at 85 C | at most 10 nA | 0.014 nA | 0.021 nA (ff_hot) | |
-| Current from VREF at 1.3 V with VDD at 0 V | at most 1000 nA | 0.0038 nA | 0.074 nA (ff_hot) | |
-| Qualification time t_q, shortest and longest | 0.3 to 1.5 us | 0.761 to 0.763 us | 0.733 us (ss_cold) and 1.061 us (ss_hot) | |
-| Decoder outputs moved by 100 ns TM glitches, from and to every code | 0 outputs | 0 | 0 | |
-| OUT moved by 01 to 10 and back, pins 100 ns apart | at most 5 mV | 0.89 mV | 1.30 mV (ss_cold) | |
-| Wake-up overshoot from OUT at VREF or 0 V, Cc's plate at VSS or its level | at most 20 mV | 9.0 mV | 13.4 mV (ss_cold, VREF 0.95 V) | |
-| Wake-up overshoot through 01 held 1 us, ATB at VDD | at most 20 mV | 9.0 mV | 13.4 mV (ss_cold, VREF 0.95 V) | |
-| OUT moved in the first 5 us after PD asserts, unheld line | at most 20 mV | 7.6 mV | 14.3 mV (ss_hot, VREF 0.6 V) | |
-| Charge into a line held at 0.95 V on exit, either sign | at most 5 pC | 2.17 pC | 4.28 pC (ss_cold, plate at VSS) | |
-| OUT above VREF during a 10 us VDD ramp, bias present or 5 us late | at most 100 mV | 2.4 mV | 52.9 mV (ss_cold, VREF 0.6 V) | |
-| Integrated noise, 10 Hz to 1 MHz (stretch, estimate from .noise) | at most 40 uVrms | 18.9 uVrms | 21.9 uVrms (ss_hot) | |
-| PSRR at 100 kHz (stretch) | at least 40 dB | 79.5 dB | 70.6 dB (ss_hot) | |
+| Row | Limit | Extracted, tt | Extracted, worst | Schematic, worst | Chopped, worst (extracted) |
+|---|---|---|---|---|---|
+| Tracking error after 0.6 to 1.3 V steps | at most 5000 uV | 68 uV | 193 uV (ff_hot) | | |
+| Phase margin, 5 / 20 / 50 pF | at least 50 deg | 89.0 / 81.7 / 69.2 deg | 63.5 deg (ff_hot, 50 pF) | | |
+| Settling to 0.5 mV into 20 pF, vbase 0.6 / 1.2 V | at most 500 ns | 203 / 205 ns | 279 ns (ss_hot, 1.2 V) | | not met, 3000 ns (the whole plateau, ripple wider than the band) |
+| Noise density at 100 kHz, vbase 0.6 / 0.95 / 1.3 V | at most 40 nV/rtHz (chopped 25) | 19.7 / 19.9 / 20.3 nV/rtHz | 24.1 nV/rtHz (ss_hot, 1.3 V) | | 22.6 nV/rtHz (ss_hot, estimate) |
+| Output error span, 0.6 to 1.3 V | at most 1000 uV | 47 uV | not met, 1832 uV (ss_cold) | | |
+| Offset sigma, 30 mismatch samples | at most 2.5 mV (chopped 0.2) | 1.28 mV | typical only | 1.25 mV (tt only) | not met, 0.39 mV (tt) |
+| Systematic offset, no mismatch | -0.5 to 0.5 mV | -0.060 mV | -0.158 mV (ff_hot) | | |
+| Supply current at 3.3 V and 27 C, vbase 0.6 / 1.3 V | at most 260 uA | 222.9 / 218.5 uA | 236.3 uA (ss models, 0.6 V) | 231.3 uA (tt only, 0.6 V) | 257.8 uA (ss models, 0.6 V, clock at 10 MHz) |
+| Power-down current at 85 C, TM pins included | at most 1000 nA | 340 nA | 428 nA (ff_hot) | | |
+| Start-up, VDD ramped in 10 us, after the ramp | at most 10 us | 0 us | 0.62 us (ss_cold) | | |
+| Wake-up from mode 11, worse pin order | at most 10 us | 2.80 us | 3.79 us (ss_hot) | | not met, 12 us (the whole record, ripple above 0.5 mV) |
+| Mode 01 ATB settling, 100 pF tester load | at most 20 us | 7.90 us | 9.53 us (ss_hot, 50 pF, 1.2 V) | | |
+| Mode 10 settling from the ATB | at most 20 us | 0.57 us | 0.59 us (ss_hot) | | |
+| Mode 10 step error | at most 1000 uV | 2.3 uV | 10.7 uV (ss_hot) | | |
+| Mode 11 output leakage at 85 C | at most 100 nA | 2.16 nA | 3.37 nA (ff_hot) | | |
+| Decoder outputs against the truth table | 0 errors | 0 | 0 | | |
+| Model settling time against the transistors, 20 pF (model) | at most 15 % | 2.1 to 4.3 % at tt and ss_cold | not measured at ss_hot and ff_hot (open-loop fit) | | |
+| Phase margin with 500 ohm of distributed line, SENSE at the pins | at least 50 deg | 71.7 deg (50 pF) | 66.2 deg (ff_hot, 50 pF) | | |
+| Current into IBIAS in mode 11 at 85 C | at most 10 nA | 0.014 nA | 0.021 nA (ff_hot) | | |
+| Current from VREF at 1.3 V with VDD at 0 V | at most 1000 nA | 0.0042 nA | 0.10 nA (ff_hot) | | |
+| Qualification time t_q, shortest and longest | 0.3 to 1.5 us | 0.761 to 0.763 us | 0.733 us (ss_cold) and 1.063 us (ss_hot) | | |
+| Decoder outputs moved by 100 ns TM glitches, from and to every code | 0 outputs | 0 | 0 | | |
+| OUT moved by 01 to 10 and back, pins 100 ns apart | at most 5 mV | 1.06 mV | 1.21 mV (ss_cold) | | |
+| Wake-up overshoot from OUT at VREF or 0 V, Cc's plate at VSS or its level | at most 20 mV | 9.2 mV | 14.7 mV (ss_cold, VREF 0.95 V) | | |
+| Wake-up overshoot through 01 held 1 us, ATB at VDD | at most 20 mV | 9.1 mV | 14.7 mV (ss_cold, VREF 0.95 V) | | |
+| OUT moved in the first 5 us after PD asserts, unheld line | at most 20 mV | 9.0 mV | 15.3 mV (ff_hot, VREF 0.6 V) | | |
+| Charge into a line held at 0.95 V on exit, either sign | at most 5 pC | 2.04 pC | 4.47 pC (ss_cold, plate at VSS) | | |
+| OUT above VREF during a 10 us VDD ramp, bias present or 5 us late | at most 100 mV | 2.6 mV | 51.2 mV (ss_cold, VREF 0.6 V) | | |
+| Integrated noise, 10 Hz to 1 MHz (stretch, estimate from .noise) | at most 40 uVrms | 19.9 uVrms | 23.4 uVrms (ss_hot) | | |
+| PSRR at 100 kHz (stretch) | at least 40 dB | 67.8 dB | 65.8 dB (ss_hot) | | |
+| Chopped: ripple at OUT, peak to peak, 20 pF | at most 0.5 mV | | | | not met, 3.3 mV (ff_hot); 2.1 to 3.6 mV on 6 seeds at tt |
+| Chopped: time from CHOPEN to ripple within 0.5 mV | at most 30 us | | | | not measured (ripple never within 0.5 mV) |
+| Chopped: integrated noise 10 Hz to 10 kHz | at most 3 uVrms | | | | not met, 3.15 uVrms (ss_hot, estimate; 2.80 at tt) |
 
-Every row is met, and signoff/pending lists no row of the configurations. It keeps one project item: a wake-up into the lightest load, 5 pF, peaks 29 to 35 mV above VREF (the wake-up overshoot bench with 5 pF, one run a corner, every block extracted), against the 20 mV that the row holds at 20 pF. The charge that N1's rise couples through M6's gate to drain capacitance when the wake circuit releases N1 lands on a quarter of the load.
+Not every row is met, and signoff/pending lists what is not. In the first release's configuration the output error span misses at ss_cold and ff_hot (1832 and 1598 uV against 1000 uV), because since the chopper entered the core most points of the sweep reach their operating point only by ngspice's transient fallback, and some do not settle. The model agreement row is not measured at ss_hot and ff_hot, where the model's open-loop fit fails. In the chopped configuration only the noise density and the supply are met: the ripple at OUT is 1.8 to 3.3 mV against 0.5 mV, and the start, settling and wake-up rows wait for it (doc/notes/chopper-transitions-and-ripple.rst). The list also keeps one project item: a wake-up into the lightest load, 5 pF, peaks 29 to 35 mV above VREF (the wake-up overshoot bench with 5 pF, one run a corner, every block extracted, first measured before the chopper), against the 20 mV that the row holds at 20 pF. The charge that N1's rise couples through M6's gate to drain capacitance when the wake circuit releases N1 lands on a quarter of the load.
 
 Start-up is timed from the end of the 10 us VDD ramp. At ss_cold OUT reaches its 0.5 mV band 0.64 us after the ramp has ended, and at the other corners it is already there when VDD reaches its end value. On the way OUT stays below VREF plus 53 mV (startup_overshoot row above).
 
@@ -183,17 +187,18 @@ make datasheet  # rewrites doc/datasheet.md from build/signoff/matin_follower an
 make test     # the whole check: pytest, then signoff run on every configuration in signoff/
 ```
 
-There are five configurations. signoff/matin_follower.toml (kind models) holds every row of the specification and the project's own rows on the whole buffer, with every leaf extracted. signoff/mf_core.toml, mf_bias.toml, mf_switch.toml and mf_decoder.toml (kind analog) each list one leaf alone and hold DRC, LVS and its one row on its extraction. The planted faults are in tests/faults:
+There are seven configurations. signoff/matin_follower.toml (kind models) holds every row of the specification and the project's own rows on the whole buffer, with every leaf extracted and CHOPEN low. signoff/matin_follower_chopped.toml (kind models) holds the chopped mode's rows, with limits of its own that nothing locks. signoff/mf_core.toml, mf_bias.toml, mf_switch.toml, mf_decoder.toml and mf_clock.toml (kind analog) each list one leaf alone and hold DRC, LVS and its one row on its extraction. The planted faults are in tests/faults:
 
 - Cc built as one column of its array (signoff/matin_follower.toml), which the phase margin row catches.
 - The tail built from two of its four units (signoff/matin_follower.toml), which the settling row catches. It also halves the model's fitted GBW and slew rates.
 - EN_IN and EN_OUT swapped in the decoder RTL (signoff/matin_follower.toml), which the logic bench catches.
 - The wake follower's output left off N1 (signoff/matin_follower.toml), which the wake-up overshoot row catches (about 0.3 V at ss_hot).
 - A via left out of the mirror gate (signoff/mf_core.toml), which LVS catches.
+- The ripple-reduction loop's correction fed back with its sign reversed (signoff/matin_follower_chopped.toml), for the chopped ripple row. That row already fails without it, so signoff cannot judge this fault yet.
 
 `make records` reruns the design-review records into build/records: switch on-resistance, mode changes with pin skew, mode 11 charge, settling at ss_hot, the phase margin at 100 and 200 pF the recovery from a 2 pC kick (load_range and kick, every corner), the bump when S_OUT closes on a wake through 01 (atb_connect), the loop with the wake window held open at 5 and 50 pF (wake_stability), the crossings (records/crossings.toml), mismatch at ss_cold and ff_hot (records/mismatch.toml), and the loop with a short nulling resistor. Their figures are in the design review. `make model-records` fits the model at the four corners and runs it under a SAR kick train into build/model-records (doc/model.rst). `.ci/run` installs the Python packages it needs (pytest, NumPy, Matplotlib) into a virtual environment in build/venv, because the system's python3 refuses pip, and runs `make test`. The venv sees the system's own packages, and the Makefile puts its bin folder first on PATH. ngspice (with its Icarus library for d_cosim), OpenVAF, Icarus, Yosys, OpenROAD with the stock flow under FLOW_HOME, xschem, Magic, Netgen, KLayout and the sky130A kit under PDK_ROOT come with the machine image.
 
-The project needs `signoff`, the sign-off tool installed on the machine. Only its last line SIGNOFF PASS is a sign-off. In the CI run all five configurations end SIGNOFF PASS. CI also prints signoff/pending, the one list of what is not met or not built.
+The project needs `signoff`, the sign-off tool installed on the machine. Only its last line SIGNOFF PASS is a sign-off. CI_VERDICTS CI also prints signoff/pending, the one list of what is not met or not built.
 
 ## Layout of the sources
 
