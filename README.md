@@ -98,11 +98,11 @@ Every leaf is drawn by its own Magic Tcl script in layout/ and extracted, and ev
 
 | Cell | Size | Row on the block alone | Limit | Worst, extracted |
 |---|---|---|---|---|
-| mf_core | 172.4 by 130.9 um | Phase margin, 5 to 50 pF | at least 50 deg | 68.2 deg (ff_hot, 50 pF) |
+| mf_core | 206 by 170 um | Phase margin, 5 to 50 pF | at least 50 deg | 63.0 deg (ff_hot, 50 pF) |
 | mf_bias | 36.3 by 14.8 um | ICORE with 5 uA into IBIAS | 4.75 to 5.25 uA | 5.06 to 5.08 uA |
 | mf_switch | 24.1 by 28.7 um | Mode 01 ATB settling, 100 pF | at most 20 us | 9.47 us (ss_hot, 1.2 V) |
 | mf_decoder | 620.0 by 51.0 um | Outputs against the modes table | 0 errors | 0 at every corner |
-| mf_clock | 90.5 by 16.7 um | Dead time between P1 and P2 at 10 MHz | 5 to 20 ns | MF_CLOCK_DEAD |
+| mf_clock | 90.5 by 16.7 um | Dead time between P1 and P2 at 10 MHz | 5 to 20 ns | 9.99 to 15.15 ns (ff_hot to ss_hot) |
 
 The worst figures come from ``signoff run signoff/NAME.toml`` for each cell (CI run).
 
