@@ -116,11 +116,10 @@ pytest: netlists model
 signoff: netlists layout rtl model
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
+# The pending list is printed whatever the verdict, since a failing run is when it matters.
 test: install
 	$(MAKE) pytest
-	$(MAKE) signoff
-	@echo "signoff/pending:"
-	@cat signoff/pending
+	@status=0; $(MAKE) signoff || status=$$?; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 clean:
 	rm -rf build

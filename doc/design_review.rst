@@ -170,7 +170,7 @@ Every figure in the status column names the run that produced it and says whethe
      - A 5 to 20 ns dead time on CH_OUT leaves each 10 uA drain current nowhere to go, storing 50 to 200 fC and dumping it at the next phase, which moves OUT at 2 f_ch where the RRL does not demodulate.
      - CH_IN takes the non-overlapping phases. The plan's make-before-break CH_OUT joined N1 to MIR through the drains in every overlap and pulled N1 toward MIR, 5 to 13 mV above it (2.08 mV of ripple at tt, schematic, loop off). CH_OUT takes the non-overlapping phases too, and series pairs on O1 and O2, both high only in the dead time, tie the four drains to MIR then, so the drain current always has a path and N1 floats for the dead time instead (0.70 mV in the same run). The phase lines in the layout are shielded from N1 and MIR and seen equally from both phases.
      - chop_ripple at every corner, chop_ripple_mismatch on 6 seeds at tt
-     - Not met, pending. 1.8 to 3.3 mV peak to peak at the four corners and 2.1 to 3.6 mV on the seeds, every block extracted (``signoff run signoff/matin_follower_chopped.toml`` before the CH_OUT dummies were removed), against 0.5 mV. The loop settles, but it nulls the transitions' demodulated area with the offset (doc/notes/chopper-transitions-and-ripple.rst).
+     - Not met, pending. 1.4 to 3.9 mV peak to peak at the four corners and 1.4 to 2.9 mV on the seeds, every block extracted (CI run), against 0.5 mV. The loop settles, but it nulls the transitions' demodulated area with the offset (doc/notes/chopper-transitions-and-ripple.rst).
    * - DR26
      - serious
      - With CHOPCLK at VSS and the RRL enabled, its integrator winds up to a rail on its own offset, and every clock start begins with about 16 mV of ripple that needs about 38 us to reach 0.5 mV.
@@ -182,13 +182,13 @@ Every figure in the status column names the run that produced it and says whethe
      - At f_ch of 4 MHz the loop gain at f_ch is about 0.99 at ff_hot, so the RRL's notch leaves a tone after a 100 mV step and settling to 0.5 mV takes about 6 us. The clock, the RRL and M7 must also fit the 260 uA row.
      - f_ch is 10 MHz (8 to 12 MHz on CHOPCLK). The loop takes 5.5 uA and the clock about 6 uA at 10 MHz in place (11.2 uA together at tt, schematic). M7's diode current was cut by 5 % (MB3 4.75/4 um) to make room.
      - chop_settling at every corner; chop_supply
-     - chop_supply met: 257.8 uA at worst (ss models, 0.6 V), every block extracted (``signoff run signoff/matin_follower_chopped.toml``, before the CH_OUT dummies were removed). chop_settling not met: the ripple alone is wider than the 0.5 mV band, so the figure is the whole plateau (DR25).
+     - chop_supply met: 257.5 uA at worst (ss models, 0.6 V), every block extracted (CI run). chop_settling not met: the ripple alone is wider than the 0.5 mV band, so the figure is the whole plateau (DR25).
    * - DR28
      - moderate
      - An NMOS S_REF sized for 2 kOhm at ss_cold would be about 3.2 kOhm at ss_hot, because its mobility falls about 1.9 times while the body-lifted threshold drops only 0.12 V.
      - S_REF is sized at ss_hot, 3.15 V and VREF 1.3 V: 10/0.5 um, nf=2.
      - switch_ron record; noise rows, every corner
-     - Met. 703 ohm at ss_hot and 1.3 V on the extraction, 426 to 482 ohm at the other corners (switch_ron). CH_IN (3/0.5 um) adds 2.2 kOhm there (one device, operating point, schematic), so S_REF and CH_IN give 2.9 kOhm against 3.5 kOhm. The unchopped noise density is 23.4 nV/rtHz at worst with CH_IN in the path (ss_hot, CI run), and the chopped estimate 22.6 nV/rtHz.
+     - Met. 703 ohm at ss_hot and 1.3 V on the extraction, 426 to 482 ohm at the other corners (switch_ron). CH_IN (3/0.5 um) adds 2.2 kOhm there (one device, operating point, schematic), so S_REF and CH_IN give 2.9 kOhm against 3.5 kOhm. The unchopped noise density is 24.1 nV/rtHz at worst with CH_IN in the path (ss_hot, 1.3 V, CI run), and the chopped estimate 22.6 nV/rtHz.
    * - DR29
      - serious
      - The wake-up overshoot bench started from the operating point of mode 11, where leakage parks OUT at 6 to 9 mV at ss_hot and ff_hot, so those corners read 0 to 0.2 mV. Set at VREF 0.95 V, OUT peaked 788 mV above its final value at ss_hot.

@@ -268,11 +268,11 @@ The fault fault_circuit_model (tests/faults/circuit_tail_half.patch) builds the 
 Chopped parameter set
 ---------------------
 
-The model stays continuous-time. For the chopped mode it takes a parameter set of its own, fitted from a run of the chopped configuration (``signoff run signoff/matin_follower_chopped.toml`` on every block's capacitance extraction, before the dummies on N1 and MIR were taken out of CH_OUT). The loop and slew parameters are those of the unchopped fit at the same corner, because the chopper is not modelled.
+The model stays continuous-time. For the chopped mode it takes a parameter set of its own, fitted from the CI run of the chopped configuration (``signoff run signoff/matin_follower_chopped.toml``, every block's capacitance extraction). The loop and slew parameters are those of the unchopped fit at the same corner, because the chopper is not modelled.
 
 - white_density is the chopped noise estimate at 100 kHz (chop_noise_density).
 - flicker_corner takes flicker_exponent = 1 and puts the rest of the estimate's 10 Hz to 10 kHz noise (chop_noise_low) into the 1/f term: corner = (I^2 - w^2 (10 kHz - 10 Hz)) / (w^2 ln 1000), with I the integrated noise and w the white density.
-- offset is the chopped mean at tt over the 30 seeds of chop_offset, -0.20 mV with a sigma of 0.39 mV.
+- offset is the chopped mean at tt over the 30 seeds of chop_offset, 0.46 mV with a sigma of 0.37 mV.
 
 .. list-table::
    :header-rows: 1
@@ -298,7 +298,7 @@ The model stays continuous-time. For the chopped mode it takes a parameter set o
      - 1
      - 1
 
-These come from an estimate, .noise in the static chopper states with the pair's and mirror's flicker left out and the ripple-reduction loop's own flicker kept, so the corner is the loop's. The model carries no ripple: the chopped ripple at OUT (1.8 to 3.3 mV peak to peak on the extraction) is not met and is listed in signoff/pending.
+These come from an estimate, .noise in the static chopper states with the pair's and mirror's flicker left out and the ripple-reduction loop's own flicker kept, so the corner is the loop's. The model carries no ripple: the chopped ripple at OUT (1.4 to 3.9 mV peak to peak on the extraction) is not met and is listed in signoff/pending.
 
 Using the model
 ---------------

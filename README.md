@@ -26,7 +26,7 @@ All five leaves are drawn and extracted (see Layout below). Every bench of the u
 
 - Extracted, tt and Extracted, worst: ``signoff run signoff/matin_follower.toml``, the CI run, at tt, ss_cold, ss_hot and ff_hot.
 - Schematic, worst: ``signoff sim signoff/matin_follower.toml BENCH --corner tt --schematic`` with every cell from its schematic. With the chopper in the core, only the offset (30 fixed seeds) and the supply were rerun on the schematic, at tt alone; the linearity and power-down rows that the specification also asks on the schematic were not rerun.
-- Chopped, worst: ``signoff run signoff/matin_follower_chopped.toml`` on this checkout with every leaf's capacitance extraction, made just before the CI run's last circuit change, which took the dummy switches on N1 and MIR out of CH_OUT. Its limits, where they differ, are in the Limit column.
+- Chopped, worst: ``signoff run signoff/matin_follower_chopped.toml``, the CI run, with every leaf's capacitance extraction. Its limits, where they differ, are in the Limit column.
 
 The typical corner is tt at 3.3 V and 27 C, except where a row sets its own temperature. The model agreement row compares the Verilog-A model with the transistors; the model's own figures are in doc/model.rst.
 
@@ -37,9 +37,9 @@ The typical corner is tt at 3.3 V and 27 C, except where a row sets its own temp
 | Settling to 0.5 mV into 20 pF, vbase 0.6 / 1.2 V | at most 500 ns | 203 / 205 ns | 279 ns (ss_hot, 1.2 V) | | not met, 3000 ns (the whole plateau, ripple wider than the band) |
 | Noise density at 100 kHz, vbase 0.6 / 0.95 / 1.3 V | at most 40 nV/rtHz (chopped 25) | 19.7 / 19.9 / 20.3 nV/rtHz | 24.1 nV/rtHz (ss_hot, 1.3 V) | | 22.6 nV/rtHz (ss_hot, estimate) |
 | Output error span, 0.6 to 1.3 V | at most 1000 uV | 47 uV | not met, 1832 uV (ss_cold) | | |
-| Offset sigma, 30 mismatch samples | at most 2.5 mV (chopped 0.2) | 1.28 mV | typical only | 1.25 mV (tt only) | not met, 0.39 mV (tt) |
+| Offset sigma, 30 mismatch samples | at most 2.5 mV (chopped 0.2) | 1.28 mV | typical only | 1.25 mV (tt only) | not met, 0.37 mV (tt) |
 | Systematic offset, no mismatch | -0.5 to 0.5 mV | -0.060 mV | -0.158 mV (ff_hot) | | |
-| Supply current at 3.3 V and 27 C, vbase 0.6 / 1.3 V | at most 260 uA | 222.9 / 218.5 uA | 236.3 uA (ss models, 0.6 V) | 231.3 uA (tt only, 0.6 V) | 257.8 uA (ss models, 0.6 V, clock at 10 MHz) |
+| Supply current at 3.3 V and 27 C, vbase 0.6 / 1.3 V | at most 260 uA | 222.9 / 218.5 uA | 236.3 uA (ss models, 0.6 V) | 231.3 uA (tt only, 0.6 V) | 257.5 uA (ss models, 0.6 V, clock at 10 MHz) |
 | Power-down current at 85 C, TM pins included | at most 1000 nA | 340 nA | 428 nA (ff_hot) | | |
 | Start-up, VDD ramped in 10 us, after the ramp | at most 10 us | 0 us | 0.62 us (ss_cold) | | |
 | Wake-up from mode 11, worse pin order | at most 10 us | 2.80 us | 3.79 us (ss_hot) | | not met, 12 us (the whole record, ripple above 0.5 mV) |
@@ -62,11 +62,11 @@ The typical corner is tt at 3.3 V and 27 C, except where a row sets its own temp
 | OUT above VREF during a 10 us VDD ramp, bias present or 5 us late | at most 100 mV | 2.6 mV | 51.2 mV (ss_cold, VREF 0.6 V) | | |
 | Integrated noise, 10 Hz to 1 MHz (stretch, estimate from .noise) | at most 40 uVrms | 19.9 uVrms | 23.4 uVrms (ss_hot) | | |
 | PSRR at 100 kHz (stretch) | at least 40 dB | 67.8 dB | 65.8 dB (ss_hot) | | |
-| Chopped: ripple at OUT, peak to peak, 20 pF | at most 0.5 mV | | | | not met, 3.3 mV (ff_hot); 2.1 to 3.6 mV on 6 seeds at tt |
+| Chopped: ripple at OUT, peak to peak, 20 pF | at most 0.5 mV | | | | not met, 3.94 mV (ff_hot); 1.4 to 2.9 mV on 6 seeds at tt |
 | Chopped: time from CHOPEN to ripple within 0.5 mV | at most 30 us | | | | not measured (ripple never within 0.5 mV) |
 | Chopped: integrated noise 10 Hz to 10 kHz | at most 3 uVrms | | | | not met, 3.15 uVrms (ss_hot, estimate; 2.80 at tt) |
 
-Not every row is met, and signoff/pending lists what is not. In the first release's configuration the output error span misses at ss_cold and ff_hot (1832 and 1598 uV against 1000 uV), because since the chopper entered the core most points of the sweep reach their operating point only by ngspice's transient fallback, and some do not settle. The model agreement row is not measured at ss_hot and ff_hot, where the model's open-loop fit fails. In the chopped configuration only the noise density and the supply are met: the ripple at OUT is 1.8 to 3.3 mV against 0.5 mV, and the start, settling and wake-up rows wait for it (doc/notes/chopper-transitions-and-ripple.rst). The list also keeps one project item: a wake-up into the lightest load, 5 pF, peaks 29 to 35 mV above VREF (the wake-up overshoot bench with 5 pF, one run a corner, every block extracted, first measured before the chopper), against the 20 mV that the row holds at 20 pF. The charge that N1's rise couples through M6's gate to drain capacitance when the wake circuit releases N1 lands on a quarter of the load.
+Not every row is met, and signoff/pending lists what is not. In the first release's configuration the output error span misses at ss_cold and ff_hot (1832 and 1598 uV against 1000 uV), because since the chopper entered the core most points of the sweep reach their operating point only by ngspice's transient fallback, and some do not settle. The model agreement row is not measured at ss_hot and ff_hot, where the model's open-loop fit fails. In the chopped configuration only the noise density and the supply are met: the ripple at OUT is 1.4 to 3.9 mV against 0.5 mV, and the start, settling and wake-up rows wait for it (doc/notes/chopper-transitions-and-ripple.rst). The list also keeps one project item: a wake-up into the lightest load, 5 pF, peaks 29 to 35 mV above VREF (the wake-up overshoot bench with 5 pF, one run a corner, every block extracted, first measured before the chopper), against the 20 mV that the row holds at 20 pF. The charge that N1's rise couples through M6's gate to drain capacitance when the wake circuit releases N1 lands on a quarter of the load.
 
 Start-up is timed from the end of the 10 us VDD ramp. At ss_cold OUT reaches its 0.5 mV band 0.64 us after the ramp has ended, and at the other corners it is already there when VDD reaches its end value. On the way OUT stays below VREF plus 53 mV (startup_overshoot row above).
 
@@ -198,7 +198,7 @@ There are seven configurations. signoff/matin_follower.toml (kind models) holds 
 
 `make records` reruns the design-review records into build/records: switch on-resistance, mode changes with pin skew, mode 11 charge, settling at ss_hot, the phase margin at 100 and 200 pF the recovery from a 2 pC kick (load_range and kick, every corner), the bump when S_OUT closes on a wake through 01 (atb_connect), the loop with the wake window held open at 5 and 50 pF (wake_stability), the crossings (records/crossings.toml), mismatch at ss_cold and ff_hot (records/mismatch.toml), and the loop with a short nulling resistor. Their figures are in the design review. `make model-records` fits the model at the four corners and runs it under a SAR kick train into build/model-records (doc/model.rst). `.ci/run` installs the Python packages it needs (pytest, NumPy, Matplotlib) into a virtual environment in build/venv, because the system's python3 refuses pip, and runs `make test`. The venv sees the system's own packages, and the Makefile puts its bin folder first on PATH. ngspice (with its Icarus library for d_cosim), OpenVAF, Icarus, Yosys, OpenROAD with the stock flow under FLOW_HOME, xschem, Magic, Netgen, KLayout and the sky130A kit under PDK_ROOT come with the machine image.
 
-The project needs `signoff`, the sign-off tool installed on the machine. Only its last line SIGNOFF PASS is a sign-off. CI_VERDICTS CI also prints signoff/pending, the one list of what is not met or not built.
+The project needs `signoff`, the sign-off tool installed on the machine. Only its last line SIGNOFF PASS is a sign-off. In the CI run of this release mf_bias, mf_clock, mf_core, mf_decoder and mf_switch end SIGNOFF PASS and matin_follower_chopped SIGNOFF OPEN. matin_follower ends SIGNOFF FAIL on its linearity and model agreement rows, which were put on signoff/pending after that run. CI also prints signoff/pending, the one list of what is not met or not built, whatever the verdict.
 
 ## Layout of the sources
 

@@ -204,18 +204,18 @@ Every chopped transient runs with a relative tolerance of 1e-4, because at the d
 | ss_hot | ss | 3.15 | 85 | high |
 | ff_hot | ff | 3.45 | 85 | low |
 
-From `signoff run signoff/matin_follower_chopped.toml` (build/signoff/matin_follower_chopped), with mf_bias extracted with its parasitics, and mf_clock extracted with its parasitics, and mf_core extracted with its parasitics, and mf_decoder extracted with its parasitics, and mf_switch extracted with its parasitics. The run ended SIGNOFF FAIL.
+From `signoff run signoff/matin_follower_chopped.toml --out /work/ci/main/build/signoff/matin_follower_chopped` (/work/ci/main/build/signoff/matin_follower_chopped), with mf_bias extracted with its parasitics, and mf_clock extracted with its parasitics, and mf_core extracted with its parasitics, and mf_decoder extracted with its parasitics, and mf_switch extracted with its parasitics. The run ended SIGNOFF OPEN.
 
 | Row | Condition | Limit | tt | Minimum | Maximum | Unit | Source | values.csv netlist |
 |---|---|---|---|---|---|---|---|---|
-| `chop_offset` | Chopped, CHOPEN rising at 0.3 us with the clock at 10 MHz: OUT less the 0.95 V reference over the ten whole periods from 1.3 to 2.3 us, sigma of 30 fixed-seed mismatch samples | at most 0.2 | 0.3867 | 0.3867 (tt, sigma of 30 samples) | 0.3867 (tt, sigma of 30 samples) | mV | every block extracted (pending: not met: sigma 0.39 mV over 30 seeds at tt on the extraction (0.29 mV on the schematic); the chopped mean moves with each seed's transition charge, which the loop does not see; not yet traced further) | configured |
-| `chop_ripple` | Chopped at 10 MHz, VREF 1.2 V, 20 pF: largest peak to peak of OUT over a whole clock period, every component counted, in the 2 us before 12 us (11 us after CHOPEN rises) | at most 0.5 | 1.769 | 1.769 (tt) | 3.263 (ff_hot) | mV | every block extracted (pending: not met: 1.8 to 3.3 mV peak to peak at the four corners on the extraction (0.86 mV at tt on the schematic without mismatch, 1.3 to 1.5 mV with mismatch seed 5); the ripple-reduction loop settles but nulls the demodulated area of the chopper's transitions together with the offset, which leaves an offset square at f_ch, and the extraction adds charge from the phase lines; attempts and traces in doc/notes/chopper-transitions-and-ripple.rst and doc/notes/one-sided-phase-coupling-in-ch-out.rst) | configured |
-| `chop_ripple_mismatch` | The ripple row on 6 fixed-seed mismatch samples at tt, every sample | at most 0.5 | 2.069 to 3.641 | 2.069 (tt full=0 sample 6) | 3.641 (tt full=0 sample 3) | mV | every block extracted (pending: not met: 2.1 to 3.6 mV peak to peak on the six seeds at tt on the extraction, for the cause of chop_ripple) | configured |
+| `chop_offset` | Chopped, CHOPEN rising at 0.3 us with the clock at 10 MHz: OUT less the 0.95 V reference over the ten whole periods from 1.3 to 2.3 us, sigma of 30 fixed-seed mismatch samples | at most 0.2 | 0.3711 | 0.3711 (tt, sigma of 30 samples) | 0.3711 (tt, sigma of 30 samples) | mV | every block extracted (pending: not met: sigma 0.37 mV over 30 seeds at tt on the extraction, CI run (0.29 mV on the schematic); the chopped mean moves with each seed's transition charge, which the loop does not see; not yet traced further) | configured |
+| `chop_ripple` | Chopped at 10 MHz, VREF 1.2 V, 20 pF: largest peak to peak of OUT over a whole clock period, every component counted, in the 2 us before 12 us (11 us after CHOPEN rises) | at most 0.5 | 1.972 | 1.447 (ss_cold) | 3.936 (ff_hot) | mV | every block extracted (pending: not met: 1.4 to 3.9 mV peak to peak at the four corners on the extraction, CI run (0.86 mV at tt on the schematic without mismatch, 1.3 to 1.5 mV with mismatch seed 5); the ripple-reduction loop settles but nulls the demodulated area of the chopper's transitions together with the offset, which leaves an offset square at f_ch, and the extraction adds charge from the phase lines; attempts and traces in doc/notes/chopper-transitions-and-ripple.rst and doc/notes/one-sided-phase-coupling-in-ch-out.rst) | configured |
+| `chop_ripple_mismatch` | The ripple row on 6 fixed-seed mismatch samples at tt, every sample | at most 0.5 | 1.392 to 2.888 | 1.392 (tt full=0 sample 6) | 2.888 (tt full=0 sample 4) | mV | every block extracted (pending: not met: 1.4 to 2.9 mV peak to peak on the six seeds at tt on the extraction, CI run, for the cause of chop_ripple) | configured |
 | `chop_start` | Time from CHOPEN rising, clock running, to the start of the periods after which every period's peak to peak stays within 0.5 mV; a ripple still out of budget 11 us after CHOPEN gives no figure | at most 30 | pending |  |  | us | pending: not measured: the ripple never comes within 0.5 mV in the 11 us after CHOPEN rises, so there is no start time; it follows chop_ripple |  |
 | `chop_settling` | Chopped, RRL settled: 0.5 mV settling into 20 pF after 100 mV steps from 1.2 V through 1 kOhm with 2 ns edges, from the step midpoint to OUT within 0.5 mV of its mean over the last five periods of the plateau, rising and falling | at most 500 | 3000 | 3000 (ss_cold) | 3000 (tt) | ns | every block extracted (pending: not met: OUT's ripple alone is wider than the 0.5 mV band, so the figure is the whole 3 us plateau; it follows chop_ripple) | configured |
-| `chop_noise_low` | Integrated output noise from 10 Hz to 10 kHz, an estimate from .noise in each static chopper state with the chopped devices' flicker left out, the worse state | at most 3 | 2.796 | 2.449 (ss_cold) | 3.154 (ss_hot) | uVrms | every block extracted (pending: not met at ss_hot and ff_hot: 3.15 and 3.12 uVrms against 3 uVrms (2.80 at tt, 2.45 at ss_cold); the estimate keeps the loop's own flicker, led by its integrator amplifier load (ML1, ML2) and its mirror (MMA, MMB), each near 9 nV/rtHz at 1 kHz at ss_hot) | configured |
+| `chop_noise_low` | Integrated output noise from 10 Hz to 10 kHz, an estimate from .noise in each static chopper state with the chopped devices' flicker left out, the worse state | at most 3 | 2.796 | 2.449 (ss_cold) | 3.154 (ss_hot) | uVrms | every block extracted (pending: not met at ss_hot and ff_hot: 3.15 and 3.12 uVrms against 3 uVrms (2.80 at tt, 2.45 at ss_cold, CI run); the estimate keeps the loop's own flicker, led by its integrator amplifier load (ML1, ML2) and its mirror (MMA, MMB), each near 9 nV/rtHz at 1 kHz at ss_hot) | configured |
 | `chop_noise_density` | Output noise density at 100 kHz, the same estimate, the worse state | at most 25 | 18.78 | 15.55 (ss_cold) | 22.57 (ss_hot) | nV/rtHz | every block extracted | configured |
-| `chop_supply` | Supply current at 3.3 V and 27 C, chopped with the clock at 10 MHz, mean over 10 whole periods from 3 to 4 us, 2.5 us after CHOPEN rises, excluding the bench bias, at both ends of the reference range | at most 260 | 240.4 to 244.8 | 240.4 (tt temp=27 vbase=1.3 vdd=3.3) | 257.8 (ss_cold temp=27 vbase=0.6 vdd=3.3) | uA | every block extracted | configured |
+| `chop_supply` | Supply current at 3.3 V and 27 C, chopped with the clock at 10 MHz, mean over 10 whole periods from 3 to 4 us, 2.5 us after CHOPEN rises, excluding the bench bias, at both ends of the reference range | at most 260 | 240.1 to 244.5 | 240.1 (tt temp=27 vbase=1.3 vdd=3.3) | 257.5 (ss_cold temp=27 vbase=0.6 vdd=3.3) | uA | every block extracted | configured |
 | `chop_wakeup` | Chopped, RRL settled: after 20 us of mode 11, TM from 11 to 00 with TM1 100 ns ahead, time from the first pin edge to OUT within 0.5 mV of its final mean with every later period's peak to peak within 0.5 mV, 20 pF | at most 10 | 12 | 12 (all 4 points) | 12 (all 4 points) | us | every block extracted (pending: not met: after the wake the ripple stays above 0.5 mV, so the figure is the whole 12 us record; it follows chop_ripple) | configured |
 
 The ripple, start, settling and wake-up figures come from one transient a corner at 10 MHz and VREF 1.2 V with 20 pF: CHOPEN rises at 1 us, the reference steps by 100 mV at 12 us and back at 15 us, and the TM pins enter mode 11 at 18 us and leave it 20 us later. The ripple is the largest peak to peak of OUT over a whole clock period in the 2 us before the first step, so every component, 2 f_ch included, is counted. A start that is not within budget by the end of its 11 us window gives no figure, and the row then fails as not measured. The offset is the sigma over 30 seeds of OUT less the reference, averaged over ten whole periods 1 to 2 us after CHOPEN rises in a 2.3 us transient each. The RRL removes only the ripple, so the mean is settled long before the ripple is.
