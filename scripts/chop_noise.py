@@ -4,8 +4,8 @@ import math
 import os
 import sys
 
-from switch_noise import (DENSITY_FREQUENCY, PREFIX, MeasureError, cells_file, channel_devices, integrate_power,
-                          interpolate_log, mos_devices, output_power, read_raw, read_text)
+from switch_noise import (DENSITY_FREQUENCY, PREFIX, MeasureError, cells_file, integrate_power, interpolate_log,
+                          mos_devices, output_power, read_raw, read_text)
 
 BAND = (10.0, 1e4)
 
@@ -46,35 +46,10 @@ def chopped_devices(cells_path, groups):
     return found
 
 
-def usable_switches(switch_path, cells_path):
-    """The switch list less the channel lines whose cell holds no such switch, written beside
-    it. A chopper switch sits in mf_chop on the schematic and in mf_core once extracted, so
-    the list names it both ways, and each switch must be found one way or the other."""
-    kept, found, named = [], set(), set()
-    for line in read_text(switch_path).splitlines():
-        fields = line.split()
-        if fields and fields[0] == "channel" and len(fields) == 8:
-            named.add(fields[1])
-            try:
-                channel_devices(cells_path, fields[2], fields[3], {fields[4].lower(), fields[5].lower()})
-            except MeasureError:
-                continue
-            found.add(fields[1])
-        kept.append(line)
-    missing = sorted(named - found)
-    if missing:
-        raise MeasureError(f"{cells_path}: no transistor joins the nets of switch {', '.join(missing)}")
-    path = switch_path + ".used"
-    with open(path, "w") as handle:
-        handle.write("\n".join(kept) + "\n")
-    return path
-
-
 def chopped_state(noise_path, switch_path, chopped_path, cells_path=None, quiet=()):
     """Frequencies, the output power with the chopped devices' flicker left out, the same with
     it kept, and the chopped devices."""
     cells_path = cells_path or cells_file(switch_path)
-    switch_path = usable_switches(switch_path, cells_path)
     freq, power, kept, _, _ = output_power(noise_path, switch_path, cells_path, quiet)
     devices = chopped_devices(cells_path, read_chopped(chopped_path))
     _, vectors = read_raw(noise_path)

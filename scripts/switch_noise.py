@@ -278,7 +278,7 @@ def output_power(noise_path, switch_path, cells_path=None, quiet=()):
         found.append(switch)
     for group, error in missing.items():
         if not any(switch["group"] == group for switch in found):
-            raise error
+            raise MeasureError(f"no form of switch {group} finds its devices: {error}")
     switches = found
 
     # Every listed device and its probe must be in the noise run.
