@@ -222,7 +222,7 @@ Every figure in the status column names the run that produced it and says whethe
    * - DR34
      - serious
      - An exact replica ratio lets OUT drift toward VGS6 while the pair cannot steer, and a fixed margin leaves current for the loop to cancel on every wake.
-     - M7 gets no current until the headroom detector sees the first stage steer, so OUT is not driven during a supply ramp or with no bias. N1 is held low until then. A tail keeper of about 0.3 uA in mode 11 keeps the pair's well near its level, which otherwise kicked OUT by 31 mV on the way in and out.
+     - M7 gets no current until the headroom detector sees the first stage steer, so M7 does not drive OUT before then, during a supply ramp or with no bias. N1 is held low until then. A tail keeper of about 0.3 uA in mode 11 keeps the pair's well near its level, which otherwise kicked OUT by 31 mV on the way in and out.
      - startup_overshoot (bias present and 5 us late), pd_exit_charge, either sign
      - Met. 52.9 mV at worst (ss_cold, VREF 0.6 V), pd_exit_charge within 4.28 pC of either sign. The keeper raises the power-down current to 266 to 426 nA (powerdown row, limit 1000 nA, CI run).
    * - DR35
@@ -231,6 +231,12 @@ Every figure in the status column names the run that produced it and says whethe
      - The overshoot case holds 01 for 1 us, less than t_q + t_w. EN_OUT asserts only after W has closed, and the connection bump is recorded apart.
      - wakeup_overshoot_01 row; atb_connect record
      - Met (13.4 mV). When S_OUT closes, 2.83 to 4.06 us after the edge, OUT moves 20 to 38 mV and settles 6 to 8 mV lower through R_ISO (record, atb_connect, every block extracted).
+   * - DR36
+     - minor
+     - The documents bounded OUT for any VDD ramp, but 100 us to 1 ms ramps exceed VREF plus 100 mV below VDD's range.
+     - The claim names the 10 us ramp only.
+     - startup_overshoot row
+     - Documents corrected.
 
 Records
 -------

@@ -159,7 +159,7 @@ Every mode change stays inside the loop's linear range, so a line that another d
 
 - On entry, W opens with PD. Cc's switch opens, and only then are N1 pulled down and M7's gate pulled up, in step, so Cc keeps its charge and OUT is not dragged. A keeper of about 0.3 uA holds the input pair's well near its level through mode 11.
 - On exit, PD releases t_q after the pins leave 11. The bias returns, and a headroom detector waits until the first stage can steer. M7 then ramps from its own diode over about 0.5 us, while a replica of M7 and M6 and a transconductor hold N1 at M6's gate voltage for M7's present current. A bounded current brings Cc's floating plate to N1's level. When W closes, the follower lets go and Cc's switch closes.
-- During a supply ramp or with no bias, M7 gets no current until the first stage has headroom, so OUT is not driven above VREF. The bias may arrive up to 5 us after VDD.
+- During a supply ramp or with no bias, M7 gets no current until the first stage has headroom, so during a 10 us ramp OUT stays within 100 mV above VREF. Slower ramps (100 us to 1 ms) fail that limit before VDD reaches its range. The bias may arrive up to 5 us after VDD.
 
 The rows above measure these cases from starting states that the benches set, because leakage parks a floating OUT and Cc's plate differently at each corner. The design and the failures met on the way are in doc/notes/wake-window-of-mf-core.rst. The reference is valid once the wake-up time in the results table has passed.
 

@@ -67,7 +67,7 @@ In mode 01 the ATB reading follows OUT through R_ISO and S_OUT (10 to 20 kOhm), 
 
 ### Power sequencing
 
-VDD may ramp in 10 us or more with VREF present, and the bias may arrive up to 5 us after VDD. OUT is valid once VDD has reached its final value and the start-up time has passed (row `startup`). M7 gets no current until the input pair has headroom and bias, so during the ramp OUT stays below VREF plus 100 mV (row `startup_overshoot`). With VDD at 0 V, VREF may be driven by another supply domain, because S_REF is an NMOS switch and the VREF pin draws no current (row `vref_unpowered`).
+VDD may ramp in 10 us or more with VREF present, and the bias may arrive up to 5 us after VDD. OUT is valid once VDD has reached its final value and the start-up time has passed (row `startup`). During a 10 us ramp OUT stays below VREF plus 100 mV (row `startup_overshoot`). Slower ramps fail that limit: with ramps of 100 us to 1 ms OUT rises more than 100 mV above VREF while VDD is below its range, and returns to VREF before VDD reaches its final value. With VDD at 0 V, VREF may be driven by another supply domain, because S_REF is an NMOS switch and the VREF pin draws no current (row `vref_unpowered`).
 
 Mode 11 entry and exit with OUT held at 0.95 V through 1 kOhm and 20 pF on the line (pd_charge bench). From `signoff sim signoff/matin_follower.toml pd_charge --corner ss_cold,ff_hot --at plate=1.0` (build/records/pd_charge), which `make records` runs, every block extracted.
 
