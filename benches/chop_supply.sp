@@ -1,4 +1,4 @@
-MATIN-FOLLOWER chopped-mode supply current, mode 00, clock at 10 MHz
+MATIN-FOLLOWER chopped-mode supply current, mode 00, clock at fch
 
 .include ../spice/matin_follower.spice
 
@@ -35,8 +35,9 @@ set num_threads=1
 save i(vdd) v(out)
 tran 1n 4u 0 2n
 
-* Ten whole clock periods, starting on a clock edge, so the edge currents of the clock
-* generator and the switches are counted in full.
+* The microsecond from 3 us holds whole clock periods at 8, 10 and 12 MHz, starting on a
+* clock edge, so the edge currents of the clock generator and the switches are counted in
+* full.
 meas tran supply avg i(vdd) from=3u to=4u
 meas tran output avg v(out) from=3u to=4u
 let idd_ua = -supply*1e6
