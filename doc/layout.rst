@@ -24,7 +24,7 @@ The first stage is on the left with the input chopper CH_IN at its left end and 
 
 In each row of the amplifier the sources and drains are strapped by metal2 bands that run across every finger, with a via only where the finger belongs to the band's net. The gates of one unit are joined by a metal1 bar over their contacts (top for A, bottom for B), and each bar drops to the GP or GN line. The GP and GN lines run left to CH_IN. The DP and DN bands leave the pair on the right at 0.8 um above and below the centre line and continue into CH_OUT's middle channel, and the DA and DB bands of the mirror run right under CH_OUT and climb into it on metal3.
 
-The devices of the loop and wake rows have gate contacts on their top ends only. Each strip drops on metal1 to a metal2 track below its row, each gate bar rises to a track above, and a metal3 column joins the tracks of one net from row to row. The script lists the tracks of each row and the x of each column, and it stops if two nets on one track line or two columns come too close. CH_OUT uses the same tracks and columns, with its middle channel shared by both rows. Each row of CH_OUT reaches N1 and MIR on lines on its own side of the drain lines, because in CH_OUT a strip on N1 stands over one on MIR and the reverse. The columns of ICORE, PDB, TAIL, INP, N1, MIR, DP, DN, G7, WB, CP and OUT come up from the amplifier, and RUN, RUNB and MID run from their tracks to the top edge. P1, P2, O1 and O2 enter at the bottom edge right below CH_OUT, so that each phase line is no longer than its devices need: the clock generator switches every phase line's wiring at f_ch, and when these columns ran 143 um to the top edge their wiring alone raised the chopped supply by about 3.3 uA at 12 MHz (doc/notes/chopped-supply-across-the-clock-range.rst). P1 and P2 also run on metal2 above the pair to the verticals of CH_IN, and swap heights halfway along GP so that GP sees both alike. In CH_OUT, MIR, DP, DN and N1 stand left of a metal3 shield column on VSS and the four phase columns right of it. O2 runs up past the axis channel as far as O1, and P1 up the loop row as far as P2, so every track that crosses the phase columns passes both phases of a pair. In the loop row the RVR gate track lies between the P1 and P2 tracks, and MIR is kept off the RUNB track. VDD reaches the loop's PMOS ring on a metal1 strap from the M7 ring, and VSS reaches its NMOS ring on one from the CH_IN ring, which is tied to the VSS rail. Further straps carry both up to the wake rows.
+The devices of the loop and wake rows have gate contacts on their top ends only. Each strip drops on metal1 to a metal2 track below its row, each gate bar rises to a track above, and a metal3 column joins the tracks of one net from row to row. The script lists the tracks of each row and the x of each column, and it stops if two nets on one track line or two columns come too close. CH_OUT uses the same tracks and columns, with its middle channel shared by both rows. Each row of CH_OUT reaches N1 and MIR on lines on its own side of the drain lines, because in CH_OUT a strip on N1 stands over one on MIR and the reverse. The columns of ICORE, PDB, TAIL, INP, N1, MIR, DP, DN, G7, WB, CP and OUT come up from the amplifier, and P1, P2, O1, O2, RUN, RUNB and MID run from their tracks to the top edge. P1 and P2 also run on metal2 above the pair to the verticals of CH_IN, and swap heights halfway along GP so that GP sees both alike. In CH_OUT, MIR, DP, DN and N1 stand left of a metal3 shield column on VSS and the four phase columns right of it, and P1 and O1 run down past the axis channel as far as P2 and O2, so every track that crosses the channel passes both phases of a pair. In the loop row the RVR gate track lies between the P1 and P2 tracks, and MIR is kept off the RUNB track. VDD reaches the loop's PMOS ring on a metal1 strap from the M7 ring, and VSS reaches its NMOS ring on one from the CH_IN ring, which is tied to the VSS rail. Further straps carry both up to the wake rows.
 
 Each MIM unit of the loop meets its bottom-plate net (GS1, GS2 or X) at the plate's left edge, where that net's column stands. The top plates rise on metal4 and run left above the units to the N1, MIR and VI columns.
 
@@ -73,10 +73,10 @@ Labels
      - metal3, top edge
      - port 11
    * - P1, P2
-     - metal3, bottom edge below CH_OUT
+     - metal3, top edge
      - ports 12, 13
    * - O1, O2
-     - metal3, bottom edge below CH_OUT
+     - metal3, top edge
      - ports 14, 15
    * - RUN, RUNB, MID
      - metal3, top edge

@@ -698,10 +698,11 @@ dict set columns G7 $g7_x
 dict set columns OUT [expr {144.4 + $east}]
 set entries [dict create INP $inp_y TAIL 42.5 PDB 46.0 VBP 43.6 WB 37.7 CP 34.5 G7 22.1 OUT 55.0 \
     N1 [expr {[tcl::mathfunc::max {*}$n1_line] - 0.22}] MIR [expr {$ym + 7.93}] DA $da_y DB $db_y]
-# The phases enter at the bottom edge, next to CH_OUT (see COLUMNS).
-set ports [dict create PD 7 HEAD 9 W 10 WB 11 RUN 16 RUNB 17 MID 18]
-set bottom_ports [dict create P1 12 P2 13 O1 14 O2 15]
-set bottom_y -10.6
+# P1 and O1 run down past the axis channel like P2 and O2 rise past it, so
+# that every track crossing the channel passes both phases of a pair.
+dict set entries P1 $track(chop,lower,P2)
+dict set entries O1 $track(chop,lower,O2)
+set ports [dict create PD 7 HEAD 9 W 10 WB 11 P1 12 P2 13 O1 14 O2 15 RUN 16 RUNB 17 MID 18]
 
 # PLACEMENT
 # Devices stand on the row's base line 0.6 um apart, 1 um inside their group's
@@ -839,10 +840,6 @@ foreach key [array names track] {
 via via2 [expr {$n1_x - 0.3}] [expr {$track(tall,sd,N1F) - 0.25}] [expr {$n1_x + 0.3}] [expr {$track(tall,sd,N1F) + 0.25}]
 
 # COLUMNS
-# Each phase column stops at the far track of its pair, so that every track
-# crossing the columns passes both phases of a pair.
-dict set entries P1 $track(loop,gate,P2)
-dict set entries O2 $track(chop,upper,O1)
 foreach {net x} $columns {
     set ys {}
     foreach key [array names track *,$net] {
@@ -851,7 +848,6 @@ foreach {net x} $columns {
     }
     if {[dict exists $entries $net]} { lappend ys {*}[dict get $entries $net] }
     if {[dict exists $ports $net]} { lappend ys $top_y }
-    if {[dict exists $bottom_ports $net]} { lappend ys $bottom_y }
     set reach($net) [list $x [expr {[tcl::mathfunc::min {*}$ys] - 0.25}] [expr {[tcl::mathfunc::max {*}$ys] + 0.25}]]
     rect m3 [expr {$x - 0.3}] [lindex $reach($net) 1] [expr {$x + 0.3}] [lindex $reach($net) 2]
 }
@@ -874,10 +870,6 @@ foreach net [array names reach] {
 dict for {net index} $ports {
     set x [dict get $columns $net]
     port_label $net m3 [expr {$x - 0.3}] [expr {$top_y - 0.25}] [expr {$x + 0.3}] [expr {$top_y + 0.25}] $index
-}
-dict for {net index} $bottom_ports {
-    set x [dict get $columns $net]
-    port_label $net m3 [expr {$x - 0.3}] [expr {$bottom_y - 0.25}] [expr {$x + 0.3}] [expr {$bottom_y + 0.25}] $index
 }
 
 # SUPPLY STRAPS
