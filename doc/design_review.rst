@@ -181,8 +181,8 @@ Every figure in the status column names the run that produced it and says whethe
      - serious
      - At f_ch of 4 MHz the loop gain at f_ch is about 0.99 at ff_hot, so the RRL's notch leaves a tone after a 100 mV step and settling to 0.5 mV takes about 6 us. The clock, the RRL and M7 must also fit the 260 uA row.
      - f_ch is 10 MHz (8 to 12 MHz on CHOPCLK). The loop takes 5.5 uA and the clock about 6 uA at 10 MHz in place (11.2 uA together at tt, schematic). M7's diode current was cut by 5 % (MB3 4.75/4 um) to make room.
-     - chop_settling at every corner; chop_supply
-     - chop_supply met: 257.5 uA at worst (ss models, 0.6 V), every block extracted (CI run). chop_settling not met: the ripple alone is wider than the 0.5 mV band, so the figure is the whole plateau (DR25).
+     - chop_settling at every corner; chop_supply at 8 and 12 MHz, extracted and on the schematic
+     - chop_supply not met at 12 MHz: 260.64 uA at worst (ss models, 0.6 V), every block extracted, 254.37 uA at 8 MHz (CI run); met on the schematic, 246.11 uA at worst (chopped schematic configuration, CI run). chop_settling not met: the ripple alone is wider than the 0.5 mV band, so the figure is the whole plateau (DR25).
    * - DR28
      - moderate
      - An NMOS S_REF sized for 2 kOhm at ss_cold would be about 3.2 kOhm at ss_hot, because its mobility falls about 1.9 times while the body-lifted threshold drops only 0.12 V.
@@ -237,6 +237,12 @@ Every figure in the status column names the run that produced it and says whethe
      - The claim names the 10 us ramp only.
      - startup_overshoot row
      - Documents corrected.
+   * - DR37
+     - moderate
+     - Held at 10 MHz only, the chopped supply reached 260.64 uA at 12 MHz (ss, extracted), from the phase lines' wiring.
+     - Rows at 8 and 12 MHz, both netlists; bottom-edge phase ports left out.
+     - chop_supply, chop_supply_schematic
+     - Schematic met; extraction pending.
 
 Records
 -------

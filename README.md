@@ -27,6 +27,7 @@ All five leaves are drawn and extracted (see Layout below). Every bench of the u
 - Extracted, tt and Extracted, worst: ``signoff run signoff/matin_follower.toml``, the CI run, at tt, ss_cold, ss_hot and ff_hot.
 - Schematic, worst: ``signoff sim signoff/matin_follower.toml BENCH --corner tt --schematic`` with every cell from its schematic. With the chopper in the core, only the offset (30 fixed seeds) and the supply were rerun on the schematic, at tt alone; the linearity and power-down rows that the specification also asks on the schematic were not rerun.
 - Chopped, worst: ``signoff run signoff/matin_follower_chopped.toml``, the CI run, with every leaf's capacitance extraction. Its limits, where they differ, are in the Limit column.
+- Chopped on the schematic: ``signoff run signoff/matin_follower_chopped_schematic.toml``, the CI run, which holds the chopped supply row with every cell from its schematic, as the specification's supply row names it.
 
 The typical corner is tt at 3.3 V and 27 C, except where a row sets its own temperature. The model agreement row compares the Verilog-A model with the transistors; the model's own figures are in doc/model.rst.
 
@@ -39,7 +40,7 @@ The typical corner is tt at 3.3 V and 27 C, except where a row sets its own temp
 | Output error span, 0.6 to 1.3 V | at most 1000 uV | 47 uV | not met, 1832 uV (ss_cold) | | |
 | Offset sigma, 30 mismatch samples | at most 2.5 mV (chopped 0.2) | 1.28 mV | typical only | 1.25 mV (tt only) | not met, 0.37 mV (tt) |
 | Systematic offset, no mismatch | -0.5 to 0.5 mV | -0.060 mV | -0.158 mV (ff_hot) | | |
-| Supply current at 3.3 V and 27 C, vbase 0.6 / 1.3 V | at most 260 uA | 222.9 / 218.5 uA | 236.3 uA (ss models, 0.6 V) | 231.3 uA (tt only, 0.6 V) | 257.5 uA (ss models, 0.6 V, clock at 10 MHz) |
+| Supply current at 3.3 V and 27 C, vbase 0.6 / 1.3 V | at most 260 uA | 222.9 / 218.5 uA | 236.3 uA (ss models, 0.6 V) | 231.3 uA (tt only, 0.6 V) | not met, 260.6 uA (ss models, 0.6 V, clock at 12 MHz); 246.1 uA on the schematic |
 | Power-down current at 85 C, TM pins included | at most 1000 nA | 340 nA | 428 nA (ff_hot) | | |
 | Start-up, VDD ramped in 10 us, after the ramp | at most 10 us | 0 us | 0.62 us (ss_cold) | | |
 | Wake-up from mode 11, worse pin order | at most 10 us | 2.80 us | 3.79 us (ss_hot) | | not met, 12 us (the whole record, ripple above 0.5 mV) |
@@ -66,7 +67,7 @@ The typical corner is tt at 3.3 V and 27 C, except where a row sets its own temp
 | Chopped: time from CHOPEN to ripple within 0.5 mV | at most 30 us | | | | not measured (ripple never within 0.5 mV) |
 | Chopped: integrated noise 10 Hz to 10 kHz | at most 3 uVrms | | | | not met, 3.15 uVrms (ss_hot, estimate; 2.80 at tt) |
 
-Not every row is met, and signoff/pending lists what is not. In the first release's configuration the output error span misses at ss_cold and ff_hot (1832 and 1598 uV against 1000 uV), because since the chopper entered the core most points of the sweep reach their operating point only by ngspice's transient fallback, and some do not settle. The model agreement row is not measured at ss_hot and ff_hot, where the model's open-loop fit fails. In the chopped configuration only the noise density and the supply are met: the ripple at OUT is 1.4 to 3.9 mV against 0.5 mV, and the start, settling and wake-up rows wait for it (doc/notes/chopper-transitions-and-ripple.rst). The list also keeps one project item: a wake-up into the lightest load, 5 pF, peaks 29 to 35 mV above VREF (the wake-up overshoot bench with 5 pF, one run a corner, every block extracted, first measured before the chopper), against the 20 mV that the row holds at 20 pF. The charge that N1's rise couples through M6's gate to drain capacitance when the wake circuit releases N1 lands on a quarter of the load.
+Not every row is met, and signoff/pending lists what is not. In the first release's configuration the output error span misses at ss_cold and ff_hot (1832 and 1598 uV against 1000 uV), because since the chopper entered the core most points of the sweep reach their operating point only by ngspice's transient fallback, and some do not settle. The model agreement row is not measured at ss_hot and ff_hot, where the model's open-loop fit fails. In the chopped configuration only the noise density is met, and the supply is met on the schematic but not on the extraction at 12 MHz (260.6 uA at ss against 260 uA): the ripple at OUT is 1.4 to 3.9 mV against 0.5 mV, and the start, settling and wake-up rows wait for it (doc/notes/chopper-transitions-and-ripple.rst). The list also keeps one project item: a wake-up into the lightest load, 5 pF, peaks 29 to 35 mV above VREF (the wake-up overshoot bench with 5 pF, one run a corner, every block extracted, first measured before the chopper), against the 20 mV that the row holds at 20 pF. The charge that N1's rise couples through M6's gate to drain capacitance when the wake circuit releases N1 lands on a quarter of the load.
 
 Start-up is timed from the end of the 10 us VDD ramp. At ss_cold OUT reaches its 0.5 mV band 0.64 us after the ramp has ended, and at the other corners it is already there when VDD reaches its end value. On the way OUT stays below VREF plus 53 mV (startup_overshoot row above).
 
@@ -172,7 +173,7 @@ With CHOPEN high and CHOPCLK running at 8 to 12 MHz, the first stage is chopped.
 - While CHOPEN is low, or in mode 11, the phases rest in the state that gives the unchopped buffer. The loop's integrator is emptied while CHOPEN is low and keeps its charge in mode 11, and its currents are off in both.
 - CHOPCLK must run whenever CHOPEN is high. A clock that stops with CHOPEN high is a misuse.
 
-The chopped mode adds the clock's current and the loop's 5.5 uA to the supply, so M7's current was cut by 5 % to keep the supply row. The chopped rows are held in signoff/matin_follower_chopped.toml, and the design, its attempts and what is left are in doc/notes/chopper-transitions-and-ripple.rst.
+The chopped mode adds the clock's current and the loop's 5.5 uA to the supply, so M7's current was cut by 5 % to keep the supply row. The clock's current grows with f_ch, and most of it charges the wiring that the phase lines pick up in mf_core: at 12 MHz and ss the supply is 246.1 uA on the schematic, which the row names, and 260.6 uA on the extraction, 0.6 uA over (doc/notes/chopped-supply-across-the-clock-range.rst). The chopped rows are held in signoff/matin_follower_chopped.toml, and the design, its attempts and what is left are in doc/notes/chopper-transitions-and-ripple.rst.
 
 ## Building and checking
 
