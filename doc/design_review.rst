@@ -140,7 +140,7 @@ Every figure in the status column names the run that produced it and says whethe
      - The datasheet advised a reservoir capacitor for SAR kicks, but the margin is 40 deg at 200 pF and 22 deg at 1 nF.
      - The load is 5 to 50 pF, and the datasheet gives no reservoir advice. It states the margin at 100 and 200 pF and the recovery from a 2 pC kick on 20 pF.
      - load_range and kick records at every corner; datasheet text
-     - Recorded. The phase margin at 100 pF is 60.5 deg at tt and 54.8 deg at ff_hot, and at 200 pF 46.1 and 41.3 deg (68.7 and 53.3 deg at ss_cold). After a 2 pC kick on 20 pF OUT dips by about 90 mV and is back within 0.5 mV in 0.17 to 0.22 us, slowest at ss_hot (records, load_range and kick, every block extracted, mf_core with capacitance, rerun on the core with its wake circuit). The datasheet gives both tables and no reservoir advice.
+     - Recorded. The phase margin at 100 pF is 55.7 deg at tt and 50.2 deg at ff_hot, and at 200 pF 42.1 and 37.6 deg (63.6 and 48.9 deg at ss_cold). After a 2 pC kick on 20 pF OUT dips by about 90 mV and is back within 0.5 mV in 0.17 to 0.22 us, slowest at ss_hot (records, load_range and kick, every block extracted, mf_core with capacitance, rerun with the chopper and its loop in the core, CHOPEN low). The datasheet gives both tables and no reservoir advice.
    * - DR21
      - moderate
      - Every legal path from 00 to 11 passes 01 or 10. Through 10 with the ATB parked at 3.3 V, OUT reached 2.49 V on entry and 3.09 V on exit (tt).
