@@ -239,7 +239,7 @@ Every figure in the status column names the run that produced it and says whethe
      - Documents corrected.
    * - DR37
      - moderate
-     - Held at 10 MHz only, the chopped supply reached 260.64 uA at 12 MHz (ss, extracted), from the phase lines' wiring.
+     - Held at 10 MHz only, the chopped supply reached 260.64 uA at 12 MHz (ss, extracted, CI run): phase-line wiring.
      - Rows at 8 and 12 MHz, both netlists; bottom-edge phase ports left out.
      - chop_supply, chop_supply_schematic
      - Schematic met; extraction pending.

@@ -173,7 +173,7 @@ With CHOPEN high and CHOPCLK running at 8 to 12 MHz, the first stage is chopped.
 - While CHOPEN is low, or in mode 11, the phases rest in the state that gives the unchopped buffer. The loop's integrator is emptied while CHOPEN is low and keeps its charge in mode 11, and its currents are off in both.
 - CHOPCLK must run whenever CHOPEN is high. A clock that stops with CHOPEN high is a misuse.
 
-The chopped mode adds the clock's current and the loop's 5.5 uA to the supply, so M7's current was cut by 5 % to keep the supply row. The clock's current grows with f_ch, and most of it charges the wiring that the phase lines pick up in mf_core: at 12 MHz and ss the supply is 246.1 uA on the schematic, which the row names, and 260.6 uA on the extraction, 0.6 uA over (doc/notes/chopped-supply-across-the-clock-range.rst). The chopped rows are held in signoff/matin_follower_chopped.toml, and the design, its attempts and what is left are in doc/notes/chopper-transitions-and-ripple.rst.
+The chopped mode adds the clock's current and the loop's 5.5 uA to the supply, so M7's current was cut by 5 % to keep the supply row. The clock's current grows with f_ch, and most of it charges the wiring that the phase lines pick up in mf_core: at 12 MHz and ss the supply is 246.1 uA on the schematic, which the row names, and 260.6 uA with every block extracted, 0.6 uA over (CI runs of signoff/matin_follower_chopped_schematic.toml and signoff/matin_follower_chopped.toml; doc/notes/chopped-supply-across-the-clock-range.rst). The chopped rows are held in signoff/matin_follower_chopped.toml, and the design, its attempts and what is left are in doc/notes/chopper-transitions-and-ripple.rst.
 
 ## Building and checking
 
