@@ -108,7 +108,7 @@ Each attempt moved only layout/mf_core.tcl. Its supply was run on the extraction
 1. The phase ports moved to the bottom edge, right below CH_OUT, with the columns where they stood: 257.06 uA. The ripple was not run. In this version O2 stopped at its own track while O1 went on across the axis channel, so the channel's tracks no longer passed both phases of the O pair, and the next attempts mended that.
 2. As 1, with O2 run up as far as O1 and P1 up the loop row as far as P2, and the columns 1.8 um apart in the order P2, P1, O1, O2 so that no two neighbours switch the opposite way at one edge: 256.46 uA. The ripple was 1.72, 2.09, 2.92 and 3.37 mV, 44 % worse at ss_cold and 11 % at ss_hot. O2's column then stood 1.8 um beside DA's, which put 1.0 fF from O2 on DA against 0.32 fF on DB. Left out.
 3. As 2 with the columns 0.9 um apart in the same order: the ripple was 1.81, 1.75, 2.83 and 3.52 mV, 21 % worse at ss_cold. Left out.
-4. As 2 with the columns in their first order and places (P2, P1, O2, O1 at 0.9 um): 257.35 uA (252.19 uA at 8 MHz). The extraction put 61.1 fF of wiring on P1, 62.3 fF on P2, 12.1 fF on O1 and 15.0 fF on O2, and the clock drew 10.40 uA at 8 MHz and 15.58 uA at 12 MHz. Over the period of the trace above the slices read 191.3, 39.1, 388.9, 36.0, 2.0, 0.5, 172.7, 45.4, 385.0, 34.5, 2.1 and 0.5 fC, 1298.1 fC in all. The ripple was 2.15, 1.52, 2.53 and 3.87 mV, at most 9 % worse at a corner, and the six mismatch seeds at tt gave 1.41 to 2.87 mV against 1.39 to 2.89 mV before. In a whole CI run (clean clone at 221926b) the first release's configuration then changed at rows that reach most operating points only by ngspice's transient fallback: the model bench's open-loop fit failed at ss_cold (rms log error 1.026), where it had met the model agreement row with 4.31 %, and the linearity sweep at ss_cold had not finished after 30 minutes, where it had given 1832 uV, while at ff_hot it gave 113.5 uV against 1598 uV. The model bench alone at ss_cold repeats the model outcome on each layout (``signoff sim signoff/matin_follower.toml model --corner ss_cold``: 4.31 % on the first layout, the failed fit on this one); the linearity sweep was not rerun alone. The change moves only wiring capacitance on P1, P2, O1 and O2, which are static while CHOPEN is low, and a converged DC operating point does not see capacitance; the transient fallback does. A row was lost at a corner where it held, so this attempt is left out too.
+4. As 2 with the columns in their first order and places (P2, P1, O2, O1 at 0.9 um): 257.35 uA (252.19 uA at 8 MHz). The extraction put 61.1 fF of wiring on P1, 62.3 fF on P2, 12.1 fF on O1 and 15.0 fF on O2, and the clock drew 10.40 uA at 8 MHz and 15.58 uA at 12 MHz. Over the period of the trace above the slices read 191.3, 39.1, 388.9, 36.0, 2.0, 0.5, 172.7, 45.4, 385.0, 34.5, 2.1 and 0.5 fC, 1298.1 fC in all. The ripple was 2.15, 1.52, 2.53 and 3.87 mV, at most 9 % worse at a corner, and the six mismatch seeds at tt gave 1.41 to 2.87 mV against 1.39 to 2.89 mV before. In a whole CI run (clean clone at 221926b) the first release's configuration then changed at rows that reach most operating points only by ngspice's transient fallback: the model bench's open-loop fit failed at ss_cold (rms log error 1.026), where it had met the model agreement row with 4.31 %, and the linearity sweep at ss_cold had not finished after 30 minutes, where it had given 1832 uV, while at ff_hot it gave 113.5 uV against 1598 uV. The model bench alone at ss_cold repeats the model outcome on each layout (``signoff sim signoff/matin_follower.toml model --corner ss_cold``: 4.31 % on the first layout, the failed fit on this one); the linearity sweep was not rerun alone, and the same 30-minute time-out at ss_cold came again in a later CI run on the first layout (c15ab7c), so that time-out is the sweep's length under load and not this layout. The change moves only wiring capacitance on P1, P2, O1 and O2, which are static while CHOPEN is low, and a converged DC operating point does not see capacitance; the transient fallback does. A row was lost at a corner where it held, so this attempt is left out too.
 
 Outcome. No attempt is kept, and the phases still enter mf_core at its top edge. On the schematic, which the specification's supply row names, the chopped supply is met at every process and both ends of the clock range (246.11 uA at worst, ss, 12 MHz, VREF 0.6 V). On the extraction it misses at 12 MHz at ss by 0.64 uA and stays in signoff/pending with that figure. The bottom-edge phase ports of attempt 4 are the fix once the first release's benches reach their operating points without the transient fallback.
 
